@@ -1,0 +1,41 @@
+# Haylock channel build
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := clkgen bias bootswitch follower
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
+
+.PHONY: all netlists test signoff channel check clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# th_core's netlist carries its children, so that it stands alone as a cell
+build/netlist/th_core.spice: spice/th_core.spice build/netlist/bootswitch.spice build/netlist/follower.spice
+	{ echo "* th_core with its children, assembled by make from $^"; cat build/netlist/bootswitch.spice \
+		build/netlist/follower.spice spice/th_core.spice; } > $@
+
+test:
+	python3 -m pytest -q tests
+
+# Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
+signoff: netlists
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		signoff run $$config || status=1; done; exit $$status
+
+# The whole channel at the typical corner, with its figures
+channel: netlists
+	signoff sim signoff/haylock.toml channel_low --corner tt
+	signoff sim signoff/haylock.toml channel_nyq --corner tt
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+Haylock output noise in track, .noise from the transient's switch state
+
+.include ../spice/haylock.spice
+.include ../build/netlist/th_core.spice
+.include ../build/netlist/clkgen.spice
+.include ../build/netlist/bias.spice
+
+vvdd vdd 0 {vdd}
+iref vdd iref 100u
+vpd pd 0 0
+
+* One full cycle, then parked in track. Its value at time 0 is track, so the
+* operating point below is in track too.
+vclk clksrc 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 2n 0 2.03n {vdd})
+rclk clksrc clk 50
+
+vsrcp srcp 0 dc 0.2 ac 1
+vsrcn srcn 0 dc 0.2
+rsrcp srcp vinp 50
+rsrcn srcn vinn 50
+
+xdut vinp vinn clk pd iref outp outn vdd 0 haylock
+cloadp outp 0 170f
+cloadn outn 0 170f
+
+* The boosted gates have no DC path in track. Each is tied through a noiseless 1 Mohm
+* to the value that the transient reached; the tie's pole sits near 100 kHz, below the band.
+vtiep tiep 0 0
+vtien tien 0 0
+rtiep xdut.xcore.xswp.g tiep 1e12 noisy=0
+rtien xdut.xcore.xswn.g tien 1e12 noisy=0
+
+.control
+save v(xdut.xcore.xswp.g) v(xdut.xcore.xswn.g) v(vinp) v(vinn)
+tran 5p 8n 0 5p
+meas tran gate_p find v(xdut.xcore.xswp.g) at=8n
+meas tran gate_n find v(xdut.xcore.xswn.g) at=8n
+let switch_p = v(xdut.xcore.xswp.g) - v(vinp)
+let switch_n = v(xdut.xcore.xswn.g) - v(vinn)
+meas tran vgs_tran_p find switch_p at=8n
+meas tran vgs_tran_n find switch_n at=8n
+
+set transient_p = $&vgs_tran_p
+set transient_n = $&vgs_tran_n
+alter vtiep dc = $&gate_p
+alter vtien dc = $&gate_n
+alter rtiep = 1e6
+alter rtien = 1e6
+op
+let vgs_op_p = v(xdut.xcore.xswp.g) - v(vinp)
+let vgs_op_n = v(xdut.xcore.xswn.g) - v(vinn)
+let error_p = abs(vgs_op_p - $transient_p)
+let error_n = abs(vgs_op_n - $transient_n)
+let vgs_error_mv = 500 * (error_p + error_n + abs(error_p - error_n))
+print vgs_op_p vgs_op_n vgs_error_mv
+
+save all
+noise v(outp,outn) vsrcp dec 20 1meg 5g
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+print vn_uvrms
+.endc
+.end

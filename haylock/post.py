@@ -1,0 +1,135 @@
+"""Figures that the benches' post scripts print, from the data files their decks write."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from haylock import raw, spectrum, stress, tones, waveform
+
+# The sub-ADC samples this long after the falling clock edge, and hold settling is
+# judged from mid-hold to that point.
+SUBADC_S = 0.95e-9
+MID_HOLD_S = 0.5e-9
+
+# The switch's Vgs is read this long before trk falls, at the end of track
+VGS_LEAD_S = 50e-12
+
+SIDES = ("p", "n")
+
+
+def held_samples(data, samples, vdd):
+    """Differential output at the sub-ADC instant and at mid-hold, for the last whole samples."""
+    time = data["time"]
+    output = data["v(outp)"] - data["v(outn)"]
+    edges = waveform.falling_edges(time, data["v(clk)"], vdd / 2)
+    edges = edges[edges + SUBADC_S <= time[-1]]
+    if len(edges) < samples:
+        raise spectrum.RecordError(f"the run holds {len(edges)} held samples, not {samples}")
+    edges = edges[-samples:]
+    period = np.diff(edges)
+    if period.max() - period.min() > 1e-12:
+        raise spectrum.RecordError("the clock edges are not evenly spaced")
+    return edges, np.interp(edges + SUBADC_S, time, output), np.interp(edges + MID_HOLD_S, time, output)
+
+
+def channel(arguments, folder, vdd):
+    data = waveform.read(os.path.join(folder, arguments.data))
+    edges, held, mid_hold = held_samples(data, arguments.samples, vdd)
+    rate = 1 / np.mean(np.diff(edges))
+    cycles = arguments.fin * arguments.samples / rate
+    result = spectrum.sfdr(held, cycles)
+
+    span = (data["time"] >= edges[0]) & (data["time"] <= edges[-1] + 1 / rate)
+    source = data["v(srcp)"] - data["v(srcn)"]
+    drive = abs(tones.phasors(data["time"][span], source[span], [arguments.fin])[0])
+
+    print(f"sfdr_dbc = {result.sfdr_dbc:.4f}")
+    print(f"spur_bin = {result.spur_bin}")
+    print(f"gain = {result.amplitude / drive:.5f}")
+    print(f"hold_settle_mv = {1e3 * np.max(np.abs(held - mid_hold)):.5f}")
+    if arguments.stress:
+        internals(folder, vdd, edges[0], arguments.stress)
+
+
+def internals(folder, vdd, start, instance):
+    """Device stress, follower headroom, Mn's current and the switch's Vgs over the record."""
+    data = raw.read(os.path.join(folder, "stress.raw"))
+    time = data["time"]
+    record = time >= start
+    netlist = "\n".join(open(os.path.join(folder, name)).read() for name in ("cells.spice", "run.sp"))
+    found = stress.worst(stress.devices(netlist, instance), {k: v[record] for k, v in data.items()}, time[record])
+    print(f"stress_margin_mv = {1e3 * (vdd + 0.05 - found.volts):.3f}")
+    print(f"stress_worst_v = {found.volts:.4f}")
+    print(f"# worst device {found.device}, {found.terminals}, at {found.time * 1e9:.4f} ns", file=sys.stderr)
+
+    def quantity(side, device, name):
+        kind = "nmos" if device in ("mn", "mk") else "pmos"
+        key = f"@n.{instance}.xcore.xf{side}.x{device}.nsg13_lv_{kind}[{name}]"
+        # ngspice names a saved device current i(@...)
+        for saved in (key, f"i({key})"):
+            if saved in data:
+                return data[saved][record]
+        raise raw.RawError(f"the run saved no {key}")
+
+    # PSP's vsat is Vds less Vdsat, the device's own headroom
+    for device in ("mi", "mk"):
+        margin = min(np.min(quantity(side, device, "vsat")) for side in SIDES)
+        print(f"headroom_{device}_mv = {1e3 * margin:.3f}")
+    currents = np.concatenate([np.abs(quantity(side, "mn", "ids")) for side in SIDES])
+    print(f"mn_min_ua = {1e6 * currents.min():.3f}")
+    print(f"mn_max_ua = {1e6 * currents.max():.3f}")
+
+    trk = data[f"{instance}.trk"]
+    falls = waveform.falling_edges(time, trk, vdd / 2)
+    falls = falls[falls - VGS_LEAD_S >= start]
+    vgs = [np.interp(falls - VGS_LEAD_S, time, data[f"{instance}.xcore.xsw{side}.g"] - data[f"vin{side}"]) for side in SIDES]
+    print(f"switch_vgs_min = {np.min(vgs):.4f}")
+    print(f"switch_vgs_max = {np.max(vgs):.4f}")
+
+
+def response(arguments, folder, vdd):
+    data = waveform.read(os.path.join(folder, arguments.data))
+    time = data["time"]
+    span = time >= time[-1] - arguments.record
+    source = data["v(srcp)"] - data["v(srcn)"]
+    output = data["v(outp)"] - data["v(outn)"]
+    gains = tones.response(time[span], source[span], output[span], arguments.tones)
+    if arguments.figure == "bandwidth":
+        corner, peaking = tones.bandwidth(arguments.tones, gains)
+        print(f"bw_ghz = {corner / 1e9:.5f}")
+        print(f"peaking_db = {max(peaking, 0.0):.5f}")
+        print(f"gain_low = {abs(gains[np.argmin(arguments.tones)]):.5f}")
+    else:
+        print(f"ft_db = {20 * np.log10(abs(gains[0])):.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m haylock.post")
+    commands = parser.add_subparsers(dest="command", required=True)
+    held = commands.add_parser("channel", help="SFDR, gain and hold settling of held samples")
+    held.add_argument("--fin", type=float, required=True)
+    held.add_argument("--samples", type=int, default=64)
+    held.add_argument("--data", default="channel.dat")
+    held.add_argument("--stress", metavar="INSTANCE", help="also read stress.raw for device stress and headroom below it")
+    tone = commands.add_parser("response", help="bandwidth and peaking, or feedthrough, from coherent tones")
+    tone.add_argument("figure", choices=["bandwidth", "feedthrough"])
+    tone.add_argument("--tones", type=float, nargs="+", required=True)
+    tone.add_argument("--record", type=float, required=True, help="seconds at the end of the run to read")
+    tone.add_argument("--data", default="response.dat")
+    arguments = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        sys.exit("error: SIGNOFF_VDD must give the corner's supply in volts")
+    try:
+        {"channel": channel, "response": response}[arguments.command](arguments, folder, vdd)
+    except (spectrum.RecordError, tones.ToneError, waveform.WaveformError, raw.RawError, stress.NetlistError, OSError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()

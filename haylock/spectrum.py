@@ -1,0 +1,81 @@
+"""Spurious-free dynamic range of a coherent record of held samples."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    """The record can't give a spectrum: empty, garbled or not coherent."""
+
+
+@dataclass(frozen=True)
+class Spectrum:
+    sfdr_dbc: float
+    fundamental_bin: int
+    spur_bin: int
+    amplitude: float
+    spur_amplitude: float
+
+
+# A coherent tone leaves nothing in the bins beside it. A non-harmonic bin there above
+# this level means the record does not hold a whole number of cycles.
+LEAKAGE_DBC = -40.0
+
+
+def folded_bin(cycles, points):
+    """The FFT bin, 0 to points/2, that a tone of this many cycles per record lands in."""
+    remainder = cycles % points
+    return min(remainder, points - remainder)
+
+
+def sfdr(samples, cycles):
+    """SFDR of samples that hold exactly `cycles` periods of the input tone.
+
+    The record must be coherent: cycles a whole number, prime to the record length, so
+    that every sample falls on a new phase. The largest bin other than DC and the
+    fundamental is the spur, wherever its harmonic folded to.
+    """
+    record = _as_record(samples)
+    points = len(record)
+    if points < 8:
+        raise RecordError(f"a record of {points} samples is too short for a spectrum")
+    # The rate comes from measured clock edges, so allow a few ppm of rounding
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) <= 0:
+        raise RecordError(f"{cycles} cycles in the record is not a whole number: the record is not coherent")
+    cycles = int(round(cycles))
+    if math.gcd(cycles, points) != 1:
+        raise RecordError(f"{cycles} cycles in {points} samples repeat phases: choose cycles prime to the record length")
+
+    amplitudes = np.abs(np.fft.rfft(record - record.mean())) * 2 / points
+    amplitudes[points // 2] /= 2
+    fundamental = folded_bin(cycles, points)
+    if amplitudes[fundamental] <= 0 or amplitudes.argmax() != fundamental:
+        raise RecordError(f"the largest tone is not at bin {fundamental}: the record is not the expected tone")
+
+    neighbours = [fundamental - 1, fundamental + 1]
+    harmonics = {folded_bin(order * cycles, points) for order in range(2, 10)}
+    skirt = [amplitudes[k] for k in neighbours if 0 < k <= points // 2 and k not in harmonics]
+    if skirt and 20 * math.log10(max(skirt) / amplitudes[fundamental]) > LEAKAGE_DBC:
+        raise RecordError("energy leaks into the bins beside the fundamental: the record is not coherent")
+
+    others = amplitudes.copy()
+    others[0] = others[fundamental] = 0
+    spur = int(others.argmax())
+    if others[spur] == 0:
+        return Spectrum(math.inf, fundamental, spur, float(amplitudes[fundamental]), 0.0)
+    return Spectrum(20 * math.log10(amplitudes[fundamental] / others[spur]), fundamental, spur,
+                    float(amplitudes[fundamental]), float(others[spur]))
+
+
+def _as_record(samples):
+    try:
+        record = np.asarray(samples, dtype=float).ravel()
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"the record holds something other than numbers: {error}") from None
+    if record.size == 0:
+        raise RecordError("the record is empty")
+    if not np.all(np.isfinite(record)):
+        raise RecordError("the record holds NaN or infinite samples")
+    return record

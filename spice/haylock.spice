@@ -1,0 +1,15 @@
+* haylock: the channel
+
+.subckt haylock vinp vinn clk pd iref outp outn vdd vss
+xclk clk pd trk trkb hld hldb vdd vss clkgen
+xbias iref pd vbp vbn vdd vss bias
+xcore vinp vinn outp outn trk trkb hld hldb vbp vbn vdd vss th_core
+
+* Wire-load estimates between the blocks, clock and bias lines from their cells to the core
+cwtrk trk vss 25f
+cwtrkb trkb vss 25f
+cwhld hld vss 25f
+cwhldb hldb vss 25f
+cwvbp vbp vss 20f
+cwvbn vbn vss 20f
+.ends haylock

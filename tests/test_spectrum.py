@@ -1,0 +1,74 @@
+import math
+
+import numpy as np
+import pytest
+
+from haylock.spectrum import RecordError, folded_bin, sfdr
+
+POINTS = 64
+CYCLES = 31
+
+
+def tone(cycles, amplitude=1.0, phase=0.0, points=POINTS):
+    n = np.arange(points)
+    return amplitude * np.sin(2 * math.pi * cycles * n / points + phase)
+
+
+def test_harmonic_at_minus_60_dbc_reads_within_half_a_db():
+    record = tone(CYCLES, 0.25) + tone(3 * CYCLES, 0.25e-3, 0.7) + 0.2
+    result = sfdr(record, CYCLES)
+    assert abs(result.sfdr_dbc - 60) < 0.5
+    assert result.amplitude == pytest.approx(0.25, rel=1e-6)
+
+
+def test_third_harmonic_above_nyquist_folds_to_its_bin():
+    # 3 x 31 = 93 cycles, which folds to 64 - 93 % 64 = ... bin 29
+    result = sfdr(tone(CYCLES) + tone(3 * CYCLES, 1e-3), CYCLES)
+    assert result.spur_bin == folded_bin(93, POINTS) == 29
+    result = sfdr(tone(CYCLES) + tone(2 * CYCLES, 1e-3), CYCLES)
+    assert result.spur_bin == 2
+
+
+@pytest.mark.parametrize("low, high", [(5, 20), (20, 5)])
+def test_larger_of_two_unequal_spurs_in_either_order(low, high):
+    record = tone(CYCLES) + tone(low, 10 ** (-60 / 20)) + tone(high, 10 ** (-70 / 20))
+    result = sfdr(record, CYCLES)
+    assert result.spur_bin == low
+    assert abs(result.sfdr_dbc - 60) < 0.1
+
+
+def test_low_frequency_record():
+    result = sfdr(tone(3) + tone(9, 10 ** (-65 / 20)), 3)
+    assert result.spur_bin == 9
+    assert abs(result.sfdr_dbc - 65) < 0.1
+
+
+def test_record_of_a_fraction_of_cycles_fails():
+    with pytest.raises(RecordError, match="not coherent"):
+        sfdr(tone(31.4), CYCLES)
+
+
+def test_cycles_not_whole_fails():
+    with pytest.raises(RecordError, match="whole number"):
+        sfdr(tone(CYCLES), 31.5)
+
+
+def test_cycles_sharing_a_factor_with_the_record_fails():
+    with pytest.raises(RecordError, match="prime"):
+        sfdr(tone(16), 16)
+
+
+def test_empty_record_fails():
+    with pytest.raises(RecordError, match="empty"):
+        sfdr([], CYCLES)
+
+
+@pytest.mark.parametrize("record", [["0.1", "abc"] * 32, [0.1] * 63 + [math.nan]])
+def test_garbled_record_fails(record):
+    with pytest.raises(RecordError):
+        sfdr(record, CYCLES)
+
+
+def test_wrong_tone_fails():
+    with pytest.raises(RecordError, match="largest tone"):
+        sfdr(tone(5), CYCLES)
