@@ -42,10 +42,20 @@ meas tran vgs_tran_n find switch_n at=8n
 
 set transient_p = $&vgs_tran_p
 set transient_n = $&vgs_tran_n
-alter vtiep dc = $&gate_p
-alter vtien dc = $&gate_n
+set tie_p = $&gate_p
+set tie_n = $&gate_n
+alter vtiep dc = $tie_p
+alter vtien dc = $tie_n
 alter rtiep = 1e6
 alter rtien = 1e6
+
+* Leakage through the tie moves the gate by tens of mV at 85 C, so the tie's
+* voltage is corrected once by the error of a first operating point.
+op
+let tie_p = $tie_p - (v(xdut.xcore.xswp.g) - v(vinp) - $transient_p)
+let tie_n = $tie_n - (v(xdut.xcore.xswn.g) - v(vinn) - $transient_n)
+alter vtiep dc = $&tie_p
+alter vtien dc = $&tie_n
 op
 let vgs_op_p = v(xdut.xcore.xswp.g) - v(vinp)
 let vgs_op_n = v(xdut.xcore.xswn.g) - v(vinn)
@@ -55,8 +65,8 @@ let vgs_error_mv = 500 * (error_p + error_n + abs(error_p - error_n))
 print vgs_op_p vgs_op_n vgs_error_mv
 
 save all
+* the integrated noise is the current plot after the analysis
 noise v(outp,outn) vsrcp dec 20 1meg 5g
-setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
 .endc

@@ -59,10 +59,16 @@ def internals(folder, vdd, start, instance):
     time = data["time"]
     record = time >= start
     netlist = "\n".join(open(os.path.join(folder, name)).read() for name in ("cells.spice", "run.sp"))
-    found = stress.worst(stress.devices(netlist, instance), {k: v[record] for k, v in data.items()}, time[record])
-    print(f"stress_margin_mv = {1e3 * (vdd + 0.05 - found.volts):.3f}")
-    print(f"stress_worst_v = {found.volts:.4f}")
-    print(f"# worst device {found.device}, {found.terminals}, at {found.time * 1e9:.4f} ns", file=sys.stderr)
+    voltages = {name: column[record] for name, column in data.items()}
+    every = stress.devices(netlist, instance)
+    core = [device for device in every if device.path.startswith(f"{instance}.xcore.")]
+    # The switch, dummy and follower devices are the stress row's own; the whole channel
+    # with its clock generator and bias cell is printed beside them.
+    for suffix, group in (("", core), ("_all", every)):
+        found = stress.worst(group, voltages, time[record])
+        print(f"stress_margin{suffix}_mv = {1e3 * (vdd + 0.05 - found.volts):.3f}")
+        print(f"# worst device{suffix} {found.device}, {found.terminals}, {found.volts:.4f} V at {found.time * 1e9:.4f} ns",
+              file=sys.stderr)
 
     def quantity(side, device, name):
         kind = "nmos" if device in ("mn", "mk") else "pmos"

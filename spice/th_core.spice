@@ -13,8 +13,10 @@ xftn sp vss vinn vss sg13_lv_nmos w=40u l=0.15u ng=8 m=1 as=9.1p ad=7.6p ps=53.6
 
 * Half-size charge dummies turn on as the switch turns off and take back most of its
 * channel charge, so the common-mode pedestal stays near 15 mV.
-xcdp sp trkb sp vss sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-xcdn sn trkb sn vss sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* They are gated by hld, not trkb, because trkb rises before g has fallen far enough
+* and the dummy then draws its charge from the input through the switch.
+xcdp sp hld sp vss sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xcdn sn hld sn vss sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * Cs, 450 fF a side in four common-centroid units of 112 fF (kT/C, three times Cgs of Mp)
 xcsp1 sp vss cap_cmim w=8.6u l=8.6u m=1
@@ -30,8 +32,9 @@ xcsn4 sn vss cap_cmim w=8.6u l=8.6u m=1
 xfp sp outp vbp vbn vdd vss follower
 xfn sn outn vbp vbn vdd vss follower
 
-* Wire-load estimates of the nets that will be long in the drawn core. They come out
-* once th_core is drawn and extracted.
+* Wire-load estimates of the nets that will be long in the drawn core, and of the
+* parasitics that the device models leave out. They come out once th_core is drawn
+* and extracted.
 cwsp sp vss 12f
 cwsn sn vss 12f
 cwoutp outp vss 15f
@@ -44,5 +47,16 @@ cwhld hld vss 20f
 cwhldb hldb vss 20f
 cwvbp vbp vss 10f
 cwvbn vbn vss 10f
+
+* drain-source fringe of the interleaved fingers of each main switch and each
+* feedthrough dummy
+cwdsp vinp sp 2f
+cwdsn vinn sn 2f
+cwdsftp vinp sn 2f
+cwdsftn vinn sp 2f
+
+* n-well of each Mp, tied to the output, to the substrate
+cwellp outp vss 40f
+cwelln outn vss 40f
 
 .ends th_core
