@@ -50,13 +50,14 @@ def channel(arguments, folder, vdd):
     print(f"gain = {result.amplitude / drive:.5f}")
     print(f"hold_settle_mv = {1e3 * np.max(np.abs(held - mid_hold)):.5f}")
     if arguments.stress:
-        internals(folder, vdd, edges[0], arguments.stress)
+        internals(folder, vdd, edges, arguments.stress)
 
 
-def internals(folder, vdd, start, instance):
-    """Device stress, follower headroom, Mn's current and the switch's Vgs over the record."""
+def internals(folder, vdd, edges, instance):
+    """Device stress, follower headroom, Mn's current, the switch's Vgs and the held node over the record."""
     data = raw.read(os.path.join(folder, "stress.raw"))
     time = data["time"]
+    start = edges[0]
     record = time >= start
     netlist = "\n".join(open(os.path.join(folder, name)).read() for name in ("cells.spice", "run.sp"))
     voltages = {name: column[record] for name, column in data.items()}
@@ -93,6 +94,11 @@ def internals(folder, vdd, start, instance):
     vgs = [np.interp(falls - VGS_LEAD_S, time, data[f"{instance}.xcore.xsw{side}.g"] - data[f"vin{side}"]) for side in SIDES]
     print(f"switch_vgs_min = {np.min(vgs):.4f}")
     print(f"switch_vgs_max = {np.max(vgs):.4f}")
+
+    # The floating sample itself, dragged by Mp's gate while the follower settles
+    held = data[f"{instance}.xcore.sp"] - data[f"{instance}.xcore.sn"]
+    drift = np.interp(edges + SUBADC_S, time, held) - np.interp(edges + MID_HOLD_S, time, held)
+    print(f"sample_settle_mv = {1e3 * np.max(np.abs(drift)):.5f}")
 
 
 def response(arguments, folder, vdd):
