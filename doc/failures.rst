@@ -58,3 +58,69 @@ The kit's gates are slower than the hand estimate (an FO4 near 65 ps at tt), so 
 outputs with edges near 50 ps need final inverters of 20 and 48 um. Four of them with their
 crowbar current take 1.85 mW at tt (clkgen bench), against the plan's 0.5 mW line. The
 channel's power row still holds. The edges of trk and hld stay at 56 to 61 ps at tt.
+
+Clock generator nodes overshoot the rails
+-----------------------------------------
+In the channel, the clock generator's internal node trk_n reaches 1.37 V at tt and 1.42 V
+at ff_hot (channel_nyq, stress_margin_all_mv), and its outputs trkb and hldb overshoot by
+about 50 mV, which takes the gate of the switch's pull-down (Mgp) 3 to 19 mV past
+VDD + 50 mV (stress_margin_mv). The cross-coupled NAND gates hold their outputs with 1 um
+PMOS devices while 28 to 56 um devices on the same node switch, so each clock edge couples
+into a node that is barely held, and stack nodes float when their last gate turns off.
+The final drivers add a Miller bump of 50 to 65 mV because their input edges are as fast
+as 45 ps. This is not fixed yet, and the stress rows stay open. Two attempts are recorded:
+
+1. Larger holding devices (8 to 44 um) and a reordered hold stack, on copies of the cell at
+   tt (clkgen bench). Each change cleared the named node and moved the excursion to
+   another node or stack, so the worst node stayed near 100 to 200 mV.
+2. A redesign with holders sized against the devices that couple into them, clk at the
+   output of each stack, keepers and kit MIM capacitors on the stack nodes. Its worst node
+   fell to 70 to 91 mV over tt, ss_cold, ss_hot, ff_hot and ff, -40 C (clkgen bench), and
+   in the channel the core's stress margin became positive (6.7 mV at tt, 7.4 mV at
+   ss_hot). It was not taken: its gaps grew to 100 ps at tt, the sampling instant moved
+   later, hold settling at tt rose to 1.04 mV against the 1 mV limit, and the channel's
+   operating point failed at ss_cold.
+
+Inverter chains on this kit show a kick of about 43 mV at fanout 3 and 32 mV at fanout 4,
+and the first stage behind the 30 ps clock needs a fanout near 12 to stay under 40 mV.
+Every node under VDD + 50 mV therefore needs internal edges near 90 ps, which costs
+sampling delay that the hold settling row does not have at the slow corners. The next
+attempt must trade these together, likely with a faster follower.
+
+Hold settling at ss_hot
+-----------------------
+At ss_hot the held output still moves 1.57 mV between 0.5 ns and 0.95 ns after the
+falling clock edge (channel_nyq), against the 1 mV limit, while it meets the limit at tt
+(0.88 mV), ss_cold and ff_hot. The floating sample itself moves only 0.3 mV
+(sample_settle_mv). The rest is the follower, which settles with a time constant near
+110 ps at ss_hot from a tracking error of about 30 mV. More follower current helps but
+costs headroom: six Mi units with twelve Mk units gave 1.35 mV at ss_hot before the
+n-well estimate was added, and left Mk 26 mV of headroom. The row stays open for the
+corner work.
+
+Charge dummies on trkb fought the switch
+----------------------------------------
+With the half-size charge dummies gated by trkb, the pedestal was -25 to -34 mV
+(bootswitch bench) instead of the planned 15 mV. trkb rises 30 to 45 ps before the switch
+gate has fallen below vin + Vt, so the dummy drew its channel charge from the input through
+the still-conducting switch. The dummies are now gated by hld, which rises one gap later,
+and the pedestal is -8 to -11 mV at every corner.
+
+Bootstrapped switch phasing
+---------------------------
+The plan's switch needed three changes. A PMOS gated by g cannot turn the pass device off,
+because g and the top plate fall together, so a 80 fF kit MIM from trkb now kicks the pass
+gate up to the top plate. Grounding the bottom plate on a clock edge loaded the input while
+the switch still conducted, so a sense device referenced to the bottom plate now grounds it
+one Vt below g. Clock-edge coupling pushed g, the bottom plate and the sense node 40 to
+90 mV past the rails, which a precharge of g from VDD, small cancelling capacitors and a
+dummy on the bottom plate remove (bootswitch bench, stress margin 2 to 16 mV).
+
+Feedthrough in the schematic
+----------------------------
+The plan expected single-ended Cds/Cs near -40 dB. The kit's model puts an off device's
+overlap capacitance to its gate, which the pull-down holds, so the schematic read -85 dB
+with the feedthrough dummies on either side, and the feedthrough row could not tell a
+wrong dummy from a right one. A 2 fF drain-source fringe estimate of the interleaved
+fingers of each switch and each dummy is now in th_core's wire-load list. With it the row
+reads -86 dB with the dummies cross-coupled and -44 dB with them on their own side.

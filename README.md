@@ -23,7 +23,43 @@ capacitance.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (transistors with junction areas and the wire-load
+estimates), made by `signoff run signoff/haylock.toml` with the benches named below, at
+tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V,
+85 C). The worst corner is the one with the least margin. Rows marked open are not met
+yet and stand in signoff/pending.
+
+| figure | limit | tt | worst | worst at | bench | status |
+|---|---|---|---|---|---|---|
+| SFDR at 23.4375 MHz | at least 62 dBc | 70.3 dBc | | tt only | channel_low | met |
+| SFDR at 242.1875 MHz | at least 56 dBc | 66.2 dBc | 66.0 dBc | ff_hot | channel_nyq | met |
+| held-sample gain, 23.4375 MHz | 0.8 to 1.0 | 0.904 | | tt only | channel_low | met |
+| power, clock running | at most 9 mW | 4.12 mW | | tt only | channel_low | met |
+| hold settling, mid-hold to sub-ADC point | at most 1 mV | 0.88 mV | 1.57 mV | ss_hot | channel_nyq | open at ss_hot |
+| track bandwidth, source to loaded output | at least 1.2 GHz | 1.66 GHz | 1.48 GHz | ss_hot | track_bw | met |
+| track peaking | at most 1 dB | 0 dB | 0 dB | every corner | track_bw | met |
+| hold feedthrough at 242.1875 MHz | at most -50 dB | -86.1 dB | -84.4 dB | ff_hot | feedthrough | met |
+| output noise, 1 MHz to 5 GHz (.noise estimate) | at most 400 uVrms | 213 uVrms | 234 uVrms | tt, 85 C | noise | met |
+| device stress margin, switches, dummies and followers | at least 0 mV | -2.8 mV | -18.7 mV | ss_cold | channel_nyq | open |
+| device stress margin, every device of the channel | at least 0 mV | -118 mV | -124 mV | ss_cold | channel_nyq | open |
+| SFDR at 242.1875 MHz, stretch | at least 60 dBc | 66.2 dBc | 66.0 dBc | ff_hot | channel_nyq | met |
+| offset sigma, 20 mismatch samples, stretch | at most 5 mV | 2.57 mV | | tt only | offset | met |
+| model SFDR against the transistors | within 3 dB | | | | model | not built |
+
+The project's own rows, from the design review, hold at every corner: clock gaps of at
+least 54 ps (clkgen), Mn's least current at 0.67 of its bias (follower), Mp's gate
+capacitance at most 141 fF (follower), the switch's own stress margin at least 1.7 mV and
+its gate in hold at most 44 mV (bootswitch), Mi and Mk headroom of at least 80 mV and
+15 mV (channel_nyq), and the noise bench's Vgs error at most 0.5 mV (noise). The switch
+Vgs at the sampling instant stays between 1.02 V (ss_cold) and 1.12 V (ff_hot), at least
+0.87 VDD.
+
+The stress rows are open because the clock generator's edges overshoot the rails (its
+internal nodes by 155 to 175 mV, its outputs by about 50 mV), which carries onto the gate
+of the switch's pull-down. Hold settling at ss_hot is open because the follower settles
+with a time constant near 110 ps there. doc/failures.rst gives both, with the attempts
+made. The offset figure is pessimistic: Mi and Mk are drawn as m copies of one unit, and
+copies made with m share one mismatch draw.
 
 ## Ports
 
@@ -38,8 +74,11 @@ RESULTS_TABLE
 
 With pd low the channel samples from power-up. The power-down controller, which will
 sequence pd and raise a ready output, is not built yet. Until it is, a user that powers
-down must allow the bias lines about 20 ns after pd falls (follower bench, tt and
-ss_cold, no wire load on the lines) before taking samples.
+down must allow the bias lines about 20 ns after pd falls (follower bench, 16 to 19 ns at
+tt and ss_cold with no wire load on the lines) before taking samples. The controller must
+wake in order from any state its flip-flops take at power-up with pd tied low, so it will
+have a reset input, or pd must be held high until the supply is valid, and its unused
+states will return to power-down.
 
 ## Cells
 
@@ -87,7 +126,14 @@ wants a coherent record, with the number of cycles a whole number prime to the r
 length, and it fails with a clear error on a non-coherent, empty or garbled record, as
 does the bench that fed it.
 
-TIMING_NOTE
+A channel_nyq run at tt, timed with `/usr/bin/time signoff sim signoff/haylock.toml
+channel_nyq --corner tt` on this project's 8-core machine, takes 1.6 core-minutes (97.8 s
+of CPU time, one ngspice thread) against the budget of 4. The same run with the maximum
+step halved to 2.5 ps took 2.2 core-minutes and moved SFDR from 66.20 to 66.25 dBc
+(0.05 dB), hold settling from 0.882 to 0.880 mV, and the core stress margin from -2.8 to
+-3.9 mV, since the finer step catches more of the clock generator's overshoot. In a whole
+`signoff run` on 8 cores, the spec check took 192 s and the planted fault 16 s of wall
+time.
 
 ## Running
 
