@@ -44,8 +44,11 @@ named in the last column.
      - Every device capacitance on sp, out and d is in the schematic with its junction
        areas. Mn is at L 0.5 um in moderate inversion.
      - track_bw at every corner, rows bandwidth and stability: met, at least 1.48 GHz
-       (ss_hot) with no peaking. The follower bench prints Mp's gate capacitance and the
-       follower's input capacitance. The nodes' capacitances are not printed one by one.
+       (ss_hot) with no peaking. track_bw also prints the capacitance that each follower
+       device puts on the output (intrinsic, overlap and junction terms). At ss_hot Mi
+       gives 116 fF, most of it overlap to vbp, Mp 94 fF and Mn 253 fF, of which 166 fF is
+       Cgs to d, which follows the output. The follower bench prints Mp's gate
+       capacitance and the follower's input capacitance.
    * - R4
      - A large Mp drags the floating sample while the follower recovers in hold.
      - high

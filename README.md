@@ -106,7 +106,7 @@ feedthrough dummy, which the device model lacks.
 |---|---|---|
 | channel_low | whole channel, 23.4375 MHz, 64 held samples | sfdr_dbc, gain, power_mw |
 | channel_nyq | whole channel, 242.1875 MHz, 64 held samples | sfdr_dbc, gain, hold_settle_mv, stress margins, Mi and Mk headroom, Mn's current range, switch Vgs range |
-| track_bw | clock parked in track after one cycle, nine coherent 4 mV tones from 0.1 to 6 GHz | bw_ghz, peaking_db |
+| track_bw | clock parked in track after one cycle, nine coherent 4 mV tones from 0.1 to 6 GHz | bw_ghz, peaking_db, each follower device's capacitance on the output |
 | feedthrough | clock parked in hold, full-scale 242.1875 MHz | ft_db |
 | noise | .noise in track, each boosted gate tied through a noiseless 1 Mohm to its transient value | vn_uvrms, vgs_error_mv |
 | offset | zero differential input, four held samples, 20 mismatch samples | offset_mv |
