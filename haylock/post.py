@@ -141,6 +141,8 @@ def main(argv=None):
         {"channel": channel, "response": response}[arguments.command](arguments, folder, vdd)
     except (spectrum.RecordError, tones.ToneError, waveform.WaveformError, raw.RawError, stress.NetlistError, OSError) as error:
         sys.exit(f"error: {error}")
+    except KeyError as error:
+        sys.exit(f"error: the run's data holds no vector {error}")
 
 
 if __name__ == "__main__":

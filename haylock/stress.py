@@ -99,8 +99,8 @@ def _expand(library, words, prefix, nets, found, depth):
     inner = dict(zip(ports, outer))
     for element in body:
         if element[0].lower().startswith("x"):
-            local = {node.lower(): inner.get(node.lower(), f"{path}.{node.lower()}")
-                     for node in element[1:-1] if "=" not in node}
+            terminals = [node.lower() for node in element[1:] if "=" not in node][:-1]
+            local = {node: inner.get(node, f"{path}.{node}") for node in terminals}
             local["0"] = "0"
             _expand(library, element, path + ".", local, found, depth + 1)
 

@@ -72,3 +72,12 @@ def test_channel_post_fails_on_a_missing_file(tmp_path):
     done = run_post(tmp_path, "channel", "--fin", str(FIN))
     assert done.returncode != 0
     assert "can't read" in done.stderr
+
+
+def test_channel_post_fails_on_a_missing_vector(tmp_path):
+    path = write_channel(tmp_path)
+    text = path.read_text().replace("v(srcp)", "v(other)", 1)
+    path.write_text(text)
+    done = run_post(tmp_path, "channel", "--fin", str(FIN))
+    assert done.returncode != 0
+    assert "no vector" in done.stderr
