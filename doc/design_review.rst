@@ -27,7 +27,10 @@ named in the last column.
      - Bootswitch bench, row switch_stress, 1 ps steps across the edge at 0.5 Vpp and 10%
        over range, every corner: met, least margin 1.7 mV at ss_cold. In the channel the
        stress row is open, because the clock generator's trkb overshoot reaches the gate
-       of the switch's pull-down (-2.8 mV at tt, -18.7 mV at ss_cold).
+       of the switch's pull-down (-2.8 mV at tt, -18.7 mV at ss_cold). The powerdown
+       bench asserts pd in mid-track with the input at the top of its range and releases
+       it in mid-hold. Its row powerdown_stress is open too (-6.6 mV at tt, at the first
+       track edge after pd falls).
    * - R2
      - A pass PMOS gated straight from the bottom plate is on through hold, fights the
        pull-down and leaves the switch gate at 0.3 to 0.6 V.

@@ -53,11 +53,10 @@ def channel(arguments, folder, vdd):
         internals(folder, vdd, edges, arguments.stress)
 
 
-def internals(folder, vdd, edges, instance):
-    """Device stress, follower headroom, Mn's current, the switch's Vgs and the held node over the record."""
+def margins(folder, vdd, start, instance):
+    """Stress margins from stress.raw after start: the core's devices, then every device of the channel."""
     data = raw.read(os.path.join(folder, "stress.raw"))
     time = data["time"]
-    start = edges[0]
     record = time >= start
     netlist = "\n".join(open(os.path.join(folder, name)).read() for name in ("cells.spice", "run.sp"))
     voltages = {name: column[record] for name, column in data.items()}
@@ -70,6 +69,14 @@ def internals(folder, vdd, edges, instance):
         print(f"stress_margin{suffix}_mv = {1e3 * (vdd + 0.05 - found.volts):.3f}")
         print(f"# worst device{suffix} {found.device}, {found.terminals}, {found.volts:.4f} V at {found.time * 1e9:.4f} ns",
               file=sys.stderr)
+    return data, record
+
+
+def internals(folder, vdd, edges, instance):
+    """Device stress, follower headroom, Mn's current, the switch's Vgs and the held node over the record."""
+    start = edges[0]
+    data, record = margins(folder, vdd, start, instance)
+    time = data["time"]
 
     def quantity(side, device, name):
         kind = "nmos" if device in ("mn", "mk") else "pmos"
@@ -101,6 +108,10 @@ def internals(folder, vdd, edges, instance):
     print(f"sample_settle_mv = {1e3 * np.max(np.abs(drift)):.5f}")
 
 
+def powerdown(arguments, folder, vdd):
+    margins(folder, vdd, arguments.start, arguments.instance)
+
+
 def response(arguments, folder, vdd):
     data = waveform.read(os.path.join(folder, arguments.data))
     time = data["time"]
@@ -125,6 +136,9 @@ def main(argv=None):
     held.add_argument("--samples", type=int, default=64)
     held.add_argument("--data", default="channel.dat")
     held.add_argument("--stress", metavar="INSTANCE", help="also read stress.raw for device stress and headroom below it")
+    down = commands.add_parser("stress", help="device stress margins over a whole run from stress.raw")
+    down.add_argument("--instance", required=True)
+    down.add_argument("--start", type=float, default=0.0, help="seconds of start-up to leave out")
     tone = commands.add_parser("response", help="bandwidth and peaking, or feedthrough, from coherent tones")
     tone.add_argument("figure", choices=["bandwidth", "feedthrough"])
     tone.add_argument("--tones", type=float, nargs="+", required=True)
@@ -138,7 +152,7 @@ def main(argv=None):
     except (KeyError, ValueError):
         sys.exit("error: SIGNOFF_VDD must give the corner's supply in volts")
     try:
-        {"channel": channel, "response": response}[arguments.command](arguments, folder, vdd)
+        {"channel": channel, "stress": powerdown, "response": response}[arguments.command](arguments, folder, vdd)
     except (spectrum.RecordError, tones.ToneError, waveform.WaveformError, raw.RawError, stress.NetlistError, OSError) as error:
         sys.exit(f"error: {error}")
     except KeyError as error:

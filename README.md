@@ -42,6 +42,7 @@ yet and stand in signoff/pending.
 | output noise, 1 MHz to 5 GHz (.noise estimate) | at most 400 uVrms | 213 uVrms | 234 uVrms | tt, 85 C | noise | met |
 | device stress margin, switches, dummies and followers | at least 0 mV | -2.8 mV | -18.7 mV | ss_cold | channel_nyq | open |
 | device stress margin, every device of the channel | at least 0 mV | -118 mV | -124 mV | ss_cold | channel_nyq | open |
+| device stress margin, pd in mid-track and out in mid-hold (own row) | at least 0 mV | -6.6 mV | -18.7 mV | ss_cold | powerdown | open |
 | SFDR at 242.1875 MHz, stretch | at least 60 dBc | 66.2 dBc | 66.0 dBc | ff_hot | channel_nyq | met |
 | offset sigma, 20 mismatch samples, stretch | at most 5 mV | 2.57 mV | | tt only | offset | met |
 | model SFDR against the transistors | within 3 dB | | | | model | not built |
@@ -113,6 +114,7 @@ feedthrough dummy, which the device model lacks.
 | bootswitch | one switch with its load, clock phases from sources | stress, gate in hold, Vgs, Ron, pedestal, droop |
 | clkgen | the clock generator on 250 fF loads | gaps, delay, skews, edges, power, pd state |
 | follower | bias cell and both followers | gain, distortion, headroom, Mn's current, Mp's gate capacitance, noise, wake-up |
+| powerdown | whole channel from zero, pd asserted in mid-track at full-scale input and released in mid-hold | core and whole-channel stress margins |
 
 Every bench feeds its signals through 50 ohm and the clock through 50 ohm with 30 ps
 edges, and loads each output with 170 fF (150 fF plus a 20 fF wire estimate). Channel
