@@ -1,27 +1,15 @@
 Haylock hold-mode feedthrough at 242.1875 MHz
 
-.include ../spice/haylock.spice
-.include ../build/netlist/th_core.spice
-.include ../build/netlist/clkgen.spice
-.include ../build/netlist/bias.spice
+.include dut.inc
 
-vvdd vdd 0 {vdd}
-iref vdd iref 100u
 vpd pd 0 0
 
 * Tracks for 1 ns, then parked in hold
 vclk clksrc 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)
-rclk clksrc clk 50
 
 * full scale, 0.5 Vpp differential
 vsrcp srcp 0 sin(0.2 0.125 242.1875meg)
 vsrcn srcn 0 sin(0.2 -0.125 242.1875meg)
-rsrcp srcp vinp 50
-rsrcn srcn vinn 50
-
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
-cloadp outp 0 170f
-cloadn outn 0 170f
 
 .control
 save v(outp) v(outn) v(srcp) v(srcn)

@@ -1,27 +1,15 @@
 Haylock output noise in track, .noise from the transient's switch state
 
-.include ../spice/haylock.spice
-.include ../build/netlist/th_core.spice
-.include ../build/netlist/clkgen.spice
-.include ../build/netlist/bias.spice
+.include dut.inc
 
-vvdd vdd 0 {vdd}
-iref vdd iref 100u
 vpd pd 0 0
 
 * One full cycle, then parked in track. Its value at time 0 is track, so the
 * operating point below is in track too.
 vclk clksrc 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 2n 0 2.03n {vdd})
-rclk clksrc clk 50
 
 vsrcp srcp 0 dc 0.2 ac 1
 vsrcn srcn 0 dc 0.2
-rsrcp srcp vinp 50
-rsrcn srcn vinn 50
-
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
-cloadp outp 0 170f
-cloadn outn 0 170f
 
 * The boosted gates have no DC path in track. Each is tied through a noiseless 1 Mohm
 * to the value that the transient reached; the tie's pole sits near 100 kHz, below the band.

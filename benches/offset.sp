@@ -1,25 +1,13 @@
 Haylock differential offset, zero input, four held samples
 
-.include ../spice/haylock.spice
-.include ../build/netlist/th_core.spice
-.include ../build/netlist/clkgen.spice
-.include ../build/netlist/bias.spice
+.include dut.inc
 
-vvdd vdd 0 {vdd}
-iref vdd iref 100u
 vpd pd 0 0
 
 vclk clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
-rclk clksrc clk 50
 
 vsrcp srcp 0 0.2
 vsrcn srcn 0 0.2
-rsrcp srcp vinp 50
-rsrcn srcn vinn 50
-
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
-cloadp outp 0 170f
-cloadn outn 0 170f
 
 * held samples at the sub-ADC instant, 0.95 ns after the falling edges at 11.515 to 17.515 ns
 .control

@@ -1,12 +1,6 @@
 Haylock power-down asserted in mid-track and released in hold
 
-.include ../spice/haylock.spice
-.include ../build/netlist/th_core.spice
-.include ../build/netlist/clkgen.spice
-.include ../build/netlist/bias.spice
-
-vvdd vdd 0 {vdd}
-iref vdd iref 100u
+.include dut.inc
 
 * The run starts from zero (an operating point of the boosted nodes is fragile), so pd
 * waits 30 ns for the bias lines. It rises in mid-track at 31 ns and falls in mid-hold
@@ -15,17 +9,10 @@ vpd pdsrc 0 pwl(0 0 31.0n 0 31.03n {vdd} 52.0n {vdd} 52.03n 0)
 rpd pdsrc pd 50
 
 vclk clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
-rclk clksrc clk 50
 
 * full-scale input, the p side at its top when pd rises
 vsrcp srcp 0 sin(0.2 0.125 242.1875meg 0 0 -92.8)
 vsrcn srcn 0 sin(0.2 -0.125 242.1875meg 0 0 -92.8)
-rsrcp srcp vinp 50
-rsrcn srcn vinn 50
-
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
-cloadp outp 0 170f
-cloadn outn 0 170f
 
 .control
 save all

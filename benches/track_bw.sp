@@ -1,29 +1,17 @@
 Haylock track-mode bandwidth from coherent tones
 
-.include ../spice/haylock.spice
-.include ../build/netlist/th_core.spice
-.include ../build/netlist/clkgen.spice
-.include ../build/netlist/bias.spice
+.include dut.inc
 
-vvdd vdd 0 {vdd}
-iref vdd iref 100u
 vpd pd 0 0
 
 * One full cycle, then parked in track
 vclk clksrc 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 2n 0 2.03n {vdd})
-rclk clksrc clk 50
 
 * Nine tones of 4 mV a side, each a whole number of cycles in the last 10 ns
 bsrcp srcp 0 v = 0.2 + 4m*(sin(2*pi*0.1g*time) + sin(2*pi*0.5g*time) + sin(2*pi*1.0g*time) + sin(2*pi*1.3g*time)
 + + sin(2*pi*1.6g*time) + sin(2*pi*2.0g*time) + sin(2*pi*3.0g*time) + sin(2*pi*4.0g*time) + sin(2*pi*6.0g*time))
 bsrcn srcn 0 v = 0.2 - 4m*(sin(2*pi*0.1g*time) + sin(2*pi*0.5g*time) + sin(2*pi*1.0g*time) + sin(2*pi*1.3g*time)
 + + sin(2*pi*1.6g*time) + sin(2*pi*2.0g*time) + sin(2*pi*3.0g*time) + sin(2*pi*4.0g*time) + sin(2*pi*6.0g*time))
-rsrcp srcp vinp 50
-rsrcn srcn vinn 50
-
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
-cloadp outp 0 170f
-cloadn outn 0 170f
 
 .control
 save v(outp) v(outn) v(srcp) v(srcn)
