@@ -124,3 +124,19 @@ with the feedthrough dummies on either side, and the feedthrough row could not t
 wrong dummy from a right one. A 2 fF drain-source fringe estimate of the interleaved
 fingers of each switch and each dummy is now in th_core's wire-load list. With it the row
 reads -86 dB with the dummies cross-coupled and -44 dB with them on their own side.
+
+Noise operating point off by 13 mV at 85 C
+------------------------------------------
+The noise bench ties each boosted gate through a noiseless 1 Mohm to the voltage that the
+transient reached. At 85 C the leakage of the gate's devices through the tie left the
+operating-point Vgs 13 mV from the transient's, over the 10 mV that the bench allows
+(noise bench, tt, 85 C). The tie's source is now corrected once by the error of a first
+operating point, and the error is 0.5 mV.
+
+Operating point of the whole channel at ss_cold
+-----------------------------------------------
+The boosted nodes have no DC path, so ngspice's operating point of the channel converges
+only through its transient fallback, and with the power-down sequence at ss_cold it did
+not converge at all (powerdown bench). That bench now starts from zero with uic and waits
+30 ns for the bias lines before pd is asserted. The other channel benches still start
+from the fallback operating point, which signoff notes in its output.
