@@ -59,8 +59,8 @@ The stress rows are open because the clock generator's edges overshoot the rails
 internal nodes by 155 to 175 mV, its outputs by about 50 mV), which carries onto the gate
 of the switch's pull-down. Hold settling at ss_hot is open because the follower settles
 with a time constant near 110 ps there. doc/failures.rst gives both, with the attempts
-made. The offset figure is pessimistic: Mi and Mk are drawn as m copies of one unit, and
-copies made with m share one mismatch draw.
+made. Mi and Mk are drawn as m copies of one unit, and copies made with m share one mismatch
+draw, so the offset figure does not yet see their units as separate devices.
 
 ## Ports
 
