@@ -17,11 +17,16 @@ rhldb hldb_src hldb 100
 vsig sig 0 sin(0.2 0.125 250meg 0 0 -1.8)
 rsig sig vin 50
 
-* switch under test with the sampling node load
-x vin vs trk trkb hld hldb vdd 0 bootswitch
+* sampling node load: Cs, the buffer's input and the half-size charge dummy
+.subckt sampling_load vs dummy_gate
 xcs vs 0 cap_cmim w=17.3u l=17.3u m=1
 xcbuf vs 0 cap_cmim w=9.3u l=9.3u m=1
-xdummy vs hld vs 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xdummy vs dummy_gate vs 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+.ends
+
+* switch under test with the sampling node load
+x vin vs trk trkb hld hldb vdd 0 bootswitch
+xload vs hld sampling_load
 
 * Ron test current, second track phase, dc runs only
 iron 0 vs pulse(0 0 2.55n 20p 20p 0.3n 100n)
@@ -32,24 +37,16 @@ vhigh high 0 {vdd}
 vsigp sigp 0 0.2
 rsigp sigp vinp 50
 xpark vinp vsp 0 high high 0 vddp 0 bootswitch
-xcsp vsp 0 cap_cmim w=17.3u l=17.3u m=1
-xcbufp vsp 0 cap_cmim w=9.3u l=9.3u m=1
-xdummyp vsp high vsp 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xloadp vsp high sampling_load
 
 * droop copies, held node started at 15, 60 and 150 mV, input at 0.2 V
 vddh vddh 0 {vdd}
 xd1 vinp vsd1 0 high high 0 vddh 0 bootswitch
-xcsd1 vsd1 0 cap_cmim w=17.3u l=17.3u m=1
-xcbufd1 vsd1 0 cap_cmim w=9.3u l=9.3u m=1
-xdummyd1 vsd1 high vsd1 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xloadd1 vsd1 high sampling_load
 xd2 vinp vsd2 0 high high 0 vddh 0 bootswitch
-xcsd2 vsd2 0 cap_cmim w=17.3u l=17.3u m=1
-xcbufd2 vsd2 0 cap_cmim w=9.3u l=9.3u m=1
-xdummyd2 vsd2 high vsd2 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xloadd2 vsd2 high sampling_load
 xd3 vinp vsd3 0 high high 0 vddh 0 bootswitch
-xcsd3 vsd3 0 cap_cmim w=17.3u l=17.3u m=1
-xcbufd3 vsd3 0 cap_cmim w=9.3u l=9.3u m=1
-xdummyd3 vsd3 high vsd3 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xloadd3 vsd3 high sampling_load
 .ic v(vs)=0.2 v(vsd1)=0.015 v(vsd2)=0.06 v(vsd3)=0.15
 
 .control

@@ -22,22 +22,16 @@ chldb hldb 0 250f
 * switch gates and drains that swing 0 to 1.5 V just after each output
 * set ccouple=1a for the bare 250 fF load
 .param ccouple=20f
-eaggtrk aggtrk_src 0 trk 0 {1.5/vdd}
-raggtrk aggtrk_src aggtrk 50
-caggtrk aggtrk 0 1p
-cctrk aggtrk trk {ccouple}
-eaggtrkb aggtrkb_src 0 trkb 0 {1.5/vdd}
-raggtrkb aggtrkb_src aggtrkb 50
-caggtrkb aggtrkb 0 1p
-cctrkb aggtrkb trkb {ccouple}
-eagghld agghld_src 0 hld 0 {1.5/vdd}
-ragghld agghld_src agghld 50
-cagghld agghld 0 1p
-cchld agghld hld {ccouple}
-eagghldb agghldb_src 0 hldb 0 {1.5/vdd}
-ragghldb agghldb_src agghldb 50
-cagghldb agghldb 0 1p
-cchldb agghldb hldb {ccouple}
+.subckt aggressor victim
+eagg src 0 victim 0 {1.5/vdd}
+ragg src node 50
+cagg node 0 1p
+ccouple node victim {ccouple}
+.ends
+xaggtrk trk aggressor
+xaggtrkb trkb aggressor
+xagghld hld aggressor
+xagghldb hldb aggressor
 
 .tran 1p 38n
 
