@@ -12,7 +12,7 @@ xftp sn vss vinp vss sg13_lv_nmos w=40u l=0.15u ng=8 m=1 as=9.1p ad=7.6p ps=53.6
 xftn sp vss vinn vss sg13_lv_nmos w=40u l=0.15u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * Half-size charge dummies turn on as the switch turns off and take back most of its
-* channel charge, so the common-mode pedestal stays near 15 mV.
+* channel charge, so the common-mode pedestal stays near 10 mV.
 * They are gated by hld, not trkb, because trkb rises before g has fallen far enough
 * and the dummy then draws its charge from the input through the switch.
 xcdp sp hld sp vss sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
