@@ -54,7 +54,7 @@ def channel(arguments, folder, vdd):
 
 
 def margins(folder, vdd, start, instance):
-    """Stress margins from stress.raw after start: the core's devices, then every device of the channel."""
+    """Stress margins from stress.raw after start: every device of the channel, then the core's alone."""
     data = raw.read(os.path.join(folder, "stress.raw"))
     time = data["time"]
     record = time >= start
@@ -62,9 +62,7 @@ def margins(folder, vdd, start, instance):
     voltages = {name: column[record] for name, column in data.items()}
     every = stress.devices(netlist, instance)
     core = [device for device in every if device.path.startswith(f"{instance}.xcore.")]
-    # The switch, dummy and follower devices are the stress row's own; the whole channel
-    # with its clock generator and bias cell is printed beside them.
-    for suffix, group in (("", core), ("_all", every)):
+    for suffix, group in (("", every), ("_core", core)):
         found = stress.worst(group, voltages, time[record])
         print(f"stress_margin{suffix}_mv = {1e3 * (vdd + 0.05 - found.volts):.3f}")
         print(f"# worst device{suffix} {found.device}, {found.terminals}, {found.volts:.4f} V at {found.time * 1e9:.4f} ns",
