@@ -30,10 +30,21 @@ signoff: netlists
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; done; exit $$status
 
-# The whole channel at the typical corner, with its figures
+# The whole channel at the typical corner, both benches at once. signoff sim exits 1 for
+# a missed row too, so a run counts as failed only where a row was not measured.
+CHANNEL_BENCHES := channel_low channel_nyq
+
 channel: netlists
-	signoff sim signoff/haylock.toml channel_low --corner tt
-	signoff sim signoff/haylock.toml channel_nyq --corner tt
+	@mkdir -p build/channel
+	@for bench in $(CHANNEL_BENCHES); do \
+		signoff sim signoff/haylock.toml $$bench --corner tt > build/channel/$$bench.log 2>&1 & done; wait
+	@status=0; for bench in $(CHANNEL_BENCHES); do \
+		log=build/channel/$$bench.log; cat $$log; \
+		grep -q '^row ' $$log || { echo "$$bench: no row was judged"; status=1; }; \
+		if grep '^row ' $$log | grep -qv ', \(met\|missed\) '; then echo "$$bench: a run failed"; status=1; fi; \
+	done; \
+	echo "missed at tt:"; grep -h '^row .*, missed ' $(CHANNEL_BENCHES:%=build/channel/%.log) || echo "  none"; \
+	exit $$status
 
 check: test signoff
 
