@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists test signoff channel check clean
+.PHONY: all netlists test signoff channel crossings check clean
 
 all: netlists
 
@@ -45,6 +45,19 @@ channel: netlists
 	done; \
 	echo "missed at tt:"; grep -h '^row .*, missed ' $(CHANNEL_BENCHES:%=build/channel/%.log) || echo "  none"; \
 	exit $$status
+
+# Each block's shortest bench at the corner crossings, outside CI: the benches side by
+# side, the corners of each one after another, a log each in build/crossings
+CROSSING_BENCHES := clkgen bootswitch follower core_bw channel_nyq
+CROSSINGS := ff_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+		done ) & done; wait
+	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' build/crossings/*.log
 
 check: test signoff
 
