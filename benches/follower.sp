@@ -24,6 +24,7 @@ cloadn outn 0 170f
 
 .control
 set mp = @n.xfp.xmp.nsg13_lv_pmos
+* first unit of Mi and of Mk
 set mi = @n.xfp.xmi.nsg13_lv_pmos
 set mn = @n.xfp.xmn.nsg13_lv_nmos
 set mk = @n.xfp.xmk.nsg13_lv_nmos
@@ -33,9 +34,13 @@ op
 let follower_ua = -1e6 * i(vddp)
 let bias_ua = -1e6 * i(vddb)
 let bias_power_mw = 1e3 * v(vddb) * -i(vddb)
-let mi_ua = 1e6 * {$mi}[ids]
+let mi_ua = 1e6 * ({$mi}[ids] + @n.xfp.xmi2.nsg13_lv_pmos[ids] + @n.xfp.xmi3.nsg13_lv_pmos[ids]
++ + @n.xfp.xmi4.nsg13_lv_pmos[ids] + @n.xfp.xmi5.nsg13_lv_pmos[ids])
 let mn_ua = 1e6 * {$mn}[ids]
-let mk_ua = 1e6 * {$mk}[ids]
+let mk_ua = 1e6 * ({$mk}[ids] + @n.xfp.xmk2.nsg13_lv_nmos[ids] + @n.xfp.xmk3.nsg13_lv_nmos[ids]
++ + @n.xfp.xmk4.nsg13_lv_nmos[ids] + @n.xfp.xmk5.nsg13_lv_nmos[ids] + @n.xfp.xmk6.nsg13_lv_nmos[ids]
++ + @n.xfp.xmk7.nsg13_lv_nmos[ids] + @n.xfp.xmk8.nsg13_lv_nmos[ids] + @n.xfp.xmk9.nsg13_lv_nmos[ids]
++ + @n.xfp.xmk10.nsg13_lv_nmos[ids])
 let vsg_mp = {$mp}[vgs]
 let gm_mp_ms = 1e3 * {$mp}[gm]
 let vgs_mn = {$mn}[vgs]

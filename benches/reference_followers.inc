@@ -1,0 +1,26 @@
+* Reference followers for the comparison testbench, not cells of the channel. Mi, Mp,
+* Mn and Mk copy the follower cell's sizes and must follow them when it changes. Only
+* nominal figures are read here, so Mk may stand as one device with m.
+
+* plain PMOS follower, drain to ground
+.subckt follower_plain in out vbp vdd vss
+xmi1 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi2 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi3 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi4 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi5 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmp vss in out out sg13_lv_pmos w=120u l=0.13u ng=24 m=1 as=24.3p ad=22.8p ps=139.7u pd=129.1u
+.ends follower_plain
+
+* Cascoded follower: Mp's drain is held at a fixed voltage by the follower cell's own Mn
+* and Mk, with Mn's gate on a fixed level (cas) in place of the output
+.subckt follower_cascoded in out cas vbp vbn vdd vss
+xmi1 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi2 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi3 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi4 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi5 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmp d in out out sg13_lv_pmos w=120u l=0.13u ng=24 m=1 as=24.3p ad=22.8p ps=139.7u pd=129.1u
+xmn vdd cas d vss sg13_lv_nmos w=100u l=0.3u ng=20 m=1 as=20.5p ad=19p ps=118.2u pd=107.6u
+xmk d vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=6 m=10 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+.ends follower_cascoded
