@@ -34,13 +34,18 @@ op
 let follower_ua = -1e6 * i(vddp)
 let bias_ua = -1e6 * i(vddb)
 let bias_power_mw = 1e3 * v(vddb) * -i(vddb)
-let mi_ua = 1e6 * ({$mi}[ids] + @n.xfp.xmi2.nsg13_lv_pmos[ids] + @n.xfp.xmi3.nsg13_lv_pmos[ids]
-+ + @n.xfp.xmi4.nsg13_lv_pmos[ids] + @n.xfp.xmi5.nsg13_lv_pmos[ids])
+* Mi and Mk are drawn as units, so their currents are summed
+let mi_sum = {$mi}[ids]
+foreach unit 2 3 4 5
+  let mi_sum = mi_sum + @n.xfp.xmi{$unit}.nsg13_lv_pmos[ids]
+end
+let mk_sum = {$mk}[ids]
+foreach unit 2 3 4 5 6 7 8 9 10 11 12
+  let mk_sum = mk_sum + @n.xfp.xmk{$unit}.nsg13_lv_nmos[ids]
+end
+let mi_ua = 1e6 * mi_sum
 let mn_ua = 1e6 * {$mn}[ids]
-let mk_ua = 1e6 * ({$mk}[ids] + @n.xfp.xmk2.nsg13_lv_nmos[ids] + @n.xfp.xmk3.nsg13_lv_nmos[ids]
-+ + @n.xfp.xmk4.nsg13_lv_nmos[ids] + @n.xfp.xmk5.nsg13_lv_nmos[ids] + @n.xfp.xmk6.nsg13_lv_nmos[ids]
-+ + @n.xfp.xmk7.nsg13_lv_nmos[ids] + @n.xfp.xmk8.nsg13_lv_nmos[ids] + @n.xfp.xmk9.nsg13_lv_nmos[ids]
-+ + @n.xfp.xmk10.nsg13_lv_nmos[ids])
+let mk_ua = 1e6 * mk_sum
 let vsg_mp = {$mp}[vgs]
 let gm_mp_ms = 1e3 * {$mp}[gm]
 let vgs_mn = {$mn}[vgs]

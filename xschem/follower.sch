@@ -5,181 +5,220 @@ V {}
 S {}
 E {}
 C {devices/ipin.sym} -100 -140 0 0 {name=p1 lab=in}
-C {devices/opin.sym} 800 -230 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 1380 -230 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} -100 -300 0 0 {name=p3 lab=vbp}
 C {devices/ipin.sym} -100 100 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -100 -360 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -100 160 0 0 {name=p6 lab=vss}
-T {current source} -20 -440 0 0 0.3 0.3 {}
-T {Five units of the bias cell's 100 uA PMOS. L 0.3 um keeps the output
-conductance low at the top of the range, where Vsd falls to 0.19 V at ss_cold.} -20 -410 0 0 0.2 0.2 {}
+T {current source} -20 -470 0 0 0.3 0.3 {}
+T {Five units of the bias cell's 100 uA PMOS, so the mirror ratio holds at every corner.
+L 0.3 um keeps the output conductance low at the top of the range, where Vsd falls
+to 0.19 V at ss_cold.} -20 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mi l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.1p ad=7.6p ps=53.64u pd=43.04u}
 N 20 -330 20 -360 {lab=vdd}
 N 20 -270 20 -230 {lab=out}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=lb1 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -300 0 0 {name=Mi2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+N 20 -300 100 -300 {lab=vdd}
+C {devices/lab_pin.sym} 100 -300 0 1 {name=lib1 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -300 0 0 {name=Mi2 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.1p ad=7.6p ps=53.64u pd=43.04u}
-N 160 -330 160 -360 {lab=vdd}
-N 160 -270 160 -230 {lab=out}
-C {devices/lab_pin.sym} 160 -300 0 1 {name=lb2 lab=vdd}
-C {devices/lab_pin.sym} 120 -300 0 0 {name=lg2 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -300 0 0 {name=Mi3 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+N 240 -330 240 -360 {lab=vdd}
+N 240 -270 240 -230 {lab=out}
+N 240 -300 320 -300 {lab=vdd}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=lib2 lab=vdd}
+C {devices/lab_pin.sym} 200 -300 0 0 {name=lig2 lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -300 0 0 {name=Mi3 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.1p ad=7.6p ps=53.64u pd=43.04u}
-N 300 -330 300 -360 {lab=vdd}
-N 300 -270 300 -230 {lab=out}
-C {devices/lab_pin.sym} 300 -300 0 1 {name=lb3 lab=vdd}
-C {devices/lab_pin.sym} 260 -300 0 0 {name=lg3 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -300 0 0 {name=Mi4 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+N 460 -330 460 -360 {lab=vdd}
+N 460 -270 460 -230 {lab=out}
+N 460 -300 540 -300 {lab=vdd}
+C {devices/lab_pin.sym} 540 -300 0 1 {name=lib3 lab=vdd}
+C {devices/lab_pin.sym} 420 -300 0 0 {name=lig3 lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -300 0 0 {name=Mi4 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.1p ad=7.6p ps=53.64u pd=43.04u}
-N 440 -330 440 -360 {lab=vdd}
-N 440 -270 440 -230 {lab=out}
-C {devices/lab_pin.sym} 440 -300 0 1 {name=lb4 lab=vdd}
-C {devices/lab_pin.sym} 400 -300 0 0 {name=lg4 lab=vbp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=Mi5 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+N 680 -330 680 -360 {lab=vdd}
+N 680 -270 680 -230 {lab=out}
+N 680 -300 760 -300 {lab=vdd}
+C {devices/lab_pin.sym} 760 -300 0 1 {name=lib4 lab=vdd}
+C {devices/lab_pin.sym} 640 -300 0 0 {name=lig4 lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -300 0 0 {name=Mi5 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=9.1p ad=7.6p ps=53.64u pd=43.04u}
-N 580 -330 580 -360 {lab=vdd}
-N 580 -270 580 -230 {lab=out}
-C {devices/lab_pin.sym} 580 -300 0 1 {name=lb5 lab=vdd}
-C {devices/lab_pin.sym} 540 -300 0 0 {name=lg5 lab=vbp}
+N 900 -330 900 -360 {lab=vdd}
+N 900 -270 900 -230 {lab=out}
+N 900 -300 980 -300 {lab=vdd}
+C {devices/lab_pin.sym} 980 -300 0 1 {name=lib5 lab=vdd}
+C {devices/lab_pin.sym} 860 -300 0 0 {name=lig5 lab=vbp}
 N -100 -300 -20 -300 {lab=vbp}
 N -100 -360 20 -360 {lab=vdd}
-N 20 -360 160 -360 {lab=vdd}
-N 160 -360 300 -360 {lab=vdd}
-N 300 -360 440 -360 {lab=vdd}
-N 440 -360 580 -360 {lab=vdd}
-N 20 -230 160 -230 {lab=out}
-N 160 -230 300 -230 {lab=out}
-N 300 -230 440 -230 {lab=out}
-N 440 -230 580 -230 {lab=out}
-N 580 -230 640 -230 {lab=out}
-N 640 -230 800 -230 {lab=out}
-T {follower} 210 -200 0 0 0.3 0.3 {}
+N 20 -360 240 -360 {lab=vdd}
+N 240 -360 460 -360 {lab=vdd}
+N 460 -360 680 -360 {lab=vdd}
+N 680 -360 900 -360 {lab=vdd}
+N 20 -230 240 -230 {lab=out}
+N 240 -230 460 -230 {lab=out}
+N 460 -230 680 -230 {lab=out}
+N 680 -230 900 -230 {lab=out}
+N 900 -230 1060 -230 {lab=out}
+N 1060 -230 1380 -230 {lab=out}
+T {follower} 350 -190 0 0 0.3 0.3 {}
 T {Widest that keeps its gate capacitance
 under Cs/3, for the lowest Vsg and the most
-headroom left to Mi. Well on its source.} 210 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -140 0 0 {name=Mp l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
+headroom left to Mi. Well on its source.} 350 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -140 0 0 {name=Mp l=0.13u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=24.3p ad=22.8p ps=139.7u pd=129.1u}
-N -100 -140 120 -140 {lab=in}
-N 160 -170 160 -200 {lab=out}
-N 160 -200 160 -230 {lab=out}
-N 160 -140 190 -140 {lab=out}
-N 190 -140 190 -200 {lab=out}
-N 190 -200 160 -200 {lab=out}
-N 160 -110 160 40 {lab=d}
-C {devices/lab_pin.sym} 160 0 0 0 {name=ld lab=d}
-T {drain bootstrap} 760 -180 0 0 0.3 0.3 {}
-T {L 0.3 um: its gate capacitance is most of the load
-on d, and at 0.5 um the d loop left a 140 ps tail in
-hold. W 100 um keeps Vgs low enough for Mk's
-headroom at ff_hot. Its 500 uA is ten times the
-output's peak C dv/dt at full scale.} 760 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -110 0 0 {name=Mn l=0.3u w=100u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X
+N -100 -140 200 -140 {lab=in}
+N 240 -170 240 -200 {lab=out}
+N 240 -200 240 -230 {lab=out}
+N 240 -140 320 -140 {lab=out}
+N 320 -140 320 -200 {lab=out}
+N 320 -200 240 -200 {lab=out}
+N 240 -110 240 0 {lab=d}
+N 240 0 240 40 {lab=d}
+C {devices/lab_pin.sym} 240 0 0 0 {name=ld lab=d}
+T {drain bootstrap} 1280 -190 0 0 0.3 0.3 {}
+T {L 0.3 um because its gate capacitance is most
+of the load on d. At 0.5 um the d loop left a
+140 ps tail in hold. W 160 um keeps Vgs low
+enough for Mk's headroom at ff_hot, and its
+700 uA is over ten times the output's peak
+C dv/dt at full scale.} 1280 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -110 0 0 {name=Mn l=0.3u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=20.5p ad=19p ps=118.2u pd=107.6u}
-N 640 -230 640 -110 {lab=out}
-N 640 -110 680 -110 {lab=out}
-N 720 -140 720 -170 {lab=vdd}
-C {devices/lab_pin.sym} 720 -170 0 1 {name=lnd lab=vdd}
-C {devices/lab_pin.sym} 720 -110 0 1 {name=lnb lab=vss}
-N 720 -80 720 40 {lab=d}
+as=31.9p ad=30.4p ps=182.8u pd=172.2u}
+N 1060 -230 1060 -110 {lab=out}
+N 1060 -110 1100 -110 {lab=out}
+N 1140 -140 1140 -170 {lab=vdd}
+C {devices/lab_pin.sym} 1140 -170 0 1 {name=lnd lab=vdd}
+N 1140 -110 1220 -110 {lab=vss}
+C {devices/lab_pin.sym} 1220 -110 0 1 {name=lnb lab=vss}
+N 1140 -80 1140 40 {lab=d}
 T {sink} -20 200 0 0 0.3 0.3 {}
-T {Ten units of the bias cell's 100 uA NMOS, Mi's 500 uA plus 500 uA for Mn.
+T {Twelve units of the bias cell's 100 uA NMOS: Mi's 500 uA plus 700 uA for Mn.
 L 0.5 um as in the bias cell, which the units must match.} -20 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mk l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
 N 20 70 20 40 {lab=d}
 N 20 130 20 160 {lab=vss}
-C {devices/lab_pin.sym} 20 100 0 1 {name=lkb1 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 100 0 0 {name=Mk2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 20 100 90 100 {lab=vss}
+C {devices/lab_pin.sym} 90 100 0 1 {name=lkb1 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 190 100 0 0 {name=Mk2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 140 70 140 40 {lab=d}
-N 140 130 140 160 {lab=vss}
-C {devices/lab_pin.sym} 140 100 0 1 {name=lkb2 lab=vss}
-C {devices/lab_pin.sym} 100 100 0 0 {name=lkg2 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 100 0 0 {name=Mk3 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 210 70 210 40 {lab=d}
+N 210 130 210 160 {lab=vss}
+N 210 100 280 100 {lab=vss}
+C {devices/lab_pin.sym} 280 100 0 1 {name=lkb2 lab=vss}
+C {devices/lab_pin.sym} 170 100 0 0 {name=lkg2 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 100 0 0 {name=Mk3 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 260 70 260 40 {lab=d}
-N 260 130 260 160 {lab=vss}
-C {devices/lab_pin.sym} 260 100 0 1 {name=lkb3 lab=vss}
-C {devices/lab_pin.sym} 220 100 0 0 {name=lkg3 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 100 0 0 {name=Mk4 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 400 70 400 40 {lab=d}
+N 400 130 400 160 {lab=vss}
+N 400 100 470 100 {lab=vss}
+C {devices/lab_pin.sym} 470 100 0 1 {name=lkb3 lab=vss}
+C {devices/lab_pin.sym} 360 100 0 0 {name=lkg3 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 570 100 0 0 {name=Mk4 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 380 70 380 40 {lab=d}
-N 380 130 380 160 {lab=vss}
-C {devices/lab_pin.sym} 380 100 0 1 {name=lkb4 lab=vss}
-C {devices/lab_pin.sym} 340 100 0 0 {name=lkg4 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 100 0 0 {name=Mk5 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 590 70 590 40 {lab=d}
+N 590 130 590 160 {lab=vss}
+N 590 100 660 100 {lab=vss}
+C {devices/lab_pin.sym} 660 100 0 1 {name=lkb4 lab=vss}
+C {devices/lab_pin.sym} 550 100 0 0 {name=lkg4 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 100 0 0 {name=Mk5 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 500 70 500 40 {lab=d}
-N 500 130 500 160 {lab=vss}
-C {devices/lab_pin.sym} 500 100 0 1 {name=lkb5 lab=vss}
-C {devices/lab_pin.sym} 460 100 0 0 {name=lkg5 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=Mk6 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 780 70 780 40 {lab=d}
+N 780 130 780 160 {lab=vss}
+N 780 100 850 100 {lab=vss}
+C {devices/lab_pin.sym} 850 100 0 1 {name=lkb5 lab=vss}
+C {devices/lab_pin.sym} 740 100 0 0 {name=lkg5 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 100 0 0 {name=Mk6 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 620 70 620 40 {lab=d}
-N 620 130 620 160 {lab=vss}
-C {devices/lab_pin.sym} 620 100 0 1 {name=lkb6 lab=vss}
-C {devices/lab_pin.sym} 580 100 0 0 {name=lkg6 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=Mk7 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 970 70 970 40 {lab=d}
+N 970 130 970 160 {lab=vss}
+N 970 100 1040 100 {lab=vss}
+C {devices/lab_pin.sym} 1040 100 0 1 {name=lkb6 lab=vss}
+C {devices/lab_pin.sym} 930 100 0 0 {name=lkg6 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 100 0 0 {name=Mk7 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 740 70 740 40 {lab=d}
-N 740 130 740 160 {lab=vss}
-C {devices/lab_pin.sym} 740 100 0 1 {name=lkb7 lab=vss}
-C {devices/lab_pin.sym} 700 100 0 0 {name=lkg7 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 100 0 0 {name=Mk8 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 1160 70 1160 40 {lab=d}
+N 1160 130 1160 160 {lab=vss}
+N 1160 100 1230 100 {lab=vss}
+C {devices/lab_pin.sym} 1230 100 0 1 {name=lkb7 lab=vss}
+C {devices/lab_pin.sym} 1120 100 0 0 {name=lkg7 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1330 100 0 0 {name=Mk8 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 860 70 860 40 {lab=d}
-N 860 130 860 160 {lab=vss}
-C {devices/lab_pin.sym} 860 100 0 1 {name=lkb8 lab=vss}
-C {devices/lab_pin.sym} 820 100 0 0 {name=lkg8 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 100 0 0 {name=Mk9 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 1350 70 1350 40 {lab=d}
+N 1350 130 1350 160 {lab=vss}
+N 1350 100 1420 100 {lab=vss}
+C {devices/lab_pin.sym} 1420 100 0 1 {name=lkb8 lab=vss}
+C {devices/lab_pin.sym} 1310 100 0 0 {name=lkg8 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 100 0 0 {name=Mk9 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 980 70 980 40 {lab=d}
-N 980 130 980 160 {lab=vss}
-C {devices/lab_pin.sym} 980 100 0 1 {name=lkb9 lab=vss}
-C {devices/lab_pin.sym} 940 100 0 0 {name=lkg9 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=Mk10 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+N 1540 70 1540 40 {lab=d}
+N 1540 130 1540 160 {lab=vss}
+N 1540 100 1610 100 {lab=vss}
+C {devices/lab_pin.sym} 1610 100 0 1 {name=lkb9 lab=vss}
+C {devices/lab_pin.sym} 1500 100 0 0 {name=lkg9 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1710 100 0 0 {name=Mk10 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-N 1100 70 1100 40 {lab=d}
-N 1100 130 1100 160 {lab=vss}
-C {devices/lab_pin.sym} 1100 100 0 1 {name=lkb10 lab=vss}
-C {devices/lab_pin.sym} 1060 100 0 0 {name=lkg10 lab=vbn}
+N 1730 70 1730 40 {lab=d}
+N 1730 130 1730 160 {lab=vss}
+N 1730 100 1800 100 {lab=vss}
+C {devices/lab_pin.sym} 1800 100 0 1 {name=lkb10 lab=vss}
+C {devices/lab_pin.sym} 1690 100 0 0 {name=lkg10 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=Mk11 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+N 1920 70 1920 40 {lab=d}
+N 1920 130 1920 160 {lab=vss}
+N 1920 100 1990 100 {lab=vss}
+C {devices/lab_pin.sym} 1990 100 0 1 {name=lkb11 lab=vss}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=lkg11 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2090 100 0 0 {name=Mk12 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+N 2110 70 2110 40 {lab=d}
+N 2110 130 2110 160 {lab=vss}
+N 2110 100 2180 100 {lab=vss}
+C {devices/lab_pin.sym} 2180 100 0 1 {name=lkb12 lab=vss}
+C {devices/lab_pin.sym} 2070 100 0 0 {name=lkg12 lab=vbn}
 N -100 100 -20 100 {lab=vbn}
-N 20 40 140 40 {lab=d}
-N 140 40 160 40 {lab=d}
-N 160 40 260 40 {lab=d}
-N 260 40 380 40 {lab=d}
-N 380 40 500 40 {lab=d}
-N 500 40 620 40 {lab=d}
-N 620 40 720 40 {lab=d}
-N 720 40 740 40 {lab=d}
-N 740 40 860 40 {lab=d}
-N 860 40 980 40 {lab=d}
-N 980 40 1100 40 {lab=d}
+N 20 40 210 40 {lab=d}
+N 210 40 240 40 {lab=d}
+N 240 40 400 40 {lab=d}
+N 400 40 590 40 {lab=d}
+N 590 40 780 40 {lab=d}
+N 780 40 970 40 {lab=d}
+N 970 40 1140 40 {lab=d}
+N 1140 40 1160 40 {lab=d}
+N 1160 40 1350 40 {lab=d}
+N 1350 40 1540 40 {lab=d}
+N 1540 40 1730 40 {lab=d}
+N 1730 40 1920 40 {lab=d}
+N 1920 40 2110 40 {lab=d}
 N -100 160 20 160 {lab=vss}
-N 20 160 140 160 {lab=vss}
-N 140 160 260 160 {lab=vss}
-N 260 160 380 160 {lab=vss}
-N 380 160 500 160 {lab=vss}
-N 500 160 620 160 {lab=vss}
-N 620 160 740 160 {lab=vss}
-N 740 160 860 160 {lab=vss}
-N 860 160 980 160 {lab=vss}
-N 980 160 1100 160 {lab=vss}
+N 20 160 210 160 {lab=vss}
+N 210 160 400 160 {lab=vss}
+N 400 160 590 160 {lab=vss}
+N 590 160 780 160 {lab=vss}
+N 780 160 970 160 {lab=vss}
+N 970 160 1160 160 {lab=vss}
+N 1160 160 1350 160 {lab=vss}
+N 1350 160 1540 160 {lab=vss}
+N 1540 160 1730 160 {lab=vss}
+N 1730 160 1920 160 {lab=vss}
+N 1920 160 2110 160 {lab=vss}
