@@ -24,6 +24,7 @@ cloadn outn 0 170f
 
 .control
 set mp = @n.xfp.xmp.nsg13_lv_pmos
+* first unit of Mi and of Mk
 set mi = @n.xfp.xmi.nsg13_lv_pmos
 set mn = @n.xfp.xmn.nsg13_lv_nmos
 set mk = @n.xfp.xmk.nsg13_lv_nmos
@@ -33,9 +34,18 @@ op
 let follower_ua = -1e6 * i(vddp)
 let bias_ua = -1e6 * i(vddb)
 let bias_power_mw = 1e3 * v(vddb) * -i(vddb)
-let mi_ua = 1e6 * {$mi}[ids]
+* Mi and Mk are drawn as units, so their currents are summed
+let mi_sum = {$mi}[ids]
+foreach unit 2 3 4 5
+  let mi_sum = mi_sum + @n.xfp.xmi{$unit}.nsg13_lv_pmos[ids]
+end
+let mk_sum = {$mk}[ids]
+foreach unit 2 3 4 5 6 7 8 9 10 11 12
+  let mk_sum = mk_sum + @n.xfp.xmk{$unit}.nsg13_lv_nmos[ids]
+end
+let mi_ua = 1e6 * mi_sum
 let mn_ua = 1e6 * {$mn}[ids]
-let mk_ua = 1e6 * {$mk}[ids]
+let mk_ua = 1e6 * mk_sum
 let vsg_mp = {$mp}[vgs]
 let gm_mp_ms = 1e3 * {$mp}[gm]
 let vgs_mn = {$mn}[vgs]
