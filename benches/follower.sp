@@ -55,6 +55,16 @@ let viref = v(iref)
 let vbn_op = v(vbn)
 let vbp_op = v(vbp)
 print follower_ua bias_ua bias_power_mw mi_ua mn_ua mk_ua vsg_mp gm_mp_ms vgs_mn cgs_mp_ff cgate_mp_ff viref vbn_op vbp_op
+* Capacitance that each device puts on the output: intrinsic, overlap and junction terms
+* of the terminal on out, Mi's summed over its units
+let cout_mi = {$mi}[cdd] + {$mi}[cgdol] + {$mi}[cjd]
+foreach unit 2 3 4 5
+  let cout_mi = cout_mi + @n.xfp.xmi{$unit}.nsg13_lv_pmos[cdd] + @n.xfp.xmi{$unit}.nsg13_lv_pmos[cgdol] + @n.xfp.xmi{$unit}.nsg13_lv_pmos[cjd]
+end
+let cout_mi_ff = 1e15 * cout_mi
+let cout_mp_ff = 1e15 * ({$mp}[css] + {$mp}[cgsol] + {$mp}[cjd])
+let cout_mn_ff = 1e15 * ({$mn}[cgg] + {$mn}[cgdol] + {$mn}[cgsol])
+print cout_mi_ff cout_mp_ff cout_mn_ff
 let mi_final = {$mi}[ids]
 let mk_final = {$mk}[ids]
 

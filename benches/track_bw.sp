@@ -16,16 +16,6 @@ bsrcn srcn 0 v = 0.2 - 4m*(sin(2*pi*0.1g*time) + sin(2*pi*0.5g*time) + sin(2*pi*
 .control
 save v(outp) v(outn) v(srcp) v(srcn)
 tran 2p 16n 0 2p
-
-* Capacitance that each follower device puts on the p-side output at the end of track:
-* intrinsic, overlap and junction terms of the terminal on out
-let cout_mi_ff = 1e15 * (@n.xdut.xcore.xfp.xmi.nsg13_lv_pmos[cdd] + @n.xdut.xcore.xfp.xmi.nsg13_lv_pmos[cgdol]
-+ + @n.xdut.xcore.xfp.xmi.nsg13_lv_pmos[cjd])
-let cout_mp_ff = 1e15 * (@n.xdut.xcore.xfp.xmp.nsg13_lv_pmos[css] + @n.xdut.xcore.xfp.xmp.nsg13_lv_pmos[cgsol]
-+ + @n.xdut.xcore.xfp.xmp.nsg13_lv_pmos[cjd])
-let cout_mn_ff = 1e15 * (@n.xdut.xcore.xfp.xmn.nsg13_lv_nmos[cgg] + @n.xdut.xcore.xfp.xmn.nsg13_lv_nmos[cgdol]
-+ + @n.xdut.xcore.xfp.xmn.nsg13_lv_nmos[cgsol])
-print cout_mi_ff cout_mp_ff cout_mn_ff
 set wr_singlescale
 set wr_vecnames
 wrdata response.dat v(outp) v(outn) v(srcp) v(srcn)

@@ -70,33 +70,30 @@ def margins(folder, vdd, start, instance):
     return data, record
 
 
+def node(data, instance, cell, net):
+    """A net inside one of th_core's cells, by its schematic name or its name in the extracted core."""
+    for name in (f"{instance}.xcore.{cell}.{net}", f"{instance}.xcore.{cell}_{net}"):
+        if name in data:
+            return data[name]
+    raise raw.RawError(f"the run saved no net {net} of {instance}.xcore.{cell}")
+
+
 def internals(folder, vdd, edges, instance):
-    """Device stress, follower headroom, Mn's current, the switch's Vgs and the held node over the record."""
+    """Device stress, the follower's swing against its rails, the switch's Vgs and the held node over the record."""
     start = edges[0]
     data, record = margins(folder, vdd, start, instance)
     time = data["time"]
 
-    def quantity(side, device, name):
-        kind = "nmos" if device in ("mn", "mk") else "pmos"
-        key = f"@n.{instance}.xcore.xf{side}.x{device}.nsg13_lv_{kind}[{name}]"
-        # ngspice names a saved device current i(@...)
-        for saved in (key, f"i({key})"):
-            if saved in data:
-                return data[saved][record]
-        raise raw.RawError(f"the run saved no {key}")
-
-    # PSP's vsat is Vds less Vdsat, the device's own headroom
-    for device in ("mi", "mk"):
-        margin = min(np.min(quantity(side, device, "vsat")) for side in SIDES)
-        print(f"headroom_{device}_mv = {1e3 * margin:.3f}")
-    currents = np.concatenate([np.abs(quantity(side, "mn", "ids")) for side in SIDES])
-    print(f"mn_min_ua = {1e6 * currents.min():.3f}")
-    print(f"mn_max_ua = {1e6 * currents.max():.3f}")
+    # Mi's Vsd and Mk's Vds at their smallest; their Vdsat is the follower bench's
+    outputs = [data[f"out{side}"][record] for side in SIDES]
+    drains = [node(data, instance, f"xf{side}", "d")[record] for side in SIDES]
+    print(f"mi_vsd_min_mv = {1e3 * (vdd - max(np.max(column) for column in outputs)):.3f}")
+    print(f"mk_vds_min_mv = {1e3 * min(np.min(column) for column in drains):.3f}")
 
     trk = data[f"{instance}.trk"]
     falls = waveform.falling_edges(time, trk, vdd / 2)
     falls = falls[falls - VGS_LEAD_S >= start]
-    vgs = [np.interp(falls - VGS_LEAD_S, time, data[f"{instance}.xcore.xsw{side}.g"] - data[f"vin{side}"]) for side in SIDES]
+    vgs = [np.interp(falls - VGS_LEAD_S, time, node(data, instance, f"xsw{side}", "g") - data[f"vin{side}"]) for side in SIDES]
     print(f"switch_vgs_min = {np.min(vgs):.4f}")
     print(f"switch_vgs_max = {np.max(vgs):.4f}")
 
@@ -133,7 +130,7 @@ def main(argv=None):
     held.add_argument("--fin", type=float, required=True)
     held.add_argument("--samples", type=int, default=64)
     held.add_argument("--data", default="channel.dat")
-    held.add_argument("--stress", metavar="INSTANCE", help="also read stress.raw for device stress and headroom below it")
+    held.add_argument("--stress", metavar="INSTANCE", help="also read stress.raw for device stress and the nets below it")
     down = commands.add_parser("stress", help="device stress margins over a whole run from stress.raw")
     down.add_argument("--instance", required=True)
     down.add_argument("--start", type=float, default=0.0, help="seconds of start-up to leave out")
