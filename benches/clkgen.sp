@@ -13,29 +13,35 @@ rpd pd_src pd 50
 
 xclkgen clk pd trk trkb hld hldb vdd 0 clkgen
 
-* two switches, their dummies and wire on each phase
-ctrk trk 0 250f
-ctrkb trkb 0 250f
-chld hld 0 250f
-chldb hldb 0 250f
+* the next stage: both switches with their sampling loads, and the wire from here to the core
+.include ../build/netlist/th_core.spice
+cwtrk trk 0 45f
+cwtrkb trkb 0 45f
+cwhld hld 0 45f
+cwhldb hldb 0 45f
 
-* switch gates and drains that swing 0 to 1.5 V just after each output
-* set ccouple=1a for the bare 250 fF load
-.param ccouple=20f
-.subckt aggressor victim
-eagg src 0 victim 0 {1.5/vdd}
-ragg src node 50
-cagg node 0 1p
-ccouple node victim {ccouple}
+* Cs, the buffer's input and the half-size charge dummy on hld
+.subckt sampling_load vs dummy_gate
+xcs vs 0 cap_cmim w=17.3u l=17.3u m=1
+xcbuf vs 0 cap_cmim w=9.3u l=9.3u m=1
+xdummy vs dummy_gate vs 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 .ends
-xaggtrk trk aggressor
-xaggtrkb trkb aggressor
-xagghld hld aggressor
-xagghldb hldb aggressor
+
+* full-scale 242.1875 MHz on the two sides through 50 ohm
+vsigp sigp 0 sin(0.2 0.125 242.1875meg)
+vsign sign 0 sin(0.2 -0.125 242.1875meg)
+rsigp sigp vinp 50
+rsign sign vinn 50
+xswp vinp vsp trk trkb hld hldb vdd 0 bootswitch
+xswn vinn vsn trk trkb hld hldb vdd 0 bootswitch
+xloadp vsp hld sampling_load
+xloadn vsn hld sampling_load
 
 .tran 1p 38n
 
 .control
+define mx(a,b) (a+b+abs(a-b))/2
+define st3(d,g,s) mx(mx(vecmax(abs(g-s)),vecmax(abs(g-d))),vecmax(abs(d-s)))
 run
 let supply = v(vdd)[0]
 let half = 0.5 * supply
@@ -93,6 +99,16 @@ meas tran edge_hldb_rise trig v(hldb) val=$&low rise=1 td=12.5n targ v(hldb) val
 meas tran edge_trk_rise trig v(trk) val=$&low rise=1 td=12.5n targ v(trk) val=$&high rise=1 td=12.5n
 meas tran edge_trkb_fall trig v(trkb) val=$&high fall=1 td=12.5n targ v(trkb) val=$&low fall=1 td=12.5n
 
+* sampling instant: the switch gate falls through vin + 0.5 V, both sides
+let gdrive_p = v(xswp.g) - v(vinp)
+let gdrive_n = v(xswn.g) - v(vinn)
+let t_clk_fall = 0
+let t_gp = 1
+let t_gn = 1
+meas tran t_clk_fall when v(clk)=$&half fall=1 td=11.5n
+meas tran t_gp when gdrive_p=0.5 fall=1 td=11.5n
+meas tran t_gn when gdrive_n=0.5 fall=1 td=11.5n
+
 * seven whole cycles with the clock running
 meas tran idd_run avg i(vdd) from=6n to=20n
 
@@ -111,6 +127,7 @@ meas tran wake_hld find v(hld) at=36.5n
 
 let ps = 1e12
 let delay_ps = delay * ps
+let sample_delay_ps = (mx(t_gp, t_gn) - t_clk_fall) * ps
 let gap_fall_ps = (t_hld_rise - t_trk_fall) * ps
 let gap_rise_ps = (t_trk_rise - t_hld_fall) * ps
 let hld_delay_ps = (t_hld_fall - t_clk_rise) * ps
@@ -150,7 +167,7 @@ let wake_hld_v = wake_hld
 let overshoot_gate = 0
 let overshoot_stack = 0
 let overshoot_port = 0
-foreach node xclkgen.pd_n xclkgen.hold_req xclkgen.trk_n xclkgen.hld_n xclkgen.trk_pass xclkgen.hld_pass xclkgen.trk_inv xclkgen.hld_inv
+foreach node xclkgen.pd_n xclkgen.x
   let peak = 10
   let dip = -10
   meas tran peak max v($node) from=0.5n to=38n
@@ -162,7 +179,7 @@ foreach node xclkgen.pd_n xclkgen.hold_req xclkgen.trk_n xclkgen.hld_n xclkgen.t
     let overshoot_gate = -dip
   end
 end
-foreach node xclkgen.req_s xclkgen.trk_s1 xclkgen.trk_s2 xclkgen.hld_s
+foreach node xclkgen.xs1 xclkgen.xs2 xclkgen.zm xclkgen.zn
   let peak = 10
   let dip = -10
   meas tran peak max v($node) from=0.5n to=38n
@@ -195,7 +212,42 @@ let overshoots[1] = overshoot_stack_mv
 let overshoots[2] = overshoot_port_mv
 let overshoot_mv = vecmax(overshoots)
 
+* device stress of every clkgen device over the whole record
+let zero = v(vdd) * 0
+let s_pdp = st3(v(xclkgen.pd_n), v(pd), v(vdd))
+let s_pdn = st3(v(xclkgen.pd_n), v(pd), zero)
+let s_xc = st3(v(xclkgen.x), v(clk), v(vdd))
+let s_xh = st3(v(xclkgen.x), v(hldb), v(vdd))
+let s_xp = st3(v(xclkgen.x), v(xclkgen.pd_n), v(vdd))
+let s_xhn = st3(v(xclkgen.x), v(hldb), v(xclkgen.xs1))
+let s_xcn = st3(v(xclkgen.xs1), v(clk), v(xclkgen.xs2))
+let s_xpn = st3(v(xclkgen.xs2), v(xclkgen.pd_n), zero)
+let s_xk = st3(v(xclkgen.xs2), v(xclkgen.pd_n), v(vdd))
+let s_tbp = st3(v(trkb), zero, v(xclkgen.x))
+let s_tbn = st3(v(xclkgen.x), v(vdd), v(trkb))
+let s_tkp = st3(v(trk), v(xclkgen.x), v(vdd))
+let s_tkn = st3(v(trk), v(xclkgen.x), zero)
+let s_zc = st3(v(xclkgen.zm), v(clk), v(vdd))
+let s_zp = st3(v(xclkgen.zm), v(xclkgen.pd_n), v(vdd))
+let s_zt = st3(v(hld), v(trk), v(xclkgen.zm))
+let s_ztn = st3(v(hld), v(trk), zero)
+let s_zcn = st3(v(hld), v(clk), v(xclkgen.zn))
+let s_zpn = st3(v(xclkgen.zn), v(xclkgen.pd_n), zero)
+let s_zk = st3(v(xclkgen.zn), v(xclkgen.pd_n), v(vdd))
+let s_hbp = st3(v(hldb), v(hld), v(vdd))
+let s_hbn = st3(v(hldb), v(hld), zero)
+let w = 0
+set worst_device = none
+foreach dev pdp pdn xc xh xp xhn xcn xpn xk tbp tbn tkp tkn zc zp zt ztn zcn zpn zk hbp hbn
+  if s_$dev > w
+    let w = s_$dev
+    set worst_device = $dev
+  end
+end
+let stress_margin_mv = (supply + 0.05 - w) * 1e3
+
 echo
+print sample_delay_ps
 print delay_ps gap_fall_ps gap_rise_ps hld_delay_ps
 print skew_trk_ps skew_trk_rise_ps skew_hld_ps skew_hld_rise_ps
 print edge_trk_fall_ps edge_trk_rise_ps edge_trkb_fall_ps edge_trkb_rise_ps
@@ -204,5 +256,7 @@ print power_uw
 print gap_pd_ps pd_trk_v pd_trkb_v pd_hld_v pd_hldb_v pd_current_na
 print wake_trk_v wake_hld_v
 print overshoot_gate_mv overshoot_stack_mv overshoot_port_mv overshoot_mv
+print stress_margin_mv
+echo "stress_worst_device = $worst_device"
 .endc
 .end

@@ -4,287 +4,254 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=clk}
-C {devices/ipin.sym} -400 -280 0 0 {name=p2 lab=pd}
-C {devices/opin.sym} -340 -260 0 0 {name=p3 lab=trk}
-C {devices/opin.sym} -340 -240 0 0 {name=p4 lab=trkb}
-C {devices/opin.sym} -340 -220 0 0 {name=p5 lab=hld}
-C {devices/opin.sym} -340 -200 0 0 {name=p6 lab=hldb}
-C {devices/iopin.sym} -400 -180 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=vss}
-T {clk is loaded with about 140 fF, most of it the gates of M7 and M11. It comes
-from a 50 ohm source, so the first gate is made wide for a short,
-well defined delay to the falling edge of trk.} -400 -120 0 0 0.2 0.2 {}
-T {power-down buffer} -140 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {Two levels from clk to every output. trk falls and trkb rises through one PMOS (Mxc) and
+one inverter or pass gate, with no feedback on that edge. hld rises only after trk has fallen,
+and trk rises only after hldb has risen, which makes the two gaps. Every stage drives about
+three times its own input, and no node is held by a device much smaller than the ones that
+switch into it. pd forces x high at once and hld high once trk is low.} 0 -560 0 0 0.25 0.25 {}
+C {devices/ipin.sym} 20 -460 0 0 {name=p1 lab=clk}
+C {devices/ipin.sym} 20 -60 0 0 {name=p2 lab=pd}
+C {devices/opin.sym} 1100 -90 0 0 {name=p3 lab=trk}
+C {devices/opin.sym} 940 100 0 0 {name=p4 lab=trkb}
+C {devices/opin.sym} 1620 -100 0 0 {name=p5 lab=hld}
+C {devices/opin.sym} 1860 -90 0 0 {name=p6 lab=hldb}
+C {devices/iopin.sym} 60 -320 0 1 {name=p7 lab=vdd}
+C {devices/iopin.sym} 60 320 0 1 {name=p8 lab=vss}
+N 60 -320 120 -320 {lab=vdd}
+N 120 -320 420 -320 {lab=vdd}
+N 420 -320 580 -320 {lab=vdd}
+N 580 -320 740 -320 {lab=vdd}
+N 740 -320 1020 -320 {lab=vdd}
+N 1020 -320 1320 -320 {lab=vdd}
+N 1320 -320 1460 -320 {lab=vdd}
+N 1460 -320 1780 -320 {lab=vdd}
+N 60 320 120 320 {lab=vss}
+N 120 320 200 320 {lab=vss}
+N 200 320 580 320 {lab=vss}
+N 580 320 780 320 {lab=vss}
+N 780 320 1020 320 {lab=vss}
+N 1020 320 1380 320 {lab=vss}
+N 1380 320 1500 320 {lab=vss}
+N 1500 320 1660 320 {lab=vss}
+N 1660 320 1780 320 {lab=vss}
+T {power-down} 40 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mpdp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=Mpdn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {static} 110 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pd}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=pd_n}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cpd model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+T {pd_n only drives quiet
+nodes; 150 fF holds it} 220 140 0 0 0.2 0.2 {}
+N 120 -320 120 -230 {lab=vdd}
+N 120 -170 120 -70 {lab=pd_n}
+N 120 -70 120 30 {lab=pd_n}
+N 120 90 120 320 {lab=vss}
+N 80 -200 80 -60 {lab=pd}
+N 80 -60 80 60 {lab=pd}
+N 20 -60 80 -60 {lab=pd}
+N 120 -70 200 -70 {lab=pd_n}
+N 200 -70 200 170 {lab=pd_n}
+N 200 230 200 320 {lab=vss}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 120 60 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 200 -70 0 1 {name=l3 lab=pd_n}
+T {x: trkb polarity} 380 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=Mxc l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {static} 110 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l5 lab=pd_n}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=pd}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-T {hold request} 260 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M3 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.8p ad=6.8p ps=43.4u pd=43.4u}
+T {sampling edge,
+x about 300 fF} 300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -240 0 0 {name=Mxh l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.9p ps=21.36u pd=10.76u}
-T {sets the fall of hld} 410 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l10 lab=clk}
-C {devices/lab_pin.sym} 320 30 0 1 {name=l11 lab=hold_req}
-C {devices/lab_pin.sym} 320 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+T {holds x in the gap
+against Mxc's edge} 590 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 -240 0 0 {name=Mxp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {power-down only} 710 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l14 lab=pd_n}
-C {devices/lab_pin.sym} 620 30 0 1 {name=l15 lab=hold_req}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M5 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {pd only} 750 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -60 0 0 {name=Mxhn l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
-T {drives M13 and M16} 410 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l17 lab=hold_req}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l18 lab=clk}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l19 lab=req_s}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M6 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+T {feedback on top; no wider,
+its channel kicks hldb} 600 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Mxcn l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
-T {static gate, wide} 410 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l21 lab=req_s}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l22 lab=pd_n}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l24 lab=vss}
-T {track gate} 860 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M7 l=0.13u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
+as=8.16p ad=6.8p ps=52.08u pd=43.4u}
+T {track start} 600 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=Mxpn l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.96p ad=8.96p ps=52.48u pd=52.48u}
-T {clk fall to trk fall,
-drives M17 to M20} 1010 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l26 lab=clk}
-C {devices/lab_pin.sym} 920 30 0 1 {name=l27 lab=trk_n}
-C {devices/lab_pin.sym} 920 0 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=9.52p ad=8.16p ps=60.76u pd=52.08u}
+T {pd at the bottom, so its
+drain stays quiet} 600 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 90 0 0 {name=Mxk l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {never switches first} 1310 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l29 lab=vdd}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l30 lab=hld_n}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l31 lab=trk_n}
-C {devices/lab_pin.sym} 1220 0 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {ties xs2 high in pd,
+where clk still toggles} 720 100 0 0 0.2 0.2 {}
+N 420 -320 420 -270 {lab=vdd}
+N 580 -320 580 -270 {lab=vdd}
+N 740 -320 740 -270 {lab=vdd}
+N 420 -210 420 -160 {lab=x}
+N 580 -210 580 -160 {lab=x}
+N 740 -210 740 -160 {lab=x}
+N 420 -160 580 -160 {lab=x}
+N 580 -160 740 -160 {lab=x}
+N 740 -160 840 -160 {lab=x}
+N 840 -160 980 -160 {lab=x}
+N 580 -160 580 -90 {lab=x}
+N 580 -30 580 30 {lab=xs1}
+N 580 90 580 120 {lab=xs2}
+N 580 120 580 150 {lab=xs2}
+N 580 120 700 120 {lab=xs2}
+N 700 120 780 120 {lab=xs2}
+N 780 120 780 170 {lab=xs2}
+N 780 230 780 320 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=Cxs model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+N 580 210 580 320 {lab=vss}
+C {devices/lab_pin.sym} 380 -240 0 0 {name=l4 lab=clk}
+C {devices/lab_pin.sym} 540 -240 0 0 {name=l5 lab=hldb}
+C {devices/lab_pin.sym} 700 -240 0 0 {name=l6 lab=pd_n}
+C {devices/lab_pin.sym} 540 -60 0 0 {name=l7 lab=hldb}
+C {devices/lab_pin.sym} 540 60 0 0 {name=l8 lab=clk}
+C {devices/lab_pin.sym} 540 180 0 0 {name=l9 lab=pd_n}
+C {devices/lab_pin.sym} 660 90 0 0 {name=l10 lab=pd_n}
+C {devices/lab_pin.sym} 700 60 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 420 -240 0 1 {name=l12 lab=vdd}
+C {devices/lab_pin.sym} 580 -240 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 740 -240 0 1 {name=l14 lab=vdd}
+C {devices/lab_pin.sym} 580 -60 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 580 60 0 1 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 580 180 0 1 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 700 90 0 1 {name=l18 lab=vdd}
+T {trkb and trk} 800 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -60 0 0 {name=Mtbp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {power-down only} 1610 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l34 lab=pd_n}
-C {devices/lab_pin.sym} 1520 30 0 1 {name=l35 lab=trk_n}
-C {devices/lab_pin.sym} 1520 0 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M10 l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=4.08p ps=17.36u pd=26.04u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -60 0 0 {name=Mtbn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.92p ad=5.92p ps=34.96u pd=34.96u}
-T {last input on top,
-sets the rising gap} 1010 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 170 0 1 {name=l37 lab=trk_n}
-C {devices/lab_pin.sym} 880 200 0 0 {name=l38 lab=hld_n}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l39 lab=trk_s1}
-C {devices/lab_pin.sym} 920 200 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M11 l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+T {pass gate, as slow as
+the trk inverter, so trk
+never falls after trkb
+rises} 760 150 0 0 0.2 0.2 {}
+N 840 -160 840 -90 {lab=x}
+N 840 -90 920 -90 {lab=x}
+N 840 -30 920 -30 {lab=trkb}
+N 920 -30 920 100 {lab=trkb}
+N 920 100 940 100 {lab=trkb}
+C {devices/lab_pin.sym} 800 -60 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 880 -60 0 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 840 -60 0 1 {name=l21 lab=vdd}
+C {devices/lab_pin.sym} 920 -60 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -240 0 0 {name=Mtkp l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.92p ad=5.92p ps=34.96u pd=34.96u}
-T {same as M10} 1010 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 370 0 1 {name=l41 lab=trk_s1}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l42 lab=clk}
-C {devices/lab_pin.sym} 920 430 0 1 {name=l43 lab=trk_s2}
-C {devices/lab_pin.sym} 920 400 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=M12 l=0.13u w=56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.44p ad=5.44p ps=34.72u pd=34.72u}
+T {trk and Z's trk input,
+about 150 fF} 1060 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=Mtkn l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=11.84p ad=10.64p ps=69.92u pd=61.32u}
-T {static gate, twice as wide
-to shorten the stack} 1010 580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 570 0 1 {name=l45 lab=trk_s2}
-C {devices/lab_pin.sym} 880 600 0 0 {name=l46 lab=pd_n}
-C {devices/lab_pin.sym} 920 630 0 1 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 920 600 0 1 {name=l48 lab=vss}
-T {hold gate} 1760 -100 0 0 0.3 0.3 {}
-T {Both gates take the other gate's output, not the far output stage.
-The gap is then one gate delay, near 60 ps, and it tracks the
-corners with the drivers.} 1760 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M13 l=0.13u w=44u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X
+as=3.57p ad=2.38p ps=23.04u pd=15.36u}
+T {sampling edge} 1040 80 0 0 0.2 0.2 {}
+N 980 -240 980 -160 {lab=x}
+N 980 -160 980 60 {lab=x}
+N 1020 -320 1020 -270 {lab=vdd}
+N 1020 -210 1020 -90 {lab=trk}
+N 1020 -90 1020 30 {lab=trk}
+N 1020 -90 1100 -90 {lab=trk}
+N 1020 90 1020 320 {lab=vss}
+C {devices/lab_pin.sym} 1020 -240 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} 1020 60 0 1 {name=l24 lab=vss}
+T {hld: NOT (trk OR (clk AND pd_n))} 1260 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=Mzc l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.96p ad=8.96p ps=52.48u pd=52.48u}
-T {same load as M7} 1910 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 -30 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l50 lab=hold_req}
-C {devices/lab_pin.sym} 1820 30 0 1 {name=l51 lab=hld_n}
-C {devices/lab_pin.sym} 1820 0 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+T {clk on top, so zm never
+floats at VDD} 1180 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=Mzp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {never switches first} 2210 -20 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2120 -30 0 1 {name=l53 lab=vdd}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l54 lab=trk_n}
-C {devices/lab_pin.sym} 2120 30 0 1 {name=l55 lab=hld_n}
-C {devices/lab_pin.sym} 2120 0 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=M15 l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=1.36p ps=17.36u pd=8.68u}
+T {pd only} 1470 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -110 0 0 {name=Mzt l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.92p ad=5.92p ps=34.96u pd=34.96u}
-T {last input on top,
-sets the falling gap} 1910 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 170 0 1 {name=l57 lab=hld_n}
-C {devices/lab_pin.sym} 1780 200 0 0 {name=l58 lab=trk_n}
-C {devices/lab_pin.sym} 1820 230 0 1 {name=l59 lab=hld_s}
-C {devices/lab_pin.sym} 1820 200 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M16 l=0.13u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X
+as=6.8p ad=5.44p ps=43.4u pd=34.72u}
+T {hld waits for trk low;
+wide, keeps zm on hld} 1400 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=Mztn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.92p ad=5.92p ps=34.96u pd=34.96u}
-T {same as M15} 1910 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 370 0 1 {name=l61 lab=hld_s}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l62 lab=hold_req}
-C {devices/lab_pin.sym} 1820 430 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1820 400 0 1 {name=l64 lab=vss}
-T {track drivers} -40 900 0 0 0.3 0.3 {}
-T {The pass gate matches the delay of M19 and M20, so trkb
-crosses within a few ps of trk on both edges.} -40 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M17 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=1.7p ps=21.36u pd=10.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 40 0 0 {name=Mzcn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.71p ad=2.66p ps=23.12u pd=15.52u}
-T {pass gate, with M18} 110 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 970 0 1 {name=l65 lab=trk_pass}
-C {devices/lab_pin.sym} -20 1000 0 0 {name=l66 lab=vdd}
-C {devices/lab_pin.sym} 20 1030 0 1 {name=l67 lab=trk_n}
-C {devices/lab_pin.sym} 20 1000 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M18 l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
+T {hld falls first
+at track start} 1520 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 160 0 0 {name=Mzpn l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.44p ad=7.44p ps=43.72u pd=43.72u}
-T {carries the top of
-the rising edge} 110 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l69 lab=trk_n}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l71 lab=trk_pass}
-C {devices/lab_pin.sym} 20 1200 0 1 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1000 0 0 {name=M19 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 70 0 0 {name=Mzk l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.8p ad=7.6p ps=52.4u pd=43.8u}
-T {splitter, sized
-against the pass gate} 410 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 970 0 1 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 280 1000 0 0 {name=l74 lab=trk_n}
-C {devices/lab_pin.sym} 320 1030 0 1 {name=l75 lab=trk_inv}
-C {devices/lab_pin.sym} 320 1000 0 1 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=M20 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+T {ties zn high in pd} 1620 100 0 0 0.2 0.2 {}
+N 1320 -320 1320 -270 {lab=vdd}
+N 1460 -320 1460 -270 {lab=vdd}
+N 1320 -210 1320 -170 {lab=zm}
+N 1460 -210 1460 -170 {lab=zm}
+N 1320 -170 1380 -170 {lab=zm}
+N 1380 -170 1460 -170 {lab=zm}
+N 1380 -170 1380 -140 {lab=zm}
+N 1380 -80 1380 -20 {lab=hld}
+N 1380 -20 1380 10 {lab=hld}
+N 1380 -20 1500 -20 {lab=hld}
+N 1500 -20 1500 10 {lab=hld}
+N 1500 -20 1620 -20 {lab=hld}
+N 1620 -20 1620 -100 {lab=hld}
+N 1620 -20 1740 -20 {lab=hld}
+N 1380 70 1380 320 {lab=vss}
+N 1500 70 1500 100 {lab=zn}
+N 1500 100 1500 130 {lab=zn}
+N 1500 100 1600 100 {lab=zn}
+N 1600 100 1660 100 {lab=zn}
+N 1660 100 1660 170 {lab=zn}
+N 1660 230 1660 320 {lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1660 200 0 0 {name=Czn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
+N 1500 190 1500 320 {lab=vss}
+N 1340 -110 1340 40 {lab=trk}
+C {devices/lab_pin.sym} 1280 -240 0 0 {name=l25 lab=clk}
+C {devices/lab_pin.sym} 1420 -240 0 0 {name=l26 lab=pd_n}
+C {devices/lab_pin.sym} 1340 -20 0 0 {name=l27 lab=trk}
+C {devices/lab_pin.sym} 1460 40 0 0 {name=l28 lab=clk}
+C {devices/lab_pin.sym} 1460 160 0 0 {name=l29 lab=pd_n}
+C {devices/lab_pin.sym} 1560 70 0 0 {name=l30 lab=pd_n}
+C {devices/lab_pin.sym} 1600 40 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1320 -240 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 1460 -240 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 1380 -110 0 1 {name=l34 lab=vdd}
+C {devices/lab_pin.sym} 1380 40 0 1 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1500 40 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 1500 160 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 1600 70 0 1 {name=l38 lab=vdd}
+T {hldb} 1720 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.71p ad=2.66p ps=23.12u pd=15.52u}
-T {splitter} 410 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 1170 0 1 {name=l77 lab=trk_inv}
-C {devices/lab_pin.sym} 280 1200 0 0 {name=l78 lab=trk_n}
-C {devices/lab_pin.sym} 320 1230 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 320 1200 0 1 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1000 0 0 {name=M21 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
+as=8.16p ad=6.8p ps=52.08u pd=43.4u}
+T {strong: Mxhn's channel
+couples into hldb as x rises} 1800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=Mhbn l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.32p ad=9.12p ps=61.16u pd=52.56u}
-T {250 fF load} 710 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} 580 1000 0 0 {name=l82 lab=trk_pass}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l83 lab=trk}
-C {devices/lab_pin.sym} 620 1000 0 1 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=M22 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-T {sampling edge} 710 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l85 lab=trk}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l86 lab=trk_pass}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 620 1200 0 1 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1000 0 0 {name=M23 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.32p ad=9.12p ps=61.16u pd=52.56u}
-T {same as M21} 1010 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 970 0 1 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l90 lab=trk_inv}
-C {devices/lab_pin.sym} 920 1030 0 1 {name=l91 lab=trkb}
-C {devices/lab_pin.sym} 920 1000 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=M24 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-T {same as M22} 1010 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 920 1170 0 1 {name=l93 lab=trkb}
-C {devices/lab_pin.sym} 880 1200 0 0 {name=l94 lab=trk_inv}
-C {devices/lab_pin.sym} 920 1230 0 1 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 920 1200 0 1 {name=l96 lab=vss}
-T {hold drivers} 1160 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=M25 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.71p ad=2.66p ps=23.12u pd=15.52u}
-T {same as M17} 1310 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 970 0 1 {name=l97 lab=hld_pass}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l98 lab=vdd}
-C {devices/lab_pin.sym} 1220 1030 0 1 {name=l99 lab=hld_n}
-C {devices/lab_pin.sym} 1220 1000 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M26 l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.44p ad=7.44p ps=43.72u pd=43.72u}
-T {same as M18} 1310 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1220 1170 0 1 {name=l101 lab=hld_n}
-C {devices/lab_pin.sym} 1180 1200 0 0 {name=l102 lab=vss}
-C {devices/lab_pin.sym} 1220 1230 0 1 {name=l103 lab=hld_pass}
-C {devices/lab_pin.sym} 1220 1200 0 1 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=M27 l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.8p ad=7.6p ps=52.4u pd=43.8u}
-T {same as M19} 1610 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 970 0 1 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 1480 1000 0 0 {name=l106 lab=hld_n}
-C {devices/lab_pin.sym} 1520 1030 0 1 {name=l107 lab=hld_inv}
-C {devices/lab_pin.sym} 1520 1000 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=M28 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.71p ad=2.66p ps=23.12u pd=15.52u}
-T {same as M20} 1610 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 1170 0 1 {name=l109 lab=hld_inv}
-C {devices/lab_pin.sym} 1480 1200 0 0 {name=l110 lab=hld_n}
-C {devices/lab_pin.sym} 1520 1230 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 1520 1200 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=M29 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.32p ad=9.12p ps=61.16u pd=52.56u}
-T {same as M21} 1910 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 970 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 1780 1000 0 0 {name=l114 lab=hld_pass}
-C {devices/lab_pin.sym} 1820 1030 0 1 {name=l115 lab=hld}
-C {devices/lab_pin.sym} 1820 1000 0 1 {name=l116 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=M30 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-T {same as M22} 1910 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 1170 0 1 {name=l117 lab=hld}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l118 lab=hld_pass}
-C {devices/lab_pin.sym} 1820 1230 0 1 {name=l119 lab=vss}
-C {devices/lab_pin.sym} 1820 1200 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1000 0 0 {name=M31 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.32p ad=9.12p ps=61.16u pd=52.56u}
-T {same as M21} 2210 980 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2120 970 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 2080 1000 0 0 {name=l122 lab=hld_inv}
-C {devices/lab_pin.sym} 2120 1030 0 1 {name=l123 lab=hldb}
-C {devices/lab_pin.sym} 2120 1000 0 1 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=M32 l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-T {same as M22} 2210 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2120 1170 0 1 {name=l125 lab=hldb}
-C {devices/lab_pin.sym} 2080 1200 0 0 {name=l126 lab=hld_inv}
-C {devices/lab_pin.sym} 2120 1230 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 2120 1200 0 1 {name=l128 lab=vss}
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+N 1740 -240 1740 -20 {lab=hld}
+N 1740 -20 1740 60 {lab=hld}
+N 1780 -320 1780 -270 {lab=vdd}
+N 1780 -210 1780 -90 {lab=hldb}
+N 1780 -90 1780 30 {lab=hldb}
+N 1780 -90 1860 -90 {lab=hldb}
+N 1780 90 1780 320 {lab=vss}
+C {devices/lab_pin.sym} 1780 -240 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 1780 60 0 1 {name=l40 lab=vss}
+C {devices/lab_wire.sym} 840 -160 0 0 {name=l41 sig_type=std_logic lab=x}
+C {devices/lab_wire.sym} 580 -30 0 0 {name=l42 sig_type=std_logic lab=xs1}
+C {devices/lab_wire.sym} 580 120 0 0 {name=l43 sig_type=std_logic lab=xs2}
+C {devices/lab_wire.sym} 1380 -170 0 0 {name=l44 sig_type=std_logic lab=zm}
+C {devices/lab_wire.sym} 1500 100 0 0 {name=l45 sig_type=std_logic lab=zn}
