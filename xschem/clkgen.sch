@@ -89,8 +89,9 @@ drain stays quiet} 600 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 90 0 0 {name=Mxk l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {ties xs2 high in pd,
-where clk still toggles} 720 100 0 0 0.2 0.2 {}
+T {tie xs2 high in pd, where
+clk still toggles; the cap
+takes Mxcn's gate kick} 720 100 0 0 0.2 0.2 {}
 N 420 -320 420 -270 {lab=vdd}
 N 580 -320 580 -270 {lab=vdd}
 N 740 -320 740 -270 {lab=vdd}
@@ -170,10 +171,11 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=4.08p ad=4.08p ps=26.04u pd=26.04u}
 T {clk on top, so zm never
 floats at VDD} 1180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=Mzp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=Mzp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.36p ps=17.36u pd=8.68u}
-T {pd only} 1470 -270 0 0 0.2 0.2 {}
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+T {holds hld in pd as
+Mzc does in hold} 1470 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -110 0 0 {name=Mzt l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=6.8p ad=5.44p ps=43.4u pd=34.72u}
@@ -193,7 +195,8 @@ as=5.44p ad=4.08p ps=34.72u pd=26.04u}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 70 0 0 {name=Mzk l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {ties zn high in pd} 1620 100 0 0 0.2 0.2 {}
+T {tie zn high in pd,
+with its cap} 1690 150 0 0 0.2 0.2 {}
 N 1320 -320 1320 -270 {lab=vdd}
 N 1460 -320 1460 -270 {lab=vdd}
 N 1320 -210 1320 -170 {lab=zm}
