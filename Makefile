@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists test signoff channel check clean
+.PHONY: all netlists test signoff channel crossings check clean
 
 all: netlists
 
@@ -30,10 +30,34 @@ signoff: netlists
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; done; exit $$status
 
-# The whole channel at the typical corner, with its figures
+# The whole channel at the typical corner, both benches at once. signoff sim exits 1 for
+# a missed row too, so a run counts as failed only where a row was not measured.
+CHANNEL_BENCHES := channel_low channel_nyq
+
 channel: netlists
-	signoff sim signoff/haylock.toml channel_low --corner tt
-	signoff sim signoff/haylock.toml channel_nyq --corner tt
+	@mkdir -p build/channel
+	@for bench in $(CHANNEL_BENCHES); do \
+		signoff sim signoff/haylock.toml $$bench --corner tt > build/channel/$$bench.log 2>&1 & done; wait
+	@status=0; for bench in $(CHANNEL_BENCHES); do \
+		log=build/channel/$$bench.log; cat $$log; \
+		grep -q '^row ' $$log || { echo "$$bench: no row was judged"; status=1; }; \
+		if grep '^row ' $$log | grep -qv ', \(met\|missed\) '; then echo "$$bench: a run failed"; status=1; fi; \
+	done; \
+	echo "missed at tt:"; grep -h '^row .*, missed ' $(CHANNEL_BENCHES:%=build/channel/%.log) || echo "  none"; \
+	exit $$status
+
+# Each block's shortest bench at the corner crossings, outside CI: the benches side by
+# side, the corners of each one after another, a log each in build/crossings
+CROSSING_BENCHES := clkgen bootswitch follower core_bw channel_nyq
+CROSSINGS := ff_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+		( for corner in $(CROSSINGS); do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+		done ) & done; wait
+	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' build/crossings/*.log
 
 check: test signoff
 
