@@ -91,17 +91,19 @@ N 560 -200 580 -200 {lab=pd}
 N 560 -80 580 -80 {lab=pd}
 C {devices/lab_pin.sym} 620 -260 0 0 {name=l12 lab=vdd}
 N 620 -260 620 -230 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=Minvp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=Minvp l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l13 lab=vdd}
 N 620 -170 620 -140 {lab=pdb}
 N 620 -140 620 -110 {lab=pdb}
 N 620 -140 680 -140 {lab=pdb}
 C {devices/lab_pin.sym} 680 -140 0 1 {name=l14 lab=pdb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=Minvn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {Narrow PMOS: pd's edge
+couples into pdb through it} 640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=Minvn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 620 -80 0 1 {name=l15 lab=vss}
 N 620 -50 620 -20 {lab=vss}
 C {devices/lab_pin.sym} 620 -20 0 0 {name=l16 lab=vss}
@@ -120,30 +122,35 @@ N 820 -170 820 -140 {lab=iref}
 C {devices/lab_pin.sym} 820 -140 0 1 {name=l20 lab=iref}
 C {devices/lab_pin.sym} 1020 -260 0 0 {name=l21 lab=vdd}
 N 1020 -260 1020 -230 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=Moffp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=Moffp l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {Turns every Mi off} 960 -120 0 0 0.2 0.2 {}
+as=8.8p ad=7.6p ps=52.4u pd=43.8u}
+T {Turns every Mi off. Its 40u of gate
+holds pdb within the limit at pd's edge} 960 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l22 lab=pdb}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l23 lab=vdd}
 N 1020 -170 1020 -140 {lab=vbp}
 C {devices/lab_pin.sym} 1020 -140 0 1 {name=l24 lab=vbp}
 N 820 0 820 30 {lab=vbn}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l25 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=Moffn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=Moffn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-T {Turns every Mk off} 760 140 0 0 0.2 0.2 {}
+as=2.72p ad=1.52p ps=17.4u pd=8.76u}
+T {Turns every Mk off. vbn falls
+while Mcopyc still holds copy
+up, so copy never floats below
+ground in power-down} 760 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 780 60 0 0 {name=l26 lab=pd}
 C {devices/lab_pin.sym} 820 60 0 1 {name=l27 lab=vss}
 N 820 90 820 120 {lab=vss}
 C {devices/lab_pin.sym} 820 120 0 0 {name=l28 lab=vss}
 N 1020 0 1020 30 {lab=cas}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l29 lab=cas}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=Moffc l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=Moffc l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
-T {Turns both cascodes off} 960 140 0 0 0.2 0.2 {}
+as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+T {Turns both cascodes off,
+slowly, after vbn} 960 140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 60 0 0 {name=l30 lab=pd}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l31 lab=vss}
 N 1020 90 1020 120 {lab=vss}
