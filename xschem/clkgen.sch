@@ -35,9 +35,9 @@ N 1380 320 1500 320 {lab=vss}
 N 1500 320 1660 320 {lab=vss}
 N 1660 320 1780 320 {lab=vss}
 T {power-down} 40 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mpdp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mpdp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=4.4p ad=4.4p ps=26.2u pd=26.2u}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=Mpdn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
