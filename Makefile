@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists test signoff channel check clean
+.PHONY: all netlists layout test signoff channel check clean
 
 all: netlists
 
@@ -21,6 +21,16 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/th_core.spice: spice/th_core.spice build/netlist/bootswitch.spice build/netlist/follower.spice
 	{ echo "* th_core with its children, assembled by make from $^"; cat build/netlist/bootswitch.spice \
 		build/netlist/follower.spice spice/th_core.spice; } > $@
+
+# th_core's layout; stale .mag files would shadow the generated devices
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/th_core.gds
+
+build/layout/th_core.gds: layout/th_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1
+	@test -s $@ || { echo "no GDS from $<, see build/layout/magic.log"; exit 1; }
 
 test:
 	python3 -m pytest -q tests

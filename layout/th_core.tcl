@@ -1,0 +1,391 @@
+# th_core layout: side p is drawn at x < 0 and mirrored into side n at x > 0
+
+# Follower arrays: type, fingers, finger width, l, nets {d g s b} of an own-side
+# unit, and the placement of one half from the centre outward (A own side, B other)
+set follower {
+    mk {n 6 5 0.5  {d vbn vss vss} ABABAABAB}
+    mn {n 4 5 0.5  {vdd out d vss} ABBA}
+    mp {p 6 5 0.13 {d s out out}   ABBA}
+    mi {p 8 5 0.3  {out vbp vdd vdd} AABBA}
+}
+
+# Switch, dummies and small devices of one side: name type nf wf l d g s b
+set switch_n1 {
+    msw  n 8 5 0.15 s g vin vss
+    mbin n 2 4 0.13 vin g bot vss
+    mkb  n 1 2 0.13 k trk bot vss
+    mkc  n 1 2 0.13 pg vdd k vss
+    mbd  n 1 6 0.13 bot trk bot vss
+    mx   n 1 2 0.13 x g bot vss
+    mxk  n 1 2 0.13 x trk bot vss
+    mxn  n 1 4 0.13 vdd trkb x vss
+    mbg2 n 2 8 0.13 bot trkb b2 vss
+    mbg  n 2 8 0.13 b2 x vss vss
+}
+set switch_n2 {
+    mft  n 8 5 0.15 ~s vss vin vss
+    mcd  n 4 5 0.15 s hld s vss
+    mgc  n 4 8 0.13 g vdd g2 vss
+    mgp  n 2 8 0.13 g2 trkb vss vss
+    mpre n 1 4 0.13 vdd trk m vss
+    mprc n 1 4 0.13 g vdd m vss
+    mcc  n 1 4 0.13 cg vdd c2 vss
+    mch  n 1 1 0.13 c2 hld vss vss
+}
+set switch_p {
+    mpass p 2 4 0.13 g pg top top
+    mpp   p 1 2 0.13 pg g top top
+    mc    p 4 5 0.13 top cg vdd top
+    mcu   p 1 2 0.13 cg pg top top
+    mxp   p 1 3 0.13 x trk vdd vdd
+}
+
+# MIM capacitors: name side, size, top plate, bottom plate
+set cs_size 8.6
+set cs_pattern ABBA
+set switch_caps {
+    cbp 8.1  bot vss
+    ck  7.3  trkb pg
+    cgc 2.0  trk g2
+    cb  30.5 top bot
+}
+
+# Spacing rules used by hand
+set unit_gap 1.2
+set cap_gap 1.5
+set track_pitch 0.6
+set trunk_pitch 0.8
+set globals {vdd vss trk trkb hld hldb vbp vbn}
+set ports {vinp vinn outp outn trk trkb hld hldb vbp vbn vdd vss}
+
+# Drawing helpers in um; sign mirrors x for the half being drawn
+set sign 1
+
+proc rect {layer x1 y1 x2 y2} {
+    set x1 [expr {$::sign * $x1}]
+    set x2 [expr {$::sign * $x2}]
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
+        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via from metal n to n+1 with 0.4 um pads; pads=0 paints the cut only
+proc via {n x y {pads 1}} {
+    if {$pads} {
+        square metal$n $x $y 0.4
+        square metal[expr {$n + 1}] $x $y 0.4
+    }
+    square via$n $x $y 0.2
+}
+
+proc stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+}
+
+proc pin {name layer x y} {
+    set x [expr {$::sign * $x}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# Net of one half: ~ takes the other side's net
+proc net {name side} {
+    if {[lsearch $::globals $name] >= 0} { return $name }
+    if {[string index $name 0] eq "~"} {
+        set name [string range $name 1 end]
+        set side [expr {$side eq "p" ? "n" : "p"}]
+    }
+    if {$name in {s vin out}} { return $name$side }
+    return ${name}_$side
+}
+
+# Connections waiting for their tracks: row, net, x, y of the M3 end
+set links {}
+proc link {row name x y {layer 3}} {
+    lappend ::links [list $row $name [expr {$::sign * $x}] $y $layer]
+}
+
+# Transistor unit at u (inner edge), diffusion bottom at y0, with its tap below.
+# Columns for the M4 jumpers, left to right: drain, gate, bulk, source.
+proc unit {row type nf wf l d g s b side u y0} {
+    set pitch [expr {$l + 0.38}]
+    set span [expr {$nf * $pitch}]
+    set width [expr {max(2.4, $span + 0.5)}]
+    set uc [expr {$u + $width / 2.0}]
+    set name [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    # At l >= 0.42 the generator's full-length S/D vias come within 0.15 um
+    # of its gate bar on Metal2 (M2.b), so long devices get 90% via coverage.
+    set cover [expr {$l >= 0.42 ? 90 : 100}]
+    set cell [magic::gencell_makecell sg13g2::$name w $wf l $l nf $nf \
+        conn_gates 1 topc 1 botc 0 guard 0 viasrc $cover viadrn $cover]
+    set orient [expr {$::sign < 0 ? "h" : "0"}]
+    # the generator centres the diffusion 0.095 um below the cell origin
+    getcell $cell $orient child 0 0 parent [expr {$::sign * $uc}]um \
+        [expr {$y0 + $wf / 2.0 + 0.095}]um
+
+    set col_d [expr {$u + 0.3}]
+    set col_g [expr {$u + 0.9}]
+    set col_b [expr {$u + 1.5}]
+    set col_s [expr {$u + $width - 0.3}]
+    set left [expr {$uc - $span / 2.0}]
+    set right [expr {$uc + $span / 2.0}]
+
+    # drain and source straps on M3; single fingers strap both low, drain left
+    set yd [expr {$y0 + 0.45}]
+    set ys [expr {$nf == 1 ? $yd : $y0 + $wf - 0.45}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$left + $k * $pitch}]
+        if {$k % 2 == 0} { via 2 $x $yd 0 } else { via 2 $x $ys 0 }
+    }
+    set last_d [expr {$left + 2 * ($nf / 2) * $pitch}]
+    set last_s [expr {$left + (2 * (($nf + 1) / 2) - 1) * $pitch}]
+    rect metal3 [expr {min($col_d, $left) - 0.15}] [expr {$yd - 0.15}] [expr {$last_d + 0.15}] [expr {$yd + 0.15}]
+    rect metal3 [expr {$left + $pitch - 0.15}] [expr {$ys - 0.15}] [expr {max($col_s, $last_s) + 0.15}] [expr {$ys + 0.15}]
+    link $row [net $d $side] $col_d $yd
+    link $row [net $s $side] $col_s $ys
+
+    # gate bar
+    set yg [expr {$y0 + $wf + 0.22}]
+    via 2 $uc $yg 0
+    # a single gate contact is under the Metal2 minimum area (M2.d)
+    if {$nf == 1} { rect metal2 [expr {$uc - 0.4}] [expr {$yg - 0.1}] [expr {$uc + 0.4}] [expr {$yg + 0.1}] }
+    rect metal3 [expr {$col_g - 0.15}] [expr {$yg - 0.15}] [expr {max($uc, $col_g) + 0.15}] [expr {$yg + 0.15}]
+    link $row [net $g $side] $col_g $yg
+
+    # tap below the device, 1 um tall so that an n-well tie passes NBL.a
+    set u1 [expr {$u + 0.1}]
+    set u2 [expr {$u + $width - 0.1}]
+    set yt [expr {$y0 - 1.1}]
+    if {$type eq "n"} {
+        rect psd $u1 [expr {$yt - 0.5}] $u2 [expr {$yt + 0.5}]
+        rect psc [expr {$u1 + 0.07}] [expr {$yt - 0.43}] [expr {$u2 - 0.07}] [expr {$yt + 0.43}]
+    } else {
+        rect nwell [expr {$u - 0.25}] [expr {$yt - 0.75}] [expr {$u + $width + 0.25}] [expr {$y0 + $wf + 0.45}]
+        rect nsd $u1 [expr {$yt - 0.5}] $u2 [expr {$yt + 0.5}]
+        rect nsc [expr {$u1 + 0.07}] [expr {$yt - 0.43}] [expr {$u2 - 0.07}] [expr {$yt + 0.43}]
+    }
+    rect metal1 [expr {$u1 + 0.02}] [expr {$yt - 0.45}] [expr {$u2 - 0.02}] [expr {$yt + 0.45}]
+    stack 1 3 $col_b $yt
+    link $row [net $b $side] $col_b $yt
+    return [expr {$u + $width}]
+}
+
+# MIM capacitor at u, bottom at y0; both plates come up to M4 at its top edge
+proc mim {row size top bottom side u y0} {
+    set plate [expr {$size + 1.2}]
+    set uc [expr {$u + $plate / 2.0}]
+    set yc [expr {$y0 + $plate / 2.0}]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+    getcell $cell child 0 0 parent [expr {$::sign * $uc}]um ${yc}um
+    set edge [expr {$yc + $plate / 2.0}]
+    # top plate: TopMetal1 tab, TopVia1 onto a Metal5 island
+    rect metal6 [expr {$uc - 0.9}] [expr {$edge - 1.6}] [expr {$uc + 0.9}] [expr {$edge + 2.0}]
+    square via5 $uc [expr {$edge + 1.2}] 0.62
+    square metal5 $uc [expr {$edge + 1.2}] 1.0
+    via 4 $uc [expr {$edge + 1.2}]
+    link $row [net $top $side] $uc [expr {$edge + 1.2}] 4
+    # bottom plate: Metal5 tab
+    set ub [expr {$uc + min(2.0, $plate / 2.0 - 0.3)}]
+    rect metal5 [expr {$ub - 0.3}] [expr {$edge - 0.5}] [expr {$ub + 0.3}] [expr {$edge + 1.5}]
+    via 4 $ub [expr {$edge + 1.2}]
+    link $row [net $bottom $side] $ub [expr {$edge + 1.2}] 4
+    return [expr {$u + $plate}]
+}
+
+# Unit lists of one half; follower arrays end in a dummy tied to its rail
+proc array_units {key} {
+    lassign [dict get $::follower $key] type nf wf l nets pattern
+    set units {}
+    foreach letter [split $pattern ""] {
+        if {$letter eq "A"} { set n $nets } else { set n [lmap x $nets {
+            expr {[lsearch $::globals $x] >= 0 ? $x : "~$x"}}] }
+        lappend units [list $type $nf $wf $l {*}$n]
+    }
+    set rail [expr {$type eq "n" ? "vss" : "vdd"}]
+    lappend units [list $type $nf $wf $l $rail $rail $rail $rail]
+    return $units
+}
+
+proc device_units {list} {
+    set units {}
+    foreach {name type nf wf l d g s b} $list {
+        lappend units [list $type $nf $wf $l $d $g $s $b]
+    }
+    return $units
+}
+
+proc array_width {units} {
+    set u 0
+    foreach spec $units {
+        lassign $spec type nf wf l
+        set u [expr {$u + max(2.4, $nf * ($l + 0.38) + 0.5) + $::unit_gap}]
+    }
+    return $u
+}
+
+load th_core
+
+# Rows from the bottom: capacitors, two NMOS rows, two PMOS rows. Each row's
+# channel of M3 tracks lies above it.
+set rows {
+    {caps  {} {}}
+    {n mk switch_n1}
+    {n mn switch_n2}
+    {p mp switch_p}
+    {p mi {}}
+}
+
+# Trunk alley between the follower arrays and the switch devices
+set centre 0
+foreach row [lrange $rows 1 end] {
+    set centre [expr {max($centre, [array_width [array_units [lindex $row 1]]])}]
+}
+set centre [expr {max($centre, 4 * ($cs_size + 1.2 + $cap_gap))}]
+set trunks {vss vdd trk trkb hld s vin g pg top bot x g2 cg d out}
+set alley [expr {$centre + $unit_gap / 2.0}]
+set outer [expr {$alley + [llength $trunks] * $trunk_pitch + $unit_gap}]
+
+# Trunk positions in the alley of each half; global nets get one a side
+set trunk_x {}
+foreach side {p n} s {-1 1} {
+    set k 0
+    foreach name $trunks {
+        dict lappend trunk_x [net $name $side] [expr {$s * ($alley + 0.4 + $k * $trunk_pitch)}]
+        incr k
+    }
+}
+
+# Tracks of one channel above row r, from y up: a side net shares its y with
+# its mirror when neither crosses the centre line
+proc channel {r y} {
+    set spans {}
+    foreach l $::links {
+        lassign $l lr name x
+        if {$lr != $r} continue
+        dict lappend spans $name $x
+    }
+    dict for {name xs} $spans {
+        if {[dict exists $::trunk_x $name]} { dict set spans $name [concat $xs [dict get $::trunk_x $name]] }
+    }
+    set slots {}
+    foreach name [lsort [dict keys $spans]] {
+        if {[regexp {^(.*)(_?)p$} $name -> base under] && [dict exists $spans ${base}${under}n]} {
+            set xp [dict get $spans $name]
+            set xn [dict get $spans ${base}${under}n]
+            if {[tcl::mathfunc::max {*}$xp] < -0.3 && [tcl::mathfunc::min {*}$xn] > 0.3} {
+                lappend slots [list $name ${base}${under}n]
+                continue
+            }
+        }
+        if {[regexp {^(.*)(_?)n$} $name -> base under] && [dict exists $spans ${base}${under}p]} {
+            set xp [dict get $spans ${base}${under}p]
+            if {[tcl::mathfunc::max {*}$xp] < -0.3 && [tcl::mathfunc::min {*}[dict get $spans $name]] > 0.3} continue
+        }
+        lappend slots [list $name]
+    }
+    set i 0
+    foreach slot $slots {
+        set yt [expr {$y + $i * $::track_pitch}]
+        foreach name $slot {
+            set xs [dict get $spans $name]
+            set ::sign 1
+            rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - 0.15}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + 0.15}]
+            dict set ::track_y $r $name $yt
+        }
+        incr i
+    }
+    # jumpers up to the tracks
+    foreach l $::links {
+        lassign $l lr name x ly layer
+        if {$lr != $r} continue
+        set yt [dict get $::track_y $r $name]
+        rect metal4 [expr {$x - 0.15}] [expr {$ly - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+        if {$layer == 3} { via 3 $x $ly 0 }
+        via 3 $x $yt 0
+    }
+    return [expr {$y + [llength $slots] * $::track_pitch}]
+}
+
+set track_y {}
+set y 0
+set r 0
+foreach row $rows {
+    lassign $row kind key rest
+    foreach side {p n} s {-1 1} {
+        set sign $s
+        set u [expr {$unit_gap / 2.0}]
+        if {$kind eq "caps"} {
+            foreach letter [split $cs_pattern ""] {
+                set node [expr {$letter eq "A" ? "s" : "~s"}]
+                set u [expr {[mim $r $cs_size $node vss $side $u $y] + $cap_gap}]
+            }
+            set u $outer
+            foreach {name size top bottom} $switch_caps {
+                set u [expr {[mim $r $size $top $bottom $side $u $y] + $cap_gap}]
+            }
+        } else {
+            set y0 [expr {$y + 1.9}]
+            foreach spec [array_units $key] {
+                set u [expr {[unit $r {*}$spec $side $u $y0] + $unit_gap}]
+            }
+            set u $outer
+            if {$rest ne ""} {
+                foreach spec [device_units [set $rest]] {
+                    set u [expr {[unit $r {*}$spec $side $u $y0] + $unit_gap}]
+                }
+            }
+        }
+    }
+    set sign 1
+    set top 0
+    foreach l $links {
+        if {[lindex $l 0] == $r} { set top [expr {max($top, [lindex $l 3])}] }
+    }
+    set y [expr {[channel $r [expr {$top + 1.2}]] + 1.0}]
+    incr r
+}
+
+# Trunks on Metal5 join each net's tracks through the rows
+dict for {name xs} $trunk_x {
+    set ys {}
+    dict for {r tracks} $track_y {
+        if {[dict exists $tracks $name]} { lappend ys [dict get $tracks $name] }
+    }
+    if {[llength $ys] < 2} continue
+    foreach x $xs {
+        rect metal5 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        foreach yt $ys { stack 3 5 $x $yt }
+    }
+}
+
+# Port labels on the first track of each port net; hldb has no load in the core
+set sign 1
+rect metal3 -1.0 -2.0 1.0 -1.7
+pin hldb metal3 0 -1.85
+foreach name $ports {
+    if {$name eq "hldb"} continue
+    dict for {r tracks} $track_y {
+        if {![dict exists $tracks $name]} continue
+        foreach l $links {
+            lassign $l lr lname x
+            if {$lr == $r && $lname eq $name} break
+        }
+        pin $name metal3 $x [dict get $tracks $name]
+        break
+    }
+}
+
+puts "th_core: [llength $links] links, bounding box [box values]"
+select top cell
+puts "th_core bbox [box values]"
+save th_core
+gds write th_core.gds
+quit -noprompt
