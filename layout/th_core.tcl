@@ -56,6 +56,13 @@ set cap_gap 1.5
 set track_pitch 0.6
 set trunk_pitch 0.8
 set globals {vdd vss trk trkb hld hldb vbp vbn}
+
+# Track order in every channel from the bottom; the sampling nodes are kept
+# apart and shielded by the supplies. Side nets name their p half.
+set track_order {
+    sp vss trk trkb hld hldb g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
+    d_p outp vbp vbn outn d_n vinp vinn vdd sn
+}
 set ports {vinp vinn outp outn trk trkb hld hldb vbp vbn vdd vss}
 
 # Drawing helpers in um; sign mirrors x for the half being drawn
@@ -247,7 +254,9 @@ foreach row [lrange $rows 1 end] {
     set centre [expr {max($centre, [array_width [array_units [lindex $row 1]]])}]
 }
 set centre [expr {max($centre, 4 * ($cs_size + 1.2 + $cap_gap))}]
-set trunks {vss vdd trk trkb hld s vin g pg top bot x g2 cg d out}
+# vss sits between the sampling node and the input, whose coupling would bypass
+# the feedthrough dummies
+set trunks {s vss vin vdd trk trkb hld g pg top bot x g2 cg d out}
 set alley [expr {$centre + $unit_gap / 2.0}]
 set outer [expr {$alley + [llength $trunks] * $trunk_pitch + $unit_gap}]
 
@@ -273,6 +282,13 @@ proc channel {r y} {
     dict for {name xs} $spans {
         if {[dict exists $::trunk_x $name]} { dict set spans $name [concat $xs [dict get $::trunk_x $name]] }
     }
+    # both supplies run the channel's whole width as shields
+    set all [concat {*}[dict values $spans]]
+    set ends [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+    foreach name {vss vdd} {
+        if {[dict exists $spans $name]} { set ends [concat $ends [dict get $spans $name]] }
+        dict set spans $name [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+    }
     set slots {}
     foreach name [lsort [dict keys $spans]] {
         if {[regexp {^(.*)(_?)p$} $name -> base under] && [dict exists $spans ${base}${under}n]} {
@@ -289,6 +305,13 @@ proc channel {r y} {
         }
         lappend slots [list $name]
     }
+    set slots [lsort -command {apply {{a b} {
+        set ka [lsearch $::track_order [lindex $a 0]]
+        set kb [lsearch $::track_order [lindex $b 0]]
+        if {$ka < 0} { set ka 999 }
+        if {$kb < 0} { set kb 999 }
+        expr {$ka == $kb ? [string compare $a $b] : $ka - $kb}
+    }}} $slots]
     set i 0
     foreach slot $slots {
         set yt [expr {$y + $i * $::track_pitch}]
@@ -322,13 +345,15 @@ foreach row $rows {
         set sign $s
         set u [expr {$unit_gap / 2.0}]
         if {$kind eq "caps"} {
+            # tops aligned, so that the plates' jumpers stay short
+            set height [tcl::mathfunc::max {*}[lmap {name size top bottom} $switch_caps {expr {$size + 1.2}}]]
             foreach letter [split $cs_pattern ""] {
                 set node [expr {$letter eq "A" ? "s" : "~s"}]
-                set u [expr {[mim $r $cs_size $node vss $side $u $y] + $cap_gap}]
+                set u [expr {[mim $r $cs_size $node vss $side $u [expr {$y + $height - $cs_size - 1.2}]] + $cap_gap}]
             }
             set u $outer
             foreach {name size top bottom} $switch_caps {
-                set u [expr {[mim $r $size $top $bottom $side $u $y] + $cap_gap}]
+                set u [expr {[mim $r $size $top $bottom $side $u [expr {$y + $height - $size - 1.2}]] + $cap_gap}]
             }
         } else {
             set y0 [expr {$y + 1.9}]

@@ -32,31 +32,4 @@ xcsn4 sn vss cap_cmim w=8.6u l=8.6u m=1
 xfp sp outp vbp vbn vdd vss follower
 xfn sn outn vbp vbn vdd vss follower
 
-* Wire-load estimates of the nets that will be long in the drawn core, and of the
-* parasitics that the device models leave out. They come out once th_core is drawn
-* and extracted.
-cwsp sp vss 12f
-cwsn sn vss 12f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
-cwinp vinp vss 15f
-cwinn vinn vss 15f
-cwtrk trk vss 20f
-cwtrkb trkb vss 20f
-cwhld hld vss 20f
-cwhldb hldb vss 20f
-cwvbp vbp vss 10f
-cwvbn vbn vss 10f
-
-* drain-source fringe of the interleaved fingers of each main switch and each
-* feedthrough dummy
-cwdsp vinp sp 2f
-cwdsn vinn sn 2f
-cwdsftp vinp sn 2f
-cwdsftn vinn sp 2f
-
-* n-well of each Mp, tied to the output, to the substrate
-cwellp outp vss 40f
-cwelln outn vss 40f
-
 .ends th_core
