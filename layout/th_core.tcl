@@ -50,8 +50,10 @@ set switch_caps {
     cb  30.5 top bot
 }
 
-# Spacing rules used by hand
+# Spacing rules used by hand. N-wells of different nets stand 1.9 um apart
+# (NW.b1), which also keeps their generated nBuLay apart (NBL.c, NBL.d).
 set unit_gap 1.2
+set well_gap 2.4
 set cap_gap 1.5
 set track_pitch 0.6
 set trunk_pitch 0.8
@@ -126,9 +128,11 @@ proc unit {row type nf wf l d g s b side u y0} {
     set width [expr {max(2.4, $span + 0.5)}]
     set uc [expr {$u + $width / 2.0}]
     set name [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    # At l >= 0.42 the generator's full-length S/D vias come within 0.15 um
-    # of its gate bar on Metal2 (M2.b), so long devices get 90% via coverage.
-    set cover [expr {$l >= 0.42 ? 90 : 100}]
+    # Metal2 only on the lower 1.3 um of each finger, where the straps land:
+    # full-length drain and source strips on Metal2 double the finger-to-finger
+    # capacitance, and at l >= 0.42 they come within 0.15 um of the gate bar (M2.b).
+    set cover [expr {int(ceil(130.0 / ($wf - 0.3)))}]
+    if {$cover < 100} { set cover +$cover } else { set cover 100 }
     set cell [magic::gencell_makecell sg13g2::$name w $wf l $l nf $nf \
         conn_gates 1 topc 1 botc 0 guard 0 viasrc $cover viadrn $cover]
     set orient [expr {$::sign < 0 ? "h" : "0"}]
@@ -143,9 +147,9 @@ proc unit {row type nf wf l d g s b side u y0} {
     set left [expr {$uc - $span / 2.0}]
     set right [expr {$uc + $span / 2.0}]
 
-    # drain and source straps on M3; single fingers strap both low, drain left
+    # drain and source straps on M3; single fingers strap both at one height, drain left
     set yd [expr {$y0 + 0.45}]
-    set ys [expr {$nf == 1 ? $yd : $y0 + $wf - 0.45}]
+    set ys [expr {$nf == 1 ? $yd : $y0 + 1.05}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$left + $k * $pitch}]
         if {$k % 2 == 0} { via 2 $x $yd 0 } else { via 2 $x $ys 0 }
@@ -227,11 +231,13 @@ proc device_units {list} {
     return $units
 }
 
+proc gap {type} { expr {$type eq "p" ? $::well_gap : $::unit_gap} }
+
 proc array_width {units} {
     set u 0
     foreach spec $units {
         lassign $spec type nf wf l
-        set u [expr {$u + max(2.4, $nf * ($l + 0.38) + 0.5) + $::unit_gap}]
+        set u [expr {$u + max(2.4, $nf * ($l + 0.38) + 0.5) + [gap $type]}]
     }
     return $u
 }
@@ -248,16 +254,19 @@ set rows {
     {p mi {}}
 }
 
-# Trunk alley between the follower arrays and the switch devices
+# Trunks on Metal5: the follower's own nets run down the centre line, which
+# keeps their tracks as short as the arrays, and the rest in an alley between
+# the follower arrays and the switch devices. vss sits between the sampling
+# node and the input, whose coupling would bypass the feedthrough dummies.
+set centre_trunks {d out}
+set trunks {s vss vin vdd trk trkb hld g pg top bot x g2 cg}
+set inner [expr {[llength $centre_trunks] * $trunk_pitch + $unit_gap / 2.0}]
 set centre 0
 foreach row [lrange $rows 1 end] {
     set centre [expr {max($centre, [array_width [array_units [lindex $row 1]]])}]
 }
 set centre [expr {max($centre, 4 * ($cs_size + 1.2 + $cap_gap))}]
-# vss sits between the sampling node and the input, whose coupling would bypass
-# the feedthrough dummies
-set trunks {s vss vin vdd trk trkb hld g pg top bot x g2 cg d out}
-set alley [expr {$centre + $unit_gap / 2.0}]
+set alley [expr {$inner + $centre}]
 set outer [expr {$alley + [llength $trunks] * $trunk_pitch + $unit_gap}]
 
 # Trunk positions in the alley of each half; global nets get one a side
@@ -266,6 +275,11 @@ foreach side {p n} s {-1 1} {
     set k 0
     foreach name $trunks {
         dict lappend trunk_x [net $name $side] [expr {$s * ($alley + 0.4 + $k * $trunk_pitch)}]
+        incr k
+    }
+    set k 0
+    foreach name $centre_trunks {
+        dict lappend trunk_x [net $name $side] [expr {$s * (0.4 + $k * $trunk_pitch)}]
         incr k
     }
 }
@@ -343,7 +357,7 @@ foreach row $rows {
     lassign $row kind key rest
     foreach side {p n} s {-1 1} {
         set sign $s
-        set u [expr {$unit_gap / 2.0}]
+        set u $inner
         if {$kind eq "caps"} {
             # tops aligned, so that the plates' jumpers stay short
             set height [tcl::mathfunc::max {*}[lmap {name size top bottom} $switch_caps {expr {$size + 1.2}}]]
@@ -358,12 +372,12 @@ foreach row $rows {
         } else {
             set y0 [expr {$y + 1.9}]
             foreach spec [array_units $key] {
-                set u [expr {[unit $r {*}$spec $side $u $y0] + $unit_gap}]
+                set u [expr {[unit $r {*}$spec $side $u $y0] + [gap $kind]}]
             }
             set u $outer
             if {$rest ne ""} {
                 foreach spec [device_units [set $rest]] {
-                    set u [expr {[unit $r {*}$spec $side $u $y0] + $unit_gap}]
+                    set u [expr {[unit $r {*}$spec $side $u $y0] + [gap $kind]}]
                 }
             }
         }
