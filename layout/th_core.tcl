@@ -9,9 +9,15 @@ set follower {
     mi {p 8 5 0.3  {out vbp vdd vdd} AABBA}
 }
 
-# Switch, dummies and small devices of one side: name type nf wf l d g s b
-set switch_n1 {
+# Switch, dummies and small devices of one side: name type nf wf l d g s b.
+# The feedthrough dummy that lands on this side's sampling node is drawn here,
+# so that the sampling node stays short and the other side's input comes over.
+set switch_core {
+    mft  n 8 5 0.15 s vss ~vin vss
     msw  n 8 5 0.15 s g vin vss
+    mcd  n 4 5 0.15 s hld s vss
+}
+set switch_n1 {
     mbin n 2 4 0.13 vin g bot vss
     mkb  n 1 2 0.13 k trk bot vss
     mkc  n 1 2 0.13 pg vdd k vss
@@ -23,8 +29,6 @@ set switch_n1 {
     mbg  n 2 8 0.13 b2 x vss vss
 }
 set switch_n2 {
-    mft  n 8 5 0.15 ~s vss vin vss
-    mcd  n 4 5 0.15 s hld s vss
     mgc  n 4 8 0.13 g vdd g2 vss
     mgp  n 2 8 0.13 g2 trkb vss vss
     mpre n 1 4 0.13 vdd trk m vss
@@ -59,11 +63,13 @@ set track_pitch 0.6
 set trunk_pitch 0.8
 set globals {vdd vss trk trkb hld hldb vbp vbn}
 
-# Track order in every channel from the bottom; the sampling nodes are kept
-# apart and shielded by the supplies. Side nets name their p half.
+# Track order in every channel from the bottom. Side nets name their p half.
+# The two sides' nets lie either side of a vss shield (-vss) that runs the
+# channel's width, the sampling nodes next to their own followers' nets, which
+# move with them, so that both see the same small load.
 set track_order {
-    sp vss trk trkb hld hldb g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
-    d_p outp vbp vbn outn d_n vinp vinn vdd sn
+    trk trkb hld hldb g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
+    vss vinp vbp d_p outp sp -vss sn outn d_n vbn vinn vdd
 }
 set ports {vinp vinn outp outn trk trkb hld hldb vbp vbn vdd vss}
 
@@ -83,17 +89,18 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Via from metal n to n+1 with 0.4 um pads; pads=0 paints the cut only
-proc via {n x y {pads 1}} {
-    if {$pads} {
-        square metal$n $x $y 0.4
-        square metal[expr {$n + 1}] $x $y 0.4
+# Via from metal n to n+1 with pads of w by h; w = 0 paints the cut only
+proc via {n x y {w 0.4} {h 0.4}} {
+    if {$w > 0} {
+        foreach m [list $n [expr {$n + 1}]] {
+            rect metal$m [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+        }
     }
     square via$n $x $y 0.2
 }
 
-proc stack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} { via $n $x $y }
+proc stack {from to x y {w 0.4} {h 0.4}} {
+    for {set n $from} {$n < $to} {incr n} { via $n $x $y $w $h }
 }
 
 proc pin {name layer x y} {
@@ -247,23 +254,25 @@ load th_core
 # Rows from the bottom: capacitors, two NMOS rows, two PMOS rows. Each row's
 # channel of M3 tracks lies above it.
 set rows {
-    {caps  {} {}}
-    {n mk switch_n1}
-    {n mn switch_n2}
-    {p mp switch_p}
-    {p mi {}}
+    {caps {} {} {}}
+    {n mk {} switch_n1}
+    {n mn switch_core switch_n2}
+    {p mp {} switch_p}
+    {p mi {} {}}
 }
 
 # Trunks on Metal5: the follower's own nets run down the centre line, which
 # keeps their tracks as short as the arrays, and the rest in an alley between
-# the follower arrays and the switch devices. vss sits between the sampling
-# node and the input, whose coupling would bypass the feedthrough dummies.
-set centre_trunks {d out}
-set trunks {s vss vin vdd trk trkb hld g pg top bot x g2 cg}
+# the follower arrays and the switch devices.
+set centre_trunks {vss s d out}
+set trunks {vss vin vdd trk trkb hld g pg top bot x g2 cg}
 set inner [expr {[llength $centre_trunks] * $trunk_pitch + $unit_gap / 2.0}]
 set centre 0
 foreach row [lrange $rows 1 end] {
-    set centre [expr {max($centre, [array_width [array_units [lindex $row 1]]])}]
+    lassign $row kind key near
+    set width [array_width [array_units $key]]
+    if {$near ne ""} { set width [expr {$width + [array_width [device_units [set $near]]]}] }
+    set centre [expr {max($centre, $width)}]
 }
 set centre [expr {max($centre, 4 * ($cs_size + 1.2 + $cap_gap))}]
 set alley [expr {$inner + $centre}]
@@ -319,22 +328,30 @@ proc channel {r y} {
         }
         lappend slots [list $name]
     }
-    set slots [lsort -command {apply {{a b} {
-        set ka [lsearch $::track_order [lindex $a 0]]
-        set kb [lsearch $::track_order [lindex $b 0]]
-        if {$ka < 0} { set ka 999 }
-        if {$kb < 0} { set kb 999 }
-        expr {$ka == $kb ? [string compare $a $b] : $ka - $kb}
-    }}} $slots]
-    set i 0
+    set keyed {}
     foreach slot $slots {
+        set k [lsearch $::track_order [lindex $slot 0]]
+        lappend keyed [list [expr {$k < 0 ? 999 : $k}] $slot]
+    }
+    foreach k [lsearch -all $::track_order -*] {
+        set name [string range [lindex $::track_order $k] 1 end]
+        lappend keyed [list $k [list -$name]]
+    }
+    set i 0
+    foreach entry [lsort -index 0 -integer [lsort -index 1 $keyed]] {
         set yt [expr {$y + $i * $::track_pitch}]
-        foreach name $slot {
-            set xs [dict get $spans $name]
+        foreach name [lindex $entry 1] {
+            if {[string index $name 0] eq "-"} {
+                set name [string range $name 1 end]
+                set xs $ends
+                lappend ::shields [list $name $yt]
+            } else {
+                set xs [dict get $spans $name]
+                dict set ::track_y $r $name $yt
+            }
             set ::sign 1
             rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + 0.15}]
-            dict set ::track_y $r $name $yt
         }
         incr i
     }
@@ -347,14 +364,15 @@ proc channel {r y} {
         if {$layer == 3} { via 3 $x $ly 0 }
         via 3 $x $yt 0
     }
-    return [expr {$y + [llength $slots] * $::track_pitch}]
+    return [expr {$y + $i * $::track_pitch}]
 }
 
 set track_y {}
+set shields {}
 set y 0
 set r 0
 foreach row $rows {
-    lassign $row kind key rest
+    lassign $row kind key near far
     foreach side {p n} s {-1 1} {
         set sign $s
         set u $inner
@@ -371,12 +389,14 @@ foreach row $rows {
             }
         } else {
             set y0 [expr {$y + 1.9}]
-            foreach spec [array_units $key] {
+            set units [array_units $key]
+            if {$near ne ""} { lappend units {*}[device_units [set $near]] }
+            foreach spec $units {
                 set u [expr {[unit $r {*}$spec $side $u $y0] + [gap $kind]}]
             }
             set u $outer
-            if {$rest ne ""} {
-                foreach spec [device_units [set $rest]] {
+            if {$far ne ""} {
+                foreach spec [device_units [set $far]] {
                     set u [expr {[unit $r {*}$spec $side $u $y0] + [gap $kind]}]
                 }
             }
@@ -397,11 +417,15 @@ dict for {name xs} $trunk_x {
     dict for {r tracks} $track_y {
         if {[dict exists $tracks $name]} { lappend ys [dict get $tracks $name] }
     }
+    foreach shield $shields {
+        if {[lindex $shield 0] eq $name} { lappend ys [lindex $shield 1] }
+    }
     if {[llength $ys] < 2} continue
     foreach x $xs {
         rect metal5 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-        foreach yt $ys { stack 3 5 $x $yt }
+        # pads no taller than a track, so that stacks on neighbouring tracks keep apart
+        foreach yt $ys { stack 3 5 $x $yt 0.5 0.3 }
     }
 }
 
