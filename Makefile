@@ -22,10 +22,11 @@ build/netlist/th_core.spice: spice/th_core.spice build/netlist/bootswitch.spice 
 	{ echo "* th_core with its children, assembled by make from $^"; cat build/netlist/bootswitch.spice \
 		build/netlist/follower.spice spice/th_core.spice; } > $@
 
-# th_core's layout; stale .mag files would shadow the generated devices
+# th_core's layout, with the netlists that LVS compares it to. Stale .mag
+# files would shadow the generated devices, so the folder starts empty.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/th_core.gds
+layout: netlists build/layout/th_core.gds
 
 build/layout/th_core.gds: layout/th_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout

@@ -69,8 +69,12 @@ set globals {vdd vss trk trkb hld hldb vbp vbn}
 # move with them, so that both see the same small load.
 set track_order {
     trk trkb hld hldb g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
-    vss vinp vbp d_p outp sp -vss sn outn d_n vbn vinn vdd
+    vss vbp vinp d_p outp sp -vss sn outn d_n vinn vbn vdd
 }
+
+# Follower and sampling nets keep a wider pitch to their neighbours
+set quiet {sp sn outp outn d_p d_n}
+set quiet_pitch 1.2
 set ports {vinp vinn outp outn trk trkb hld hldb vbp vbn vdd vss}
 
 # Drawing helpers in um; sign mirrors x for the half being drawn
@@ -337,10 +341,14 @@ proc channel {r y} {
         set name [string range [lindex $::track_order $k] 1 end]
         lappend keyed [list $k [list -$name]]
     }
-    set i 0
+    set yt [expr {$y - $::track_pitch}]
+    set last {}
     foreach entry [lsort -index 0 -integer [lsort -index 1 $keyed]] {
-        set yt [expr {$y + $i * $::track_pitch}]
-        foreach name [lindex $entry 1] {
+        set slot [lindex $entry 1]
+        set wide [expr {[llength [lmap n [concat $last $slot] {expr {$n in $::quiet ? $n : [continue]}}]] > 0}]
+        set yt [expr {$yt + ($wide ? $::quiet_pitch : $::track_pitch)}]
+        set last $slot
+        foreach name $slot {
             if {[string index $name 0] eq "-"} {
                 set name [string range $name 1 end]
                 set xs $ends
@@ -353,8 +361,9 @@ proc channel {r y} {
             rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + 0.15}]
         }
-        incr i
     }
+    set top [expr {$yt + $::track_pitch}]
+
     # jumpers up to the tracks
     foreach l $::links {
         lassign $l lr name x ly layer
@@ -364,7 +373,7 @@ proc channel {r y} {
         if {$layer == 3} { via 3 $x $ly 0 }
         via 3 $x $yt 0
     }
-    return [expr {$y + $i * $::track_pitch}]
+    return $top
 }
 
 set track_y {}
@@ -429,11 +438,14 @@ dict for {name xs} $trunk_x {
     }
 }
 
-# Port labels on the first track of each port net; hldb has no load in the core
+# Labels on the first track of each net: the ports, and the inner nets that
+# benches probe (switch gates, sampling nodes, follower d nodes) under the
+# names that they take in the extracted netlist. hldb has no load in the core.
 set sign 1
 rect metal3 -1.0 -2.0 1.0 -1.7
 pin hldb metal3 0 -1.85
-foreach name $ports {
+set probes {sp sp sn sn g_p xswp_g g_n xswn_g d_p xfp_d d_n xfn_d}
+foreach name [concat $ports [dict keys $probes]] {
     if {$name eq "hldb"} continue
     dict for {r tracks} $track_y {
         if {![dict exists $tracks $name]} continue
@@ -441,14 +453,19 @@ foreach name $ports {
             lassign $l lr lname x
             if {$lr == $r && $lname eq $name} break
         }
-        pin $name metal3 $x [dict get $tracks $name]
+        set y [dict get $tracks $name]
+        if {$name in $ports} {
+            pin $name metal3 $x $y
+        } else {
+            box values ${x}um ${y}um ${x}um ${y}um
+            label [dict get $probes $name] c metal3
+        }
         break
     }
 }
 
-puts "th_core: [llength $links] links, bounding box [box values]"
 select top cell
-puts "th_core bbox [box values]"
+puts "th_core bounding box [box values]"
 save th_core
 gds write th_core.gds
 quit -noprompt
