@@ -69,7 +69,7 @@ set globals {vdd vss trk trkb hld hldb vbp vbn}
 # move with them, so that both see the same small load.
 set track_order {
     trk trkb hld hldb g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
-    vss vbp vinp d_p outp sp -vss sn outn d_n vinn vbn vdd
+    vinp vinn vss vbp d_p outp sp -vss sn outn d_n vbn vdd
 }
 
 # Follower and sampling nets keep a wider pitch to their neighbours
@@ -132,7 +132,8 @@ proc link {row name x y {layer 3}} {
 }
 
 # Transistor unit at u (inner edge), diffusion bottom at y0, with its tap below.
-# Columns for the M4 jumpers, left to right: drain, gate, bulk, source.
+# Columns for the M4 jumpers, left to right: drain, bulk, gate, source, so
+# that the quiet bulk runs between drain and gate.
 proc unit {row type nf wf l d g s b side u y0} {
     set pitch [expr {$l + 0.38}]
     set span [expr {$nf * $pitch}]
@@ -152,8 +153,8 @@ proc unit {row type nf wf l d g s b side u y0} {
         [expr {$y0 + $wf / 2.0 + 0.095}]um
 
     set col_d [expr {$u + 0.3}]
-    set col_g [expr {$u + 0.9}]
-    set col_b [expr {$u + 1.5}]
+    set col_b [expr {$u + 0.9}]
+    set col_g [expr {$u + 1.5}]
     set col_s [expr {$u + $width - 0.3}]
     set left [expr {$uc - $span / 2.0}]
     set right [expr {$uc + $span / 2.0}]
@@ -177,7 +178,7 @@ proc unit {row type nf wf l d g s b side u y0} {
     via 2 $uc $yg 0
     # a single gate contact is under the Metal2 minimum area (M2.d)
     if {$nf == 1} { rect metal2 [expr {$uc - 0.4}] [expr {$yg - 0.1}] [expr {$uc + 0.4}] [expr {$yg + 0.1}] }
-    rect metal3 [expr {$col_g - 0.15}] [expr {$yg - 0.15}] [expr {max($uc, $col_g) + 0.15}] [expr {$yg + 0.15}]
+    rect metal3 [expr {min($uc, $col_g) - 0.15}] [expr {$yg - 0.15}] [expr {max($uc, $col_g) + 0.15}] [expr {$yg + 0.15}]
     link $row [net $g $side] $col_g $yg
 
     # tap below the device, 1 um tall so that an n-well tie passes NBL.a
