@@ -33,6 +33,12 @@ build/layout/th_core.gds: layout/th_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1
 	@test -s $@ || { echo "no GDS from $<, see build/layout/magic.log"; exit 1; }
 
+# Picture of the drawn core for the docs, made by layout/plot.py from the GDS
+PYTHON_EXE ?= python3
+
+doc/th_core_layout.png: build/layout/th_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
 test:
 	python3 -m pytest -q tests
 

@@ -1,4 +1,4 @@
-"""Draw th_core's GDS as a PNG with KLayout: python3 layout/plot.py GDS PNG"""
+"""Draws th_core's GDS as a PNG with KLayout: $PYTHON_EXE layout/plot.py GDS PNG"""
 import sys
 
 import klayout.lay as lay
