@@ -34,4 +34,5 @@ for layer, colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 2000, 800)
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 2000, round(2000 * box.height() / box.width()))

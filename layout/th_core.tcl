@@ -44,7 +44,7 @@ set switch_p {
     mxp   p 1 3 0.13 x trk vdd vdd
 }
 
-# MIM capacitors: name side, size, top plate, bottom plate
+# MIM capacitors: name, size, top plate, bottom plate
 set cs_size 8.6
 set cs_pattern ABBA
 set switch_caps {
@@ -157,7 +157,6 @@ proc unit {row type nf wf l d g s b side u y0} {
     set col_g [expr {$u + 1.5}]
     set col_s [expr {$u + $width - 0.3}]
     set left [expr {$uc - $span / 2.0}]
-    set right [expr {$uc + $span / 2.0}]
 
     # drain and source straps on M3; single fingers strap both at one height, drain left
     set yd [expr {$y0 + 0.45}]
@@ -181,7 +180,7 @@ proc unit {row type nf wf l d g s b side u y0} {
     rect metal3 [expr {min($uc, $col_g) - 0.15}] [expr {$yg - 0.15}] [expr {max($uc, $col_g) + 0.15}] [expr {$yg + 0.15}]
     link $row [net $g $side] $col_g $yg
 
-    # tap below the device, 1 um tall so that an n-well tie passes NBL.a
+    # tap below the device, 1 um tall as NBL.a asks of the kit's n-well ties
     set u1 [expr {$u + 0.1}]
     set u2 [expr {$u + $width - 0.1}]
     set yt [expr {$y0 - 1.1}]
@@ -204,6 +203,7 @@ proc mim {row size top bottom side u y0} {
     set plate [expr {$size + 1.2}]
     set uc [expr {$u + $plate / 2.0}]
     set yc [expr {$y0 + $plate / 2.0}]
+    # makecell skips the generator's size check, whose 30 um limit would clip Cb
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
     getcell $cell child 0 0 parent [expr {$::sign * $uc}]um ${yc}um
     set edge [expr {$yc + $plate / 2.0}]
@@ -318,20 +318,18 @@ proc channel {r y} {
         dict set spans $name [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
     }
     set slots {}
-    foreach name [lsort [dict keys $spans]] {
-        if {[regexp {^(.*)(_?)p$} $name -> base under] && [dict exists $spans ${base}${under}n]} {
-            set xp [dict get $spans $name]
-            set xn [dict get $spans ${base}${under}n]
-            if {[tcl::mathfunc::max {*}$xp] < -0.3 && [tcl::mathfunc::min {*}$xn] > 0.3} {
-                lappend slots [list $name ${base}${under}n]
-                continue
-            }
+    set paired {}
+    dict for {name xs} $spans {
+        set other [regsub {p$} $name n]
+        if {$other ne $name && [dict exists $spans $other]
+                && [tcl::mathfunc::max {*}$xs] < -0.3
+                && [tcl::mathfunc::min {*}[dict get $spans $other]] > 0.3} {
+            lappend slots [list $name $other]
+            lappend paired $name $other
         }
-        if {[regexp {^(.*)(_?)n$} $name -> base under] && [dict exists $spans ${base}${under}p]} {
-            set xp [dict get $spans ${base}${under}p]
-            if {[tcl::mathfunc::max {*}$xp] < -0.3 && [tcl::mathfunc::min {*}[dict get $spans $name]] > 0.3} continue
-        }
-        lappend slots [list $name]
+    }
+    foreach name [dict keys $spans] {
+        if {$name ni $paired} { lappend slots [list $name] }
     }
     set keyed {}
     foreach slot $slots {
