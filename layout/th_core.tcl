@@ -62,18 +62,22 @@ set cap_gap 1.5
 set track_pitch 0.6
 set trunk_pitch 0.8
 set globals {vdd vss trk trkb hld hldb vbp vbn}
+set clocks {trk trkb hld}
 
-# Track order in every channel from the bottom. Side nets name their p half.
-# The two sides' nets lie either side of a vss shield (-vss) that runs the
-# channel's width, the sampling nodes next to their own followers' nets, which
-# move with them, so that both see the same small load.
+# Track order in every channel from the bottom. Side nets name their p half,
+# and -vss is a supply shield that runs the channel's width. The two sides'
+# nets lie either side of it, the sampling nodes next to their own followers'
+# nets, which move with them, so that both see the same small load. The clock
+# phases run on top, where the signal jumpers end below them.
 set track_order {
-    trk trkb hld hldb g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
+    g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
     vinp vinn vss vbp d_p outp sp -vss sn outn d_n vbn vdd
+    trk trkb hld
 }
 
-# Follower and sampling nets keep a wider pitch to their neighbours
-set quiet {sp sn outp outn d_p d_n}
+# Follower, sampling and clock nets keep a wider pitch to their neighbours;
+# trk and trkb side by side at the normal pitch would load each other twice over
+set quiet {sp sn outp outn d_p d_n trk trkb hld}
 set quiet_pitch 1.2
 set ports {vinp vinn outp outn trk trkb hld hldb vbp vbn vdd vss}
 
@@ -270,7 +274,7 @@ set rows {
 # keeps their tracks as short as the arrays, and the rest in an alley between
 # the follower arrays and the switch devices.
 set centre_trunks {vss s d out}
-set trunks {vss vin vdd trk trkb hld g pg top bot x g2 cg}
+set trunks {trk vss trkb vdd hld vin g pg top bot x g2 cg}
 set inner [expr {[llength $centre_trunks] * $trunk_pitch + $unit_gap / 2.0}]
 set centre 0
 foreach row [lrange $rows 1 end] {
@@ -350,15 +354,26 @@ proc channel {r y} {
         foreach name $slot {
             if {[string index $name 0] eq "-"} {
                 set name [string range $name 1 end]
-                set xs $ends
+                set xs [list $ends]
                 lappend ::shields [list $name $yt]
             } else {
                 set xs [dict get $spans $name]
+                # a clock crosses the centre once, in its first channel, and
+                # elsewhere reaches each side from that side's trunk
+                if {$name in $::clocks && [lsearch -index 1 $::drawn $name] >= 0} {
+                    set xs [list [lmap x $xs {expr {$x < 0 ? $x : [continue]}}] \
+                        [lmap x $xs {expr {$x > 0 ? $x : [continue]}}]]
+                } else {
+                    set xs [list $xs]
+                }
                 dict set ::track_y $r $name $yt
+                lappend ::drawn [list $r $name]
             }
             set ::sign 1
-            rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$yt - 0.15}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yt + 0.15}]
+            foreach piece $xs {
+                rect metal3 [expr {[tcl::mathfunc::min {*}$piece] - 0.15}] [expr {$yt - 0.15}] \
+                    [expr {[tcl::mathfunc::max {*}$piece] + 0.15}] [expr {$yt + 0.15}]
+            }
         }
     }
     set top [expr {$yt + $::track_pitch}]
@@ -377,6 +392,7 @@ proc channel {r y} {
 
 set track_y {}
 set shields {}
+set drawn {}
 set y 0
 set r 0
 foreach row $rows {
@@ -453,6 +469,7 @@ foreach name [concat $ports [dict keys $probes]] {
             if {$lr == $r && $lname eq $name} break
         }
         set y [dict get $tracks $name]
+        if {$name in $clocks} { set x 0 }
         if {$name in $ports} {
             pin $name metal3 $x $y
         } else {
