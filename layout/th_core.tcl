@@ -5,7 +5,8 @@
 set follower {
     mk {n 6 5 0.5  {d vbn vss vss} ABABAABAB}
     mn {n 4 5 0.5  {vdd out d vss} ABBA}
-    mp {p 6 5 0.13 {d s out out}   ABBA}
+    mp1 {p 6 5 0.13 {d s out out}  AA}
+    mp2 {p 6 5 0.13 {d s out out}  BB}
     mi {p 8 5 0.3  {out vbp vdd vdd} AABBA}
 }
 
@@ -249,6 +250,24 @@ proc device_units {list} {
 
 proc gap {type} { expr {$type eq "p" ? $::well_gap : $::unit_gap} }
 
+# A row of units from u outward. PMOS neighbours on one bulk net share their
+# n-well, which saves the well's edge capacitance to the substrate.
+proc place {row units side u y0} {
+    set last ""
+    foreach spec $units {
+        lassign $spec type nf wf l d g s b
+        set bulk [expr {$type eq "p" ? [net $b $side] : ""}]
+        if {$bulk ne "" && $bulk eq $last} {
+            set u [expr {$u - $::well_gap + $::unit_gap}]
+            set top [expr {$y0 + min($wf, $last_wf) + 0.45}]
+            rect nwell [expr {$u - $::unit_gap - 0.3}] [expr {$y0 - 1.85}] [expr {$u + 0.3}] $top
+        }
+        set u [expr {[unit $row {*}$spec $side $u $y0] + [gap $type]}]
+        set last $bulk
+        set last_wf $wf
+    }
+}
+
 proc array_width {units} {
     set u 0
     foreach spec $units {
@@ -260,13 +279,15 @@ proc array_width {units} {
 
 load th_core
 
-# Rows from the bottom: capacitors, two NMOS rows, two PMOS rows. Each row's
-# channel of M3 tracks lies above it.
+# Rows from the bottom: capacitors, two NMOS rows, three PMOS rows. Mp's two
+# rows cross-couple the sides, so that each side's units share two n-wells
+# and still have a common centroid. Each row's channel of M3 tracks lies above it.
 set rows {
     {caps {} {} {}}
     {n mk {} switch_n1}
     {n mn switch_core switch_n2}
-    {p mp {} switch_p}
+    {p mp1 {} switch_p}
+    {p mp2 {} {}}
     {p mi {} {}}
 }
 
@@ -415,15 +436,8 @@ foreach row $rows {
             set y0 [expr {$y + 1.9}]
             set units [array_units $key]
             if {$near ne ""} { lappend units {*}[device_units [set $near]] }
-            foreach spec $units {
-                set u [expr {[unit $r {*}$spec $side $u $y0] + [gap $kind]}]
-            }
-            set u $outer
-            if {$far ne ""} {
-                foreach spec [device_units [set $far]] {
-                    set u [expr {[unit $r {*}$spec $side $u $y0] + [gap $kind]}]
-                }
-            }
+            place $r $units $side $inner $y0
+            if {$far ne ""} { place $r [device_units [set $far]] $side $outer $y0 }
         }
     }
     set sign 1
