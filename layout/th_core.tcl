@@ -72,8 +72,19 @@ set clocks {trk trkb hld}
 # phases run on top, where the signal jumpers end below them.
 set track_order {
     g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
-    vinp vinn vss vbp d_p outp sp -vss sn outn d_n vbn vdd
+    {vinp vinn vss vbp d_p outp sp -vss sn outn d_n vbn vdd}
     trk trkb hld
+}
+
+# Every other channel takes the middle group upside down, so that each side's
+# nets lie below and above the shield equally often
+proc order {r} {
+    set order {}
+    foreach group $::track_order {
+        if {[llength $group] > 1 && $r % 2} { set group [lreverse $group] }
+        lappend order {*}$group
+    }
+    return $order
 }
 
 # Follower, sampling and clock nets keep a wider pitch to their neighbours;
@@ -356,13 +367,14 @@ proc channel {r y} {
     foreach name [dict keys $spans] {
         if {$name ni $paired} { lappend slots [list $name] }
     }
+    set order [order $r]
     set keyed {}
     foreach slot $slots {
-        set k [lsearch $::track_order [lindex $slot 0]]
+        set k [lsearch $order [lindex $slot 0]]
         lappend keyed [list [expr {$k < 0 ? 999 : $k}] $slot]
     }
-    foreach k [lsearch -all $::track_order -*] {
-        set name [string range [lindex $::track_order $k] 1 end]
+    foreach k [lsearch -all $order -*] {
+        set name [string range [lindex $order $k] 1 end]
         lappend keyed [list $k [list -$name]]
     }
     set yt [expr {$y - $::track_pitch}]
