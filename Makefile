@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists test signoff channel crossings check clean
+.PHONY: all netlists layout test signoff channel crossings check clean
 
 all: netlists
 
@@ -21,6 +21,23 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/th_core.spice: spice/th_core.spice build/netlist/bootswitch.spice build/netlist/follower.spice
 	{ echo "* th_core with its children, assembled by make from $^"; cat build/netlist/bootswitch.spice \
 		build/netlist/follower.spice spice/th_core.spice; } > $@
+
+# th_core's layout, with the netlists that LVS compares it to. Stale .mag
+# files would shadow the generated devices, so the folder starts empty.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: netlists build/layout/th_core.gds
+
+build/layout/th_core.gds: layout/th_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1
+	@test -s $@ || { echo "no GDS from $<, see build/layout/magic.log"; exit 1; }
+
+# Picture of the drawn core for the docs, made by layout/plot.py from the GDS
+PYTHON_EXE ?= python3
+
+doc/th_core_layout.png: build/layout/th_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 test:
 	python3 -m pytest -q tests
