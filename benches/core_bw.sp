@@ -32,6 +32,10 @@ xcore vinp vinn outp outn trk trkb hld hldb vbp vbn vdd 0 th_core
 cloadp outp 0 170f
 cloadn outn 0 170f
 
+* n-well of each Mp, which the extraction of the core leaves out
+cwellp outp 0 40f
+cwelln outn 0 40f
+
 .control
 save v(outp) v(outn) v(srcp) v(srcn)
 tran 2p 16n 0 2p

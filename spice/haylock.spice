@@ -12,4 +12,9 @@ cwhld hld vss 25f
 cwhldb hldb vss 25f
 cwvbp vbp vss 20f
 cwvbn vbn vss 20f
+
+* n-well of each Mp to the substrate. Magic's extraction on this kit gives a well no
+* capacitance, so this estimate stands in beside the extracted core.
+cwellp outp vss 40f
+cwelln outn vss 40f
 .ends haylock
