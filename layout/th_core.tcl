@@ -3,8 +3,8 @@
 # Follower arrays: type, fingers, finger width, l, nets {d g s b} of an own-side
 # unit, and the placement of one half from the centre outward (A own side, B other)
 set follower {
-    mk {n 6 5 0.5  {d vbn vss vss} ABABAABAB}
-    mn {n 4 5 0.5  {vdd out d vss} ABBA}
+    mk {n 6 5 0.5  {vss vbn d vss} ABBAABBAABBA}
+    mn {n 8 5 0.3  {vdd out d vss} ABBA}
     mp1 {p 6 5 0.13 {d s out out}  AA}
     mp2 {p 6 5 0.13 {d s out out}  BB}
     mi {p 8 5 0.3  {out vbp vdd vdd} AABBA}
