@@ -156,13 +156,13 @@ proc unit {row type nf wf l d g s b side u y0} {
     set width [expr {max(2.4, $span + 0.5)}]
     set uc [expr {$u + $width / 2.0}]
     set name [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    # Metal2 only on the lower 1.3 um of each finger, where the straps land:
-    # full-length drain and source strips on Metal2 double the finger-to-finger
-    # capacitance, and at l >= 0.42 they come within 0.15 um of the gate bar (M2.b).
-    set cover [expr {int(ceil(130.0 / ($wf - 0.3)))}]
-    if {$cover < 100} { set cover +$cover } else { set cover 100 }
+    # Vias cover only the middle 1 um of each finger, where the straps land, and
+    # the contacts a little more, so that Metal1 still encloses the via ends (V1.c1).
+    # Full-length strips add several fF between drain and source in every unit,
+    # and the salicided diffusion carries the current along the rest of the finger.
+    set cover [expr {min(100, int(ceil(100.0 / ($wf - 0.3))))}]
     set cell [magic::gencell_makecell sg13g2::$name w $wf l $l nf $nf \
-        conn_gates 1 topc 1 botc 0 guard 0 viasrc $cover viadrn $cover]
+        conn_gates 1 topc 1 botc 0 guard 0 diffcov [expr {min(100, $cover + 10)}] viasrc $cover viadrn $cover]
     set orient [expr {$::sign < 0 ? "h" : "0"}]
     # the generator centres the diffusion 0.095 um below the cell origin
     getcell $cell $orient child 0 0 parent [expr {$::sign * $uc}]um \
@@ -175,8 +175,8 @@ proc unit {row type nf wf l d g s b side u y0} {
     set left [expr {$uc - $span / 2.0}]
 
     # drain and source straps on M3; single fingers strap both at one height, drain left
-    set yd [expr {$y0 + 0.45}]
-    set ys [expr {$nf == 1 ? $yd : $y0 + 1.05}]
+    set yd [expr {$cover < 100 ? $y0 + $wf / 2.0 - 0.27 : $y0 + 0.45}]
+    set ys [expr {$nf == 1 ? $yd : $yd + ($cover < 100 ? 0.54 : 0.6)}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$left + $k * $pitch}]
         if {$k % 2 == 0} { via 2 $x $yd 0 } else { via 2 $x $ys 0 }
