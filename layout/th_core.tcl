@@ -1,13 +1,15 @@
 # th_core layout: side p is drawn at x < 0 and mirrored into side n at x > 0
 
 # Follower arrays: type, fingers, finger width, l, nets {d g s b} of an own-side
-# unit, and the placement of one half from the centre outward (A own side, B other)
+# unit, and the placement of one half from the centre outward (A own side, B other).
+# The d terminal takes the outer strips, so Mk and Mi put their rail there and keep
+# the follower's d and out nodes on the fewer inner strips.
 set follower {
     mk {n 6 5 0.5  {vss vbn d vss} ABBAABBAABBA}
     mn {n 8 5 0.3  {vdd out d vss} ABBA}
     mp1 {p 6 5 0.13 {d s out out}  AA}
     mp2 {p 6 5 0.13 {d s out out}  BB}
-    mi {p 8 5 0.3  {out vbp vdd vdd} AABBA}
+    mi {p 8 5 0.3  {vdd vbp out vdd} AABBA}
 }
 
 # Switch, dummies and small devices of one side: name type nf wf l d g s b.
