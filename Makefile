@@ -43,7 +43,7 @@ test:
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; done; exit $$status
 
@@ -51,7 +51,7 @@ signoff: netlists
 # a missed row too, so a run counts as failed only where a row was not measured.
 CHANNEL_BENCHES := channel_low channel_nyq
 
-channel: netlists
+channel: netlists layout
 	@mkdir -p build/channel
 	@for bench in $(CHANNEL_BENCHES); do \
 		signoff sim signoff/haylock.toml $$bench --corner tt > build/channel/$$bench.log 2>&1 & done; wait
@@ -64,15 +64,17 @@ channel: netlists
 	exit $$status
 
 # Each block's shortest bench at the corner crossings, outside CI: the benches side by
-# side, the corners of each one after another, a log each in build/crossings
-CROSSING_BENCHES := clkgen bootswitch follower core_bw channel_nyq
+# side, the corners of each one after another, a log and the figures each in build/crossings
+CROSSING_BENCHES := clkgen bootswitch follower core_bw track_bw
 CROSSINGS := ff_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 		( for corner in $(CROSSINGS); do \
 			signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+			rm -rf build/crossings/$$bench.$$corner; \
+			cp -r build/signoff/crossings.sim.$$bench/spec build/crossings/$$bench.$$corner; \
 		done ) & done; wait
 	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' build/crossings/*.log
 

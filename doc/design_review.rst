@@ -3,9 +3,12 @@ Design review
 
 The channel plan was reviewed before design work by reviewers who read only the
 specification, the plan and the locked limits, and who worked concrete cases by hand. A
-second review of the plan added case P1. The table keeps each finding, the fix taken, and
-the bench or run that shows it. Figures are from the schematic; the run that made each is
-named in the last column.
+second review of the plan added case P1. R13 was found by measuring the first-cut channel
+against a plain follower. The new clock generator's structure was reviewed before it was
+built on, by a reviewer who had no part in it, who worked its cases by hand and by
+ngspice runs of a copy rebuilt from its written structure (C1 to C5). The table keeps each
+finding, the fix taken, and the bench or run that shows it, with the run named in the last
+column and the netlist (schematic or extracted core) it ran on.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +119,63 @@ named in the last column.
      - Boost capacitor 1.4 pF.
      - channel_nyq prints switch_vgs_min and switch_vgs_max at every corner: 1.02 V at
        ss_cold to 1.12 V at ff_hot. The bootswitch bench gives at least 0.87 VDD.
+   * - R13
+     - With a plain PMOS follower in its place, the first-cut channel gave 4 dB more SFDR
+       and a tenth of the hold settling. After each sampling edge node d undershoots and
+       recovers slowly, which leaves a residue at the sub-ADC instant.
+     - high
+     - Mn at L 0.3 um, W 160 um and 700 uA, so d's time constant falls from about 140 ps
+       to well under 100 ps. Mk grew to twelve units.
+     - follower_compare bench at every corner: rows follower_gain_advantage (ratio 1.035
+       to 1.037) and follower_cin_advantage (33 to 36 fF) met, row
+       follower_hd3_advantage open (-1.7, -1.5 and -1.4 dB at ss_cold, ss_hot and
+       ff_hot, +3.7 dB at tt), schematic. d follows the output at 0.79 to 0.81 with 4.5 to
+       5.8 degrees of lag. channel_nyq row function: see the README for its figures on the
+       extracted core.
+   * - C1
+     - In power-down the 1 um ties held the clk stack nodes of x and z at VDD while the
+       clk NMOS gates rose, so at every clk rise in power-down the stack node reached VDD +
+       304 mV and x's pd NMOS was 237 to 263 mV over its limit at every corner.
+     - high
+     - Each clk stack node is tied high by a 4 um PMOS with a 12 by 12 um kit MIM
+       capacitor that takes the clk edge. The worst stack node in power-down fell from 313
+       to 64 mV past the rail (clkgen bench, tt).
+     - powerdown bench, row powerdown_stress, every corner: open, set by the clock
+       generator's running edges as in the stress row. pd released in mid-track at
+       ff_hot (a copy of the cell, not a bench) takes xs1 227 mV below ground, which no
+       bench covers yet.
+   * - C2
+     - In power-down hld was held only by an 8 um pd PMOS in series with the trk PMOS
+       while clk coupled into it, so it reached VDD + 52 mV and overstressed the switch's
+       Mch by 2 to 4 mV.
+     - medium
+     - The pd PMOS on hld (Mzp) widened to 20 um, and the pd_n pull-up (Mpdp) to 20 um so
+       that pd_n and zn settle before the first clock rise after a release.
+     - powerdown bench: the core's own margin is +8.9 mV at tt on the schematic.
+   * - C3
+     - In normal running the clock generator misses the stress limit at every corner,
+       at the trk and hldb inverters, z's trk device and x's hldb device, where inputs
+       overshoot as their outputs undershoot.
+     - medium
+     - No sizing brought every net within 25 mV without a later sampling instant
+       (failure notes, third attempt).
+     - channel_nyq rows stress and stress_core, clkgen bench stress_margin_mv, every
+       corner and crossing: open.
+   * - C4
+     - trkb's 10-90% edge through the pass gate is 161 ps at tt against 40 ps in the old
+       cell, and trkb led trk by 0.2 to 1.4 ps at the corners.
+     - medium
+     - A separate trkb inverter with a 40 to 55 ps edge and trk 28 to 40 ps ahead was
+       built and measured, but it was no better on stress, so the pass gate stays. The
+       switch's opening, which the channel sees, is within 7 ps of the old cell.
+     - clkgen bench prints sample_delay_ps (falling clk to the switch gate through vin +
+       0.5 V): 135 ps at tt, 180 ps at ss_cold, 181 ps at ss_hot, 103 ps at ff_hot.
+   * - C5
+     - Wider devices on the pass gate's discharge path reach full Vgs 28 to 40 ps sooner
+       but open the switch 6 to 10 ps later and lose 15 mV of Vgs.
+     - medium
+     - Not taken. The switch is unchanged.
+     - bootswitch bench (Vgs, gate in hold, stress) at every corner and crossing.
    * - P1
      - With pd tied low at power-up, the power-down controller starts in a random state
        and may raise ready before the bias lines have settled.

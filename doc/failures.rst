@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while the first-cut channel was designed, with its cause and the fix.
-Figures come from the schematic block benches named in each entry, run at the corner given.
+Each failure met while the channel was designed and drawn, with its cause and the fix.
+Figures come from the benches named in each entry, run at the corner given, on the
+schematic unless the entry says the extracted core.
 
 Bias copy carried too much current
 ----------------------------------
@@ -87,16 +88,90 @@ Every node under VDD + 50 mV therefore needs internal edges near 90 ps, which co
 sampling delay that the hold settling row does not have at the slow corners. The next
 attempt must trade these together, likely with a faster follower.
 
+3. A new clock generator with two levels of static gates from clk to every output and no
+   small holder on any node. x = NAND(clk, hldb, pd_n) gives trkb through a pass gate and
+   trk through an inverter, so the sampling edge passes one PMOS and one inverter with the
+   non-overlap logic off its path. hld = NOT(trk OR (clk AND pd_n)) and hldb follows it.
+   The power-down devices sit at the bottom of each stack, where their drains are quiet,
+   and each clk stack node is tied high in power-down with a 4 um PMOS and a 12 by 12 um
+   kit MIM capacitor. In channel_nyq the whole-channel margin went from -118 to -12.6 mV
+   at tt and -25.1 mV at ss_cold (-19.5 at ss_hot, -10.7 at ff_hot), and the core's from
+   -2.8 to +8.9 mV at tt and -1.9 mV at ss_cold. The clock gaps are 57 to 109 ps (fall)
+   and 87 to 161 ps (rise) over the corners and ff, -40 C, 1.26 V (clkgen bench). The
+   sampling instant is 135 ps after the falling clock edge at tt, within 7 ps of the old
+   cell at every corner. A second pass gave trkb its own inverter with a 40 to 55 ps
+   edge, and tried 20 sizings of it with softer x and z edges. Each stage's output moves
+   45 to 85 mV the wrong way before it switches, and the size of that kick follows the
+   input's edge rate, not the stage's size. The best candidate for stress reached
+   -9.7 mV at ss_cold with the switch opening at 204 ps, 24 ps later than now, and the
+   best for timing -24.4 mV. Neither was better on both, so the committed cell keeps the
+   pass gate.
+
+The stress rows stay open with the figures of the third attempt. Its worst devices are
+the trk inverter and the hld gate (Mtkn, Mztn, Mzt) and the hldb feedback device of x
+(Mxhn): at the sampling edge trk passes VDD by 60 to 73 mV and the stack node xs1 dips
+63 to 82 mV below ground. The power-down row has the same figure while the clock runs.
+
 Hold settling at ss_hot
 -----------------------
-At ss_hot the held output still moves 1.57 mV between 0.5 ns and 0.95 ns after the
-falling clock edge (channel_nyq), against the 1 mV limit, while it meets the limit at tt
-(0.88 mV), ss_cold and ff_hot. The floating sample itself moves only 0.3 mV
-(sample_settle_mv). The rest is the follower, which settles with a time constant near
-110 ps at ss_hot from a tracking error of about 30 mV. More follower current helps but
-costs headroom: six Mi units with twelve Mk units gave 1.35 mV at ss_hot before the
-n-well estimate was added, and left Mk 26 mV of headroom. The row stays open for the
-corner work.
+At ss_hot the first-cut channel's held output moved 1.57 mV between 0.5 ns and 0.95 ns
+after the falling clock edge (channel_nyq), against the 1 mV limit. The floating sample
+itself moved only 0.3 mV (sample_settle_mv). The rest was the follower: after each
+sampling edge node d undershoots and recovers with a time constant near 140 ps, which is
+d's capacitance over Mn's transconductance, and at L 0.5 um most of that capacitance is
+Mn's own gate. The residue at the sub-ADC instant grows with the input's slope at the
+sampling edge. Three attempts are recorded:
+
+1. The first cut, Mn W 80 um at L 0.5 um with 400 uA: 1.57 mV at ss_hot, 0.88 mV at tt.
+2. Six Mi units with twelve Mk units: 1.35 mV at ss_hot, with Mk left 26 mV of headroom.
+3. A sweep of Mn's length and current against hold settling at ss_hot, on a 30 ns copy
+   of the channel deck whose first edges fall on the steepest input slope. L 0.4 um gave
+   0.67 mV, L 0.35 um 0.34 mV and L 0.3 um 0.36 mV. Shorter devices (L 0.25 and 0.2 um)
+   settled worse and squeezed Mk's headroom to 17 to 46 mV. Mn is now W 160 um at
+   L 0.3 um with 700 uA, so Mk grew to twelve units.
+
+With the third attempt the row is met at every corner on the schematic, 0.17 mV at tt
+and 0.78 mV at ss_hot with the new clock generator (channel_nyq).
+
+Enhanced follower against the plain one
+---------------------------------------
+The follower comparison bench drives the enhanced follower, a plain PMOS follower and a
+cascoded one with the same Mi, Mp, load and source. The enhanced follower has 3.5% more
+gain and 33 to 36 fF less input capacitance at every corner, but its HD3 at
+242.1875 MHz is 1.4 to 1.7 dB worse than the plain follower's at ss_cold, ss_hot and
+ff_hot (3.7 dB better at tt). At the slow corners Mi's output conductance sets both
+followers' HD3: with an ideal Mi the enhanced follower reaches -102 dBc against -75 dBc
+at ss_hot. The enhanced output sits 16 mV higher (Mp's lower Vsd lowers its threshold
+by DIBL) and has more gain, so Mi goes further into its knee at 1.14 V. At ff_hot Mk's
+output conductance, whose drain follows d, leaves d tracking at 0.80 of the output.
+Three attempts are recorded:
+
+1. Mn W 100 um at L 0.3 um with 500 uA: -2.2, -2.4 and -3.1 dB at ss_cold, ss_hot and
+   ff_hot.
+2. Mn with 1 mA and 1.5 mA: -1.1 dB at ff_hot, but hold settling at ss_hot rose to
+   0.92 mV.
+3. Mn W 160 um with 700 uA, the sizes kept: -1.7, -1.5 and -1.4 dB. A longer or
+   narrower Mp, four Mi units and Mk at L 1 um were each worse.
+
+Stacking Mi in series units lifts the slow corners to about +2.5 dB, but at ff_hot the
+plain follower's static and dynamic terms then cancel near -98 dBc, so the row would
+fail there by 19 dB. The row stays open. Note that both followers are near -73 dBc at
+the slow corners, well under the distortion budget.
+
+Bias cell power-down devices overstressed at the pd edges
+---------------------------------------------------------
+With pd asserted in mid-track, the bias cell's pd inverter (Minvn) saw 1.345 V drain to
+source at the pd edge, and the power-down row read -95 mV at tt (powerdown bench). The
+inverter and the devices it drives are now sized against each other (Minvp 0.3 um, Minvn
+2 um, Moffp 40 um, Moffn 8 um, Moffc 0.5 um), so pdb is loaded and vbn falls before cas.
+The bias cell keeps at least 2.7 mV of margin at every corner.
+
+Slow pd_n after power-down
+--------------------------
+At ss_cold pd_n rose too slowly after pd was released in mid-hold, so hld passed VDD at
+the next clock rise and overstressed the switch's Mch. The pd_n pull-up (Mpdp) is now
+20 um. With 16 um the channel deck's operating point also failed to converge at
+ss_cold.
 
 Charge dummies on trkb fought the switch
 ----------------------------------------

@@ -1,0 +1,143 @@
+Corner crossings
+================
+
+The sign-off corners pair slow transistors with wcs passives and fast transistors with bcs
+passives. The specification's ranges also allow the crossings below, so each block's
+shortest bench was run once at each of them, outside CI. The corners are defined in
+benches/crossings.toml beside the sign-off corners, and the runs are made by
+
+.. code-block:: sh
+
+   make crossings
+
+which runs ``signoff sim benches/crossings.toml BENCH --corner CORNER`` for each bench and
+corner and keeps each log and run folder in build/crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ff_cold_hv
+     - ff
+     - 1.26 V
+     - -40 C
+     - bcs
+   * - ff_hot_lv
+     - ff
+     - 1.14 V
+     - 85 C
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 1.14 V
+     - -40 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.26 V
+     - 85 C
+     - wcs
+
+Block benches
+-------------
+
+The clock generator, switch and follower benches run on their leaf schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_cold_hv
+     - ff_hot_lv
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - clock gap, trk falling to hld rising (clkgen)
+     - at least 30 ps
+     - 56.7 ps
+     - 70.4 ps
+     - 104.3 ps
+     - 60.6 ps
+   * - clock gap, hld falling to trk rising (clkgen)
+     - at least 30 ps
+     - 87.0 ps
+     - 110.7 ps
+     - 152.3 ps
+     - 94.1 ps
+   * - falling clock edge to the switch opening (clkgen)
+     -
+     - 101 ps
+     - 118 ps
+     - 178 ps
+     - 104 ps
+   * - clock generator stress margin (clkgen)
+     - at least 0 mV
+     - -14.6 mV
+     - -9.8 mV
+     - -27.1 mV
+     - -12.4 mV
+   * - switch stress margin (bootswitch)
+     - at least 0 mV
+     - 14.7 mV
+     - 17.3 mV
+     - 13.3 mV
+     - 15.1 mV
+   * - switch gate in hold (bootswitch)
+     - at most 50 mV
+     - 3.6 mV
+     - 15.7 mV
+     - 18.8 mV
+     - 8.3 mV
+   * - switch Vgs at the top of the range (bootswitch)
+     -
+     - 1.101 V
+     - 0.992 V
+     - 1.004 V
+     - 1.121 V
+   * - pedestal (bootswitch)
+     -
+     - -12.0 mV
+     - -9.9 mV
+     - -8.9 mV
+     - -11.4 mV
+   * - Mi headroom (follower)
+     - at least 0 mV
+     - 289 mV
+     - 198 mV
+     - 55 mV
+     - 315 mV
+   * - Mk headroom (follower)
+     - at least 0 mV
+     - 75 mV
+     - 21 mV
+     - 93 mV
+     - 27 mV
+   * - follower HD3 at 242.1875 MHz, full scale (follower)
+     -
+     - -87.5 dBc
+     - -80.4 dBc
+     - -71.1 dBc
+     - -82.6 dBc
+   * - Mp gate capacitance (follower)
+     - at most 150 fF
+     - 146.8 fF
+     - 141.0 fF
+     - 137.4 fF
+     - 141.3 fF
+   * - Mn's least current over its bias (follower)
+     - at least 0.2
+     - 0.76
+     - 0.80
+     - 0.76
+     - 0.80
+
+Every block works at every crossing. The clock generator's stress margin is negative
+there as at the sign-off corners, with the same worst devices, so it adds no new case to
+the open stress rows. Mk's headroom is least at ff_hot_lv (21 mV), where the low supply
+and the fast NMOS put d lowest, and Mi's at ss_cold_bcs (55 mV). The clock gap rows at
+fast transistors, 1.26 V and -40 C are kept in the sign-off configuration
+(clock_gap_fall_fast_cold and clock_gap_rise_fast_cold).
