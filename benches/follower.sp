@@ -36,11 +36,11 @@ let bias_ua = -1e6 * i(vddb)
 let bias_power_mw = 1e3 * v(vddb) * -i(vddb)
 * Mi and Mk are drawn as units, so their currents are summed
 let mi_sum = {$mi}[ids]
-foreach unit 2 3 4 5
+foreach unit 2 3 4 5 6
   let mi_sum = mi_sum + @n.xfp.xmi{$unit}.nsg13_lv_pmos[ids]
 end
 let mk_sum = {$mk}[ids]
-foreach unit 2 3 4 5 6 7 8 9 10 11 12
+foreach unit 2 3 4 5 6 7 8 9 10 11 12 13
   let mk_sum = mk_sum + @n.xfp.xmk{$unit}.nsg13_lv_nmos[ids]
 end
 let mi_ua = 1e6 * mi_sum
@@ -58,7 +58,7 @@ print follower_ua bias_ua bias_power_mw mi_ua mn_ua mk_ua vsg_mp gm_mp_ms vgs_mn
 * Capacitance that each device puts on the output: intrinsic, overlap and junction terms
 * of the terminal on out, Mi's summed over its units
 let cout_mi = {$mi}[cdd] + {$mi}[cgdol] + {$mi}[cjd]
-foreach unit 2 3 4 5
+foreach unit 2 3 4 5 6
   let cout_mi = cout_mi + @n.xfp.xmi{$unit}.nsg13_lv_pmos[cdd] + @n.xfp.xmi{$unit}.nsg13_lv_pmos[cgdol] + @n.xfp.xmi{$unit}.nsg13_lv_pmos[cjd]
 end
 let cout_mi_ff = 1e15 * cout_mi

@@ -9,6 +9,7 @@ xmi2 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64
 xmi3 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmi4 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmi5 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi6 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmp vss in out out sg13_lv_pmos w=120u l=0.13u ng=24 m=1 as=24.3p ad=22.8p ps=139.7u pd=129.1u
 .ends follower_plain
 
@@ -20,7 +21,8 @@ xmi2 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64
 xmi3 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmi4 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmi5 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xmi6 out vbp vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 xmp d in out out sg13_lv_pmos w=120u l=0.13u ng=24 m=1 as=24.3p ad=22.8p ps=139.7u pd=129.1u
 xmn vdd cas d vss sg13_lv_nmos w=160u l=0.3u ng=32 m=1 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-xmk d vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=6 m=12 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xmk d vbn vss vss sg13_lv_nmos w=30u l=0.5u ng=6 m=13 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 .ends follower_cascoded

@@ -11,7 +11,8 @@ C {devices/ipin.sym} -100 100 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -100 -360 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -100 160 0 0 {name=p6 lab=vss}
 T {current source} -20 -470 0 0 0.3 0.3 {}
-T {Five units of the bias cell's 100 uA PMOS, so the mirror ratio holds at every corner.
+T {Six units of the bias cell's 100 uA PMOS, so the mirror ratio holds at every corner.
+The sixth sets the follower's gm for hold settling on the drawn core at ss_hot.
 L 0.3 um keeps the output conductance low at the top of the range, where Vsd falls
 to 0.19 V at ss_cold.} -20 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mi l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -53,18 +54,28 @@ N 900 -270 900 -230 {lab=out}
 N 900 -300 980 -300 {lab=vdd}
 C {devices/lab_pin.sym} 980 -300 0 1 {name=lib5 lab=vdd}
 C {devices/lab_pin.sym} 860 -300 0 0 {name=lig5 lab=vbp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mi6 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+N 1120 -330 1120 -360 {lab=vdd}
+N 1120 -270 1120 -230 {lab=out}
+N 1120 -300 1200 -300 {lab=vdd}
+C {devices/lab_pin.sym} 1200 -300 0 1 {name=lib6 lab=vdd}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=lig6 lab=vbp}
 N -100 -300 -20 -300 {lab=vbp}
 N -100 -360 20 -360 {lab=vdd}
 N 20 -360 240 -360 {lab=vdd}
 N 240 -360 460 -360 {lab=vdd}
 N 460 -360 680 -360 {lab=vdd}
 N 680 -360 900 -360 {lab=vdd}
+N 900 -360 1120 -360 {lab=vdd}
 N 20 -230 240 -230 {lab=out}
 N 240 -230 460 -230 {lab=out}
 N 460 -230 680 -230 {lab=out}
 N 680 -230 900 -230 {lab=out}
 N 900 -230 1060 -230 {lab=out}
-N 1060 -230 1380 -230 {lab=out}
+N 1060 -230 1120 -230 {lab=out}
+N 1120 -230 1380 -230 {lab=out}
 T {follower} 350 -190 0 0 0.3 0.3 {}
 T {Widest that keeps its gate capacitance
 under Cs/3, for the lowest Vsg and the most
@@ -99,7 +110,7 @@ N 1140 -110 1220 -110 {lab=vss}
 C {devices/lab_pin.sym} 1220 -110 0 1 {name=lnb lab=vss}
 N 1140 -80 1140 40 {lab=d}
 T {sink} -20 200 0 0 0.3 0.3 {}
-T {Twelve units of the bias cell's 100 uA NMOS: Mi's 500 uA plus 700 uA for Mn.
+T {Thirteen units of the bias cell's 100 uA NMOS: Mi's 600 uA plus 700 uA for Mn.
 L 0.5 um as in the bias cell, which the units must match.} -20 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mk l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -196,6 +207,14 @@ N 2110 130 2110 160 {lab=vss}
 N 2110 100 2180 100 {lab=vss}
 C {devices/lab_pin.sym} 2180 100 0 1 {name=lkb12 lab=vss}
 C {devices/lab_pin.sym} 2070 100 0 0 {name=lkg12 lab=vbn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 100 0 0 {name=Mk13 l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=7.2p ad=5.7p ps=42.88u pd=32.28u}
+N 2300 70 2300 40 {lab=d}
+N 2300 130 2300 160 {lab=vss}
+N 2300 100 2370 100 {lab=vss}
+C {devices/lab_pin.sym} 2370 100 0 1 {name=lkb13 lab=vss}
+C {devices/lab_pin.sym} 2260 100 0 0 {name=lkg13 lab=vbn}
 N -100 100 -20 100 {lab=vbn}
 N 20 40 210 40 {lab=d}
 N 210 40 240 40 {lab=d}
@@ -210,6 +229,7 @@ N 1350 40 1540 40 {lab=d}
 N 1540 40 1730 40 {lab=d}
 N 1730 40 1920 40 {lab=d}
 N 1920 40 2110 40 {lab=d}
+N 2110 40 2300 40 {lab=d}
 N -100 160 20 160 {lab=vss}
 N 20 160 210 160 {lab=vss}
 N 210 160 400 160 {lab=vss}
@@ -222,3 +242,4 @@ N 1350 160 1540 160 {lab=vss}
 N 1540 160 1730 160 {lab=vss}
 N 1730 160 1920 160 {lab=vss}
 N 1920 160 2110 160 {lab=vss}
+N 2110 160 2300 160 {lab=vss}
