@@ -2,14 +2,17 @@
 
 # Follower arrays: type, fingers, finger width, l, nets {d g s b} of an own-side
 # unit, and the placement of one half from the centre outward (A own side, B other).
-# The d terminal takes the outer strips, so Mk and Mi put their rail there and keep
-# the follower's d and out nodes on the fewer inner strips.
+# Mi's six units a side take two cross-coupled rows, because no order of six in
+# one row puts both sides on a common centroid. The d terminal takes the outer
+# strips, so Mk and Mi put their rail there and keep the follower's d and out
+# nodes on the fewer inner strips.
 set follower {
-    mk {n 6 5 0.5  {vss vbn d vss} ABBAABBAABBA}
+    mk {n 6 5 0.5  {vss vbn d vss} AABBAABBAABBA}
     mn {n 8 5 0.3  {vdd out d vss} ABBA}
     mp1 {p 6 5 0.13 {d s out out}  AA}
     mp2 {p 6 5 0.13 {d s out out}  BB}
-    mi {p 8 5 0.3  {vdd vbp out vdd} AABBA}
+    mi1 {p 8 5 0.3 {vdd vbp out vdd} ABB}
+    mi2 {p 8 5 0.3 {vdd vbp out vdd} BAA}
 }
 
 # Switch, dummies and small devices of one side: name type nf wf l d g s b.
@@ -292,7 +295,7 @@ proc array_width {units} {
 
 load th_core
 
-# Rows from the bottom: capacitors, two NMOS rows, three PMOS rows. Mp's two
+# Rows from the bottom: capacitors, two NMOS rows, four PMOS rows. Mp's two
 # rows cross-couple the sides, so that each side's units share two n-wells
 # and still have a common centroid. Each row's channel of M3 tracks lies above it.
 set rows {
@@ -301,13 +304,14 @@ set rows {
     {n mn switch_core switch_n2}
     {p mp1 {} switch_p}
     {p mp2 {} {}}
-    {p mi {} {}}
+    {p mi1 {} {}}
+    {p mi2 {} {}}
 }
 
 # Trunks on Metal5: the follower's own nets run down the centre line, which
 # keeps their tracks as short as the arrays, and the rest in an alley between
 # the follower arrays and the switch devices.
-set centre_trunks {vss s d out}
+set centre_trunks {vss s d out vbp}
 set trunks {trk vss trkb vdd hld vin g pg top bot x g2 cg}
 set inner [expr {[llength $centre_trunks] * $trunk_pitch + $unit_gap / 2.0}]
 set centre 0
