@@ -23,42 +23,48 @@ set switch_core {
     msw  n 8 5 0.15 s g vin vss
     mcd  n 4 5 0.15 s hld s vss
 }
-set switch_n1 {
-    mbin n 2 4 0.13 vin g bot vss
-    mkb  n 1 2 0.13 k trk bot vss
-    mkc  n 1 2 0.13 pg vdd k vss
-    mbd  n 1 6 0.13 bot trk bot vss
-    mx   n 1 2 0.13 x g bot vss
-    mxk  n 1 2 0.13 x trk bot vss
-    mxn  n 1 4 0.13 vdd trkb x vss
-    mbg2 n 2 8 0.13 bot trkb b2 vss
-    mbg  n 2 8 0.13 b2 x vss vss
-}
-set switch_n2 {
-    mgc  n 4 8 0.13 g vdd g2 vss
-    mgp  n 2 8 0.13 g2 trkb vss vss
-    mpre n 1 4 0.13 vdd trk m vss
-    mprc n 1 4 0.13 g vdd m vss
+# Bootswitch block of each side, in the two rows above the switch core, with
+# its own trunks in a narrow alley just outside the core. The block's short nets
+# stay inside it, and only g reaches back to the main switch. Devices ahead of the
+# alley end at it, and the rest start past it. A cap line reads name c size top bottom.
+set switch_ahead {
     mcc  n 1 4 0.13 cg vdd c2 vss
     mch  n 1 1 0.13 c2 hld vss vss
+    mgp  n 2 8 0.13 g2 trkb vss vss
+    cgc  c 2.0 trk g2
+    mpre n 1 4 0.13 vdd trk m vss
+    mprc n 1 4 0.13 g vdd m vss
+    mgc  n 4 8 0.13 g vdd g2 vss
 }
-set switch_p {
+set switch_low {
+    mbin n 2 4 0.13 vin g bot vss
+    mx   n 1 2 0.13 x g bot vss
+    mxk  n 1 2 0.13 x trk bot vss
+    mbd  n 1 6 0.13 bot trk bot vss
+    mkb  n 1 2 0.13 k trk bot vss
+    mkc  n 1 2 0.13 pg vdd k vss
+    mbg2 n 2 8 0.13 bot trkb b2 vss
+    mbg  n 2 8 0.13 b2 x vss vss
+    mxn  n 1 4 0.13 vdd trkb x vss
+}
+set switch_high {
     mpass p 2 4 0.13 g pg top top
     mpp   p 1 2 0.13 pg g top top
-    mc    p 4 5 0.13 top cg vdd top
     mcu   p 1 2 0.13 cg pg top top
+    mc    p 4 5 0.13 top cg vdd top
     mxp   p 1 3 0.13 x trk vdd vdd
+    ck    c 7.3 trkb pg
 }
 
-# MIM capacitors: name, size, top plate, bottom plate
+# MIM capacitors: the sampling capacitors' size and order, and the boost
+# capacitor with its bottom plate's load, drawn right after them
 set cs_size 8.6
 set cs_pattern ABBA
 set switch_caps {
-    cbp 8.1  bot vss
-    ck  7.3  trkb pg
-    cgc 2.0  trk g2
-    cb  30.5 top bot
+    cb  c 30.5 top bot
+    cbp c 8.1  bot vss
 }
+set block_trunks {g x pg top bot trk trkb hld}
 
 # Spacing rules used by hand. N-wells of different nets stand 1.9 um apart
 # (NW.b1), which also keeps their generated nBuLay apart (NBL.c, NBL.d).
@@ -258,13 +264,17 @@ proc array_units {key} {
 
 proc device_units {list} {
     set units {}
-    foreach {name type nf wf l d g s b} $list {
-        lappend units [list $type $nf $wf $l $d $g $s $b]
+    while {[llength $list]} {
+        set count [expr {[lindex $list 1] eq "c" ? 5 : 9}]
+        lappend units [lrange $list 1 [expr {$count - 1}]]
+        set list [lrange $list $count end]
     }
     return $units
 }
 
-proc gap {type} { expr {$type eq "p" ? $::well_gap : $::unit_gap} }
+proc gap {type} {
+    switch $type { p { return $::well_gap } c { return $::cap_gap } default { return $::unit_gap } }
+}
 
 # A row of units from u outward. PMOS neighbours on one bulk net share their
 # n-well, which saves the well's edge capacitance to the substrate.
@@ -272,6 +282,12 @@ proc place {row units side u y0} {
     set last ""
     foreach spec $units {
         lassign $spec type nf wf l d g s b
+        if {$type eq "c"} {
+            # plate bottom level with the taps
+            set u [expr {[mim $row $nf $wf $l $side $u [expr {$y0 - 1.6}]] + $::cap_gap}]
+            set last ""
+            continue
+        }
         set bulk [expr {$type eq "p" ? [net $b $side] : ""}]
         if {$bulk ne "" && $bulk eq $last} {
             set u [expr {$u - $::well_gap + $::unit_gap}]
@@ -282,13 +298,18 @@ proc place {row units side u y0} {
         set last $bulk
         set last_wf $wf
     }
+    return $u
 }
 
 proc array_width {units} {
     set u 0
     foreach spec $units {
         lassign $spec type nf wf l
-        set u [expr {$u + max(2.4, $nf * ($l + 0.38) + 0.5) + [gap $type]}]
+        if {$type eq "c"} {
+            set u [expr {$u + $nf + 1.2 + $::cap_gap}]
+        } else {
+            set u [expr {$u + max(2.4, $nf * ($l + 0.38) + 0.5) + [gap $type]}]
+        }
     }
     return $u
 }
@@ -298,32 +319,42 @@ load th_core
 # Rows from the bottom: capacitors, two NMOS rows, four PMOS rows. Mp's two
 # rows cross-couple the sides, so that each side's units share two n-wells
 # and still have a common centroid. Each row's channel of M3 tracks lies above it.
+# A row reads kind, follower array, devices after it, devices ahead of the
+# block alley, devices past it.
 set rows {
-    {caps {} {} {}}
-    {n mk {} switch_n1}
-    {n mn switch_core switch_n2}
-    {p mp1 {} switch_p}
-    {p mp2 {} {}}
-    {p mi1 {} {}}
-    {p mi2 {} {}}
+    {caps {} {} {} switch_caps}
+    {n mk {} {} {}}
+    {n mn switch_core {} switch_low}
+    {p mp1 {} switch_ahead switch_high}
+    {p mp2 {} {} {}}
+    {p mi1 {} {} {}}
+    {p mi2 {} {} {}}
 }
 
 # Trunks on Metal5: the follower's own nets run down the centre line, which
-# keeps their tracks as short as the arrays, and the rest in an alley between
-# the follower arrays and the switch devices.
+# keeps their tracks as short as the arrays, the bootswitch's in its own alley,
+# and the supplies in an alley outside everything.
 set centre_trunks {vss s d out vbp}
-set trunks {trk vss trkb vdd hld vin g pg top bot x g2 cg}
+set trunks {vss vdd}
 set inner [expr {[llength $centre_trunks] * $trunk_pitch + $unit_gap / 2.0}]
-set centre 0
+set block_alley 0
 foreach row [lrange $rows 1 end] {
-    lassign $row kind key near
+    lassign $row kind key near ahead far
+    if {$ahead eq "" && $far eq ""} continue
     set width [array_width [array_units $key]]
     if {$near ne ""} { set width [expr {$width + [array_width [device_units [set $near]]]}] }
+    set block_alley [expr {max($block_alley, $inner + $width)}]
+}
+set block [expr {$block_alley + [llength $block_trunks] * $trunk_pitch + $unit_gap}]
+set centre [expr {4 * ($cs_size + 1.2 + $cap_gap) + [array_width [device_units $switch_caps]]}]
+foreach row [lrange $rows 1 end] {
+    lassign $row kind key near ahead far
+    set width [array_width [array_units $key]]
+    if {$near ne ""} { set width [expr {$width + [array_width [device_units [set $near]]]}] }
+    if {$far ne ""} { set width [expr {$block - $inner + [array_width [device_units [set $far]]]}] }
     set centre [expr {max($centre, $width)}]
 }
-set centre [expr {max($centre, 4 * ($cs_size + 1.2 + $cap_gap))}]
 set alley [expr {$inner + $centre}]
-set outer [expr {$alley + [llength $trunks] * $trunk_pitch + $unit_gap}]
 
 # Trunk positions in the alley of each half; global nets get one a side
 set trunk_x {}
@@ -336,6 +367,11 @@ foreach side {p n} s {-1 1} {
     set k 0
     foreach name $centre_trunks {
         dict lappend trunk_x [net $name $side] [expr {$s * (0.4 + $k * $trunk_pitch)}]
+        incr k
+    }
+    set k 0
+    foreach name $block_trunks {
+        dict lappend trunk_x [net $name $side] [expr {$s * ($block_alley + 0.4 + $k * $trunk_pitch)}]
         incr k
     }
 }
@@ -357,6 +393,7 @@ proc channel {r y} {
     set ends [list [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
     foreach name {vss vdd} {
         if {[dict exists $spans $name]} { set ends [concat $ends [dict get $spans $name]] }
+        set ends [concat $ends [dict get $::trunk_x $name]]
         dict set spans $name [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
     }
     set slots {}
@@ -435,19 +472,19 @@ set drawn {}
 set y 0
 set r 0
 foreach row $rows {
-    lassign $row kind key near far
+    lassign $row kind key near ahead far
     foreach side {p n} s {-1 1} {
         set sign $s
         set u $inner
         if {$kind eq "caps"} {
             # tops aligned, so that the plates' jumpers stay short
-            set height [tcl::mathfunc::max {*}[lmap {name size top bottom} $switch_caps {expr {$size + 1.2}}]]
+            set height [tcl::mathfunc::max {*}[lmap unit [device_units [set $far]] {expr {[lindex $unit 1] + 1.2}}]]
             foreach letter [split $cs_pattern ""] {
                 set node [expr {$letter eq "A" ? "s" : "~s"}]
                 set u [expr {[mim $r $cs_size $node vss $side $u [expr {$y + $height - $cs_size - 1.2}]] + $cap_gap}]
             }
-            set u $outer
-            foreach {name size top bottom} $switch_caps {
+            foreach unit [device_units [set $far]] {
+                lassign $unit type size top bottom
                 set u [expr {[mim $r $size $top $bottom $side $u [expr {$y + $height - $size - 1.2}]] + $cap_gap}]
             }
         } else {
@@ -455,7 +492,11 @@ foreach row $rows {
             set units [array_units $key]
             if {$near ne ""} { lappend units {*}[device_units [set $near]] }
             place $r $units $side $inner $y0
-            if {$far ne ""} { place $r [device_units [set $far]] $side $outer $y0 }
+            if {$ahead ne ""} {
+                set units [device_units [set $ahead]]
+                place $r $units $side [expr {$block_alley - [array_width $units]}] $y0
+            }
+            if {$far ne ""} { place $r [device_units [set $far]] $side $block $y0 }
         }
     }
     set sign 1
