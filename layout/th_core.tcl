@@ -64,17 +64,21 @@ set switch_caps {
     cb  c 30.5 top bot
     cbp c 8.1  bot vss
 }
-set block_trunks {g x pg top bot trk trkb hld}
+set block_trunks {hld g trk trkb x pg bot top}
 
 # Spacing rules used by hand. N-wells of different nets stand 1.9 um apart
 # (NW.b1), which also keeps their generated nBuLay apart (NBL.c, NBL.d).
 set unit_gap 1.2
+set min_width 3.0
 set well_gap 2.4
 set cap_gap 1.5
 set track_pitch 0.6
 set trunk_pitch 0.8
 set globals {vdd vss trk trkb hld hldb vbp vbn}
-set clocks {trk trkb hld}
+# Clock phases and the row whose channel each crosses the centre in (the
+# capacitors are row 0). trk and trkb cross in different channels, because
+# side by side over the whole width they load each other.
+set clocks {trk 2 trkb 3 hld 2}
 
 # Track order in every channel from the bottom. Side nets name their p half,
 # and -vss is a supply shield that runs the channel's width. The two sides'
@@ -164,7 +168,7 @@ proc link {row name x y {layer 3}} {
 proc unit {row type nf wf l d g s b side u y0} {
     set pitch [expr {$l + 0.38}]
     set span [expr {$nf * $pitch}]
-    set width [expr {max(2.4, $span + 0.5)}]
+    set width [expr {max($::min_width, $span + 0.5)}]
     set uc [expr {$u + $width / 2.0}]
     set name [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
     # Vias cover only the middle 1 um of each finger, where the straps land, and
@@ -179,9 +183,10 @@ proc unit {row type nf wf l d g s b side u y0} {
     getcell $cell $orient child 0 0 parent [expr {$::sign * $uc}]um \
         [expr {$y0 + $wf / 2.0 + 0.095}]um
 
+    set step [expr {($width - 0.6) / 3.0}]
     set col_d [expr {$u + 0.3}]
-    set col_b [expr {$u + 0.9}]
-    set col_g [expr {$u + 1.5}]
+    set col_b [expr {$u + 0.3 + $step}]
+    set col_g [expr {$u + 0.3 + 2 * $step}]
     set col_s [expr {$u + $width - 0.3}]
     set left [expr {$uc - $span / 2.0}]
 
@@ -204,7 +209,7 @@ proc unit {row type nf wf l d g s b side u y0} {
     via 2 $uc $yg 0
     # a single gate contact is under the Metal2 minimum area (M2.d)
     if {$nf == 1} { rect metal2 [expr {$uc - 0.4}] [expr {$yg - 0.1}] [expr {$uc + 0.4}] [expr {$yg + 0.1}] }
-    rect metal3 [expr {min($uc, $col_g) - 0.15}] [expr {$yg - 0.15}] [expr {max($uc, $col_g) + 0.15}] [expr {$yg + 0.15}]
+    rect metal3 [expr {min($uc - 0.25, $col_g - 0.15)}] [expr {$yg - 0.15}] [expr {max($uc + 0.25, $col_g + 0.15)}] [expr {$yg + 0.15}]
     link $row [net $g $side] $col_g $yg
 
     # tap below the device, 1 um tall as NBL.a asks of the kit's n-well ties
@@ -278,23 +283,23 @@ proc gap {type} {
 
 # A row of units from u outward. PMOS neighbours on one bulk net share their
 # n-well, which saves the well's edge capacitance to the substrate.
-proc place {row units side u y0} {
+proc place {row units side u y0 wmax} {
     set last ""
     foreach spec $units {
         lassign $spec type nf wf l d g s b
         if {$type eq "c"} {
-            # plate bottom level with the taps
-            set u [expr {[mim $row $nf $wf $l $side $u [expr {$y0 - 1.6}]] + $::cap_gap}]
+            set y [expr {$y0 + $wmax + 0.22 - 1.2 - ($nf + 1.2)}]
+            set u [expr {[mim $row $nf $wf $l $side $u $y] + $::cap_gap}]
             set last ""
             continue
         }
         set bulk [expr {$type eq "p" ? [net $b $side] : ""}]
         if {$bulk ne "" && $bulk eq $last} {
             set u [expr {$u - $::well_gap + $::unit_gap}]
-            set top [expr {$y0 + min($wf, $last_wf) + 0.45}]
-            rect nwell [expr {$u - $::unit_gap - 0.3}] [expr {$y0 - 1.85}] [expr {$u + 0.3}] $top
+            set bottom [expr {$y0 + $wmax - min($wf, $last_wf) - 1.85}]
+            rect nwell [expr {$u - $::unit_gap - 0.3}] $bottom [expr {$u + 0.3}] [expr {$y0 + $wmax + 0.45}]
         }
-        set u [expr {[unit $row {*}$spec $side $u $y0] + [gap $type]}]
+        set u [expr {[unit $row {*}$spec $side $u [expr {$y0 + $wmax - $wf}]] + [gap $type]}]
         set last $bulk
         set last_wf $wf
     }
@@ -308,7 +313,7 @@ proc array_width {units} {
         if {$type eq "c"} {
             set u [expr {$u + $nf + 1.2 + $::cap_gap}]
         } else {
-            set u [expr {$u + max(2.4, $nf * ($l + 0.38) + 0.5) + [gap $type]}]
+            set u [expr {$u + max($::min_width, $nf * ($l + 0.38) + 0.5) + [gap $type]}]
         }
     }
     return $u
@@ -434,16 +439,15 @@ proc channel {r y} {
                 lappend ::shields [list $name $yt]
             } else {
                 set xs [dict get $spans $name]
-                # a clock crosses the centre once, in its first channel, and
-                # elsewhere reaches each side from that side's trunk
-                if {$name in $::clocks && [lsearch -index 1 $::drawn $name] >= 0} {
+                # a clock crosses the centre once, and elsewhere reaches each
+                # side from that side's trunk
+                if {[dict exists $::clocks $name] && [dict get $::clocks $name] != $r} {
                     set xs [list [lmap x $xs {expr {$x < 0 ? $x : [continue]}}] \
                         [lmap x $xs {expr {$x > 0 ? $x : [continue]}}]]
                 } else {
                     set xs [list $xs]
                 }
                 dict set ::track_y $r $name $yt
-                lappend ::drawn [list $r $name]
             }
             set ::sign 1
             foreach piece $xs {
@@ -468,7 +472,6 @@ proc channel {r y} {
 
 set track_y {}
 set shields {}
-set drawn {}
 set y 0
 set r 0
 foreach row $rows {
@@ -491,12 +494,20 @@ foreach row $rows {
             set y0 [expr {$y + 1.9}]
             set units [array_units $key]
             if {$near ne ""} { lappend units {*}[device_units [set $near]] }
-            place $r $units $side $inner $y0
+            set others {}
+            foreach list [list $ahead $far] {
+                if {$list ne ""} { lappend others {*}[device_units [set $list]] }
+            }
+            # every unit's gate bar level with the row's tallest, so that
+            # short devices don't climb to the channel on long jumpers
+            set wmax [tcl::mathfunc::max {*}[lmap unit [concat $units $others] {
+                expr {[lindex $unit 0] eq "c" ? [continue] : [lindex $unit 2]}}]]
+            place $r $units $side $inner $y0 $wmax
             if {$ahead ne ""} {
                 set units [device_units [set $ahead]]
-                place $r $units $side [expr {$block_alley - [array_width $units]}] $y0
+                place $r $units $side [expr {$block_alley - [array_width $units]}] $y0 $wmax
             }
-            if {$far ne ""} { place $r [device_units [set $far]] $side $block $y0 }
+            if {$far ne ""} { place $r [device_units [set $far]] $side $block $y0 $wmax }
         }
     }
     set sign 1
@@ -542,7 +553,10 @@ foreach name [concat $ports [dict keys $probes]] {
             if {$lr == $r && $lname eq $name} break
         }
         set y [dict get $tracks $name]
-        if {$name in $clocks} { set x 0 }
+        if {[dict exists $clocks $name]} {
+            set x 0
+            set y [dict get $track_y [dict get $clocks $name] $name]
+        }
         if {$name in $ports} {
             pin $name metal3 $x $y
         } else {
