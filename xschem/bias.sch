@@ -37,10 +37,11 @@ N -40 -80 -20 -80 {lab=cas}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l4 lab=vss}
 N 20 -50 20 0 {lab=vbn}
 N 20 0 20 30 {lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mref l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=Mref l=0.5u w=25.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-T {One Mk unit, 100 uA} -210 50 0 0 0.2 0.2 {}
+as=6.12p ad=4.845p ps=36.88u pd=27.78u}
+T {0.85 of an Mk unit at 100 uA, so each
+Mk unit carries about 118 uA} -210 50 0 0 0.2 0.2 {}
 N -40 0 20 0 {lab=vbn}
 N -40 0 -40 60 {lab=vbn}
 N -40 60 -20 60 {lab=vbn}
@@ -56,10 +57,12 @@ N 240 0 240 60 {lab=vbn}
 N 240 60 280 60 {lab=vbn}
 C {devices/lab_pin.sym} 320 -260 0 0 {name=l7 lab=vdd}
 N 320 -260 320 -230 {lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Mdiop l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=Mdiop l=0.3u w=34u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.1p ad=7.6p ps=53.64u pd=43.04u}
-T {One Mi unit, 100 uA} 420 -210 0 0 0.2 0.2 {}
+as=7.735p ad=6.46p ps=46.14u pd=37.04u}
+T {0.85 of an Mi unit at 100 uA, so each
+Mi unit carries about 118 uA. Same fingers
+and length as the unit, narrower.} 420 -210 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l8 lab=vdd}
 N 320 -170 320 -150 {lab=vbp}
 N 320 -150 320 -110 {lab=vbp}
@@ -76,10 +79,10 @@ higher than vbn.} 420 -100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l9 lab=vss}
 N 320 -50 320 30 {lab=copy}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l34 lab=copy}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=Mcopy l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=Mcopy l=0.5u w=25.5u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=7.2p ad=5.7p ps=42.88u pd=32.28u}
-T {One Mk unit} 420 60 0 0 0.2 0.2 {}
+as=6.12p ad=4.845p ps=36.88u pd=27.78u}
+T {Same as Mref} 420 60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l10 lab=vss}
 N 320 90 320 120 {lab=vss}
 C {devices/lab_pin.sym} 320 120 0 0 {name=l11 lab=vss}

@@ -11,8 +11,8 @@ C {devices/ipin.sym} -100 100 0 0 {name=p4 lab=vbn}
 C {devices/iopin.sym} -100 -360 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -100 160 0 0 {name=p6 lab=vss}
 T {current source} -20 -470 0 0 0.3 0.3 {}
-T {Six units of the bias cell's 100 uA PMOS, so the mirror ratio holds at every corner.
-The sixth sets the follower's gm for hold settling on the drawn core at ss_hot.
+T {Six units, each mirroring the bias cell's 100 uA diode at 1/0.85, about 118 uA.
+The current sets the follower's gm for hold settling on the drawn core at ss_hot.
 L 0.3 um keeps the output conductance low at the top of the range, where Vsd falls
 to 0.19 V at ss_cold.} -20 -440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mi l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
@@ -97,7 +97,7 @@ T {L 0.3 um because its gate capacitance is most
 of the load on d. At 0.5 um the d loop left a
 140 ps tail in hold. W 160 um keeps Vgs low
 enough for Mk's headroom at ff_hot, and its
-700 uA is over ten times the output's peak
+about 820 uA is over ten times the output's peak
 C dv/dt at full scale.} 1280 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -110 0 0 {name=Mn l=0.3u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -110,7 +110,7 @@ N 1140 -110 1220 -110 {lab=vss}
 C {devices/lab_pin.sym} 1220 -110 0 1 {name=lnb lab=vss}
 N 1140 -80 1140 40 {lab=d}
 T {sink} -20 200 0 0 0.3 0.3 {}
-T {Thirteen units of the bias cell's 100 uA NMOS: Mi's 600 uA plus 700 uA for Mn.
+T {Thirteen units at about 118 uA each: Mi's 710 uA plus about 820 uA for Mn.
 L 0.5 um as in the bias cell, which the units must match.} -20 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mk l=0.5u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
