@@ -45,7 +45,8 @@ corner and keeps each log and run folder in build/crossings.
 Block benches
 -------------
 
-The clock generator, switch and follower benches run on their leaf schematics.
+The clock generator, switch and follower benches run on their leaf schematics, with the
+follower at its final sizes (six Mi units and the bias diodes at 0.85 of a unit).
 
 .. list-table::
    :header-rows: 1
@@ -106,38 +107,76 @@ The clock generator, switch and follower benches run on their leaf schematics.
      - -11.4 mV
    * - Mi headroom (follower)
      - at least 0 mV
-     - 289 mV
-     - 198 mV
-     - 55 mV
-     - 315 mV
+     - 262 mV
+     - 165 mV
+     - 29 mV
+     - 281 mV
    * - Mk headroom (follower)
      - at least 0 mV
-     - 75 mV
-     - 21 mV
+     - 77 mV
+     - 23 mV
      - 93 mV
-     - 27 mV
+     - 30 mV
    * - follower HD3 at 242.1875 MHz, full scale (follower)
      -
-     - -87.5 dBc
-     - -80.4 dBc
-     - -71.1 dBc
-     - -82.6 dBc
+     - -84.2 dBc
+     - -76.0 dBc
+     - -65.4 dBc
+     - -79.5 dBc
    * - Mp gate capacitance (follower)
      - at most 150 fF
-     - 146.8 fF
-     - 141.0 fF
-     - 137.4 fF
-     - 141.3 fF
+     - 149.2 fF
+     - 143.7 fF
+     - 139.5 fF
+     - 144.0 fF
    * - Mn's least current over its bias (follower)
      - at least 0.2
-     - 0.76
-     - 0.80
-     - 0.76
-     - 0.80
+     - 0.79
+     - 0.81
+     - 0.78
+     - 0.81
 
 Every block works at every crossing. The clock generator's stress margin is negative
 there as at the sign-off corners, with the same worst devices, so it adds no new case to
-the open stress rows. Mk's headroom is least at ff_hot_lv (21 mV), where the low supply
-and the fast NMOS put d lowest, and Mi's at ss_cold_bcs (55 mV). The clock gap rows at
+the open stress rows. Mk's headroom is least at ff_hot_lv (23 mV), where the low supply
+and the fast NMOS put d lowest, and Mi's at ss_cold_bcs (29 mV), which is the same as
+ss_cold because the follower has no passives. Mp's gate capacitance comes within 1 fF
+of its limit at ff_cold_hv. The clock gap rows at
 fast transistors, 1.26 V and -40 C are kept in the sign-off configuration
 (clock_gap_fall_fast_cold and clock_gap_rise_fast_cold).
+
+Drawn core and channel
+----------------------
+
+core_bw runs th_core alone and track_bw the whole channel, both on the extracted core
+with the n-well estimate beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_cold_hv
+     - ff_hot_lv
+     - ss_cold_bcs
+     - ff_hot_wcs
+   * - th_core bandwidth (core_bw)
+     - at least 1.2 GHz
+     - 1.82 GHz
+     - 1.59 GHz
+     - 1.79 GHz
+     - 1.53 GHz
+   * - channel bandwidth (track_bw)
+     - at least 1.2 GHz
+     - 1.87 GHz
+     - 1.61 GHz
+     - 1.78 GHz
+     - 1.55 GHz
+   * - channel peaking (track_bw)
+     - at most 1 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+     - 0 dB
+
+Both bandwidths are lowest at ss_hot, a sign-off corner (README).

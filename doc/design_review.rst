@@ -28,12 +28,13 @@ column and the netlist (schematic or extracted core) it ran on.
        top plate), and a sense device referenced to the bottom plate grounds it as soon as
        the gate has fallen one Vt below it, so the top plate falls with the gate.
      - Bootswitch bench, row switch_stress, 1 ps steps across the edge at 0.5 Vpp and 10%
-       over range, every corner: met, least margin 1.7 mV at ss_cold. In the channel the
-       stress row is open, because the clock generator's trkb overshoot reaches the gate
-       of the switch's pull-down (-2.8 mV at tt, -18.7 mV at ss_cold). The powerdown
-       bench asserts pd in mid-track with the input at the top of its range and releases
-       it in mid-hold. Its row powerdown_stress is open too (-6.6 mV at tt, at the first
-       track edge after pd falls).
+       over range, every corner and crossing: met, least margin 1.7 mV at ss_cold. In the
+       channel, on the extracted core, the core's own project row stress_core is open at
+       ss_cold (-6.0 mV), where trk passes ground at track start, and the stress row over
+       every device is open at every corner (-26.5 mV at ss_cold), set by the clock
+       generator's edges. The powerdown bench asserts pd in mid-track with the input at
+       the top of its range and releases it in mid-hold. Its row powerdown_stress is open
+       with the same cause.
    * - R2
      - A pass PMOS gated straight from the bottom plate is on through hold, fights the
        pull-down and leaves the switch gate at 0.3 to 0.6 V.
@@ -48,45 +49,48 @@ column and the netlist (schematic or extracted core) it ran on.
        track bandwidth at ss_hot could fall to 0.3 to 1.2 GHz.
      - high
      - Every device capacitance on sp, out and d is in the schematic with its junction
-       areas. Mn is at L 0.5 um in moderate inversion.
-     - track_bw at every corner, rows bandwidth and stability: met, at least 1.48 GHz
-       (ss_hot) with no peaking. track_bw also prints the capacitance that each follower
-       device puts on the output (intrinsic, overlap and junction terms). At ss_hot Mi
-       gives 116 fF, most of it overlap to vbp, Mp 94 fF and Mn 253 fF, of which 166 fF is
-       Cgs to d, which follows the output. The follower bench prints Mp's gate
-       capacitance and the follower's input capacitance.
+       areas, and the drawn core is extracted with its wiring. A 40 fF n-well estimate
+       stands beside each output, because the extraction gives a well no capacitance.
+     - track_bw at every corner on the extracted core, rows bandwidth and stability: met,
+       at least 1.47 GHz (ss_hot) with no peaking. th_core's own core_bandwidth row: met,
+       at least 1.36 GHz (ss_hot). The follower bench prints the capacitance that each
+       follower device puts on the output (intrinsic, overlap and junction terms) and
+       Mp's gate capacitance.
    * - R4
      - A large Mp drags the floating sample while the follower recovers in hold.
      - high
      - Mp's whole gate capacitance stays under Cs/3 (row mp_gate_capacitance).
-     - channel_nyq row function (hold_settle_mv) at every corner, and sample_settle_mv,
-       the drift of v(sp) - v(sn) over the same window. The sample drifts at most 0.3 mV.
-       The row is met at tt (0.88 mV) and open at ss_hot (1.57 mV), where the follower
-       itself settles too slowly.
+     - channel_nyq row function (hold_settle_mv) at every corner on the extracted core:
+       met, at most 0.78 mV (ss_hot). sample_settle_mv, the drift of v(sp) - v(sn) over
+       the same window, is at most 0.22 mV. Row function_mismatch runs eight mismatch
+       samples at tt.
    * - R5
      - Mn carries the output's displacement current; at too low a bias d stops tracking.
      - high
-     - Mn biased at 0.37 mA, near six times the peak displacement current of the loaded
-       output at 242 MHz.
-     - Follower bench row mn_current_range: met, Mn's least current is 0.67 of its bias.
-       channel_nyq prints mn_min_ua and mn_max_ua at every corner. The channel's value
-       includes the track-to-hold steps, where Mn falls to 8 to 62 uA for a moment.
+     - Mn biased near 0.85 mA at tt, more than ten times the peak displacement current of
+       the loaded output at 242 MHz.
+     - Follower bench row mn_current_range at every corner and crossing: met, Mn's least
+       current at full scale is at least 0.76 of its bias. The extracted core renumbers
+       its devices, so the channel no longer prints Mn's current.
    * - R6
      - A large pedestal takes the held node near 15 mV at the bottom of the range, where d
        leaves Mk no headroom.
      - medium
      - Half-size charge dummies, gated by hld so that they act after the switch is off.
-       Mn widened to 80 um so that d stays high enough.
-     - channel_nyq rows headroom_mi and headroom_mk at every corner: met, at least 80 mV
-       for Mi (ss_cold) and 15 mV for Mk (ff_hot). The pedestal is -8 to -11 mV
-       (bootswitch bench). The ff, -40 C, 1.26 V crossing is not run yet.
+       Mn is wide (160 um) so that its Vgs stays low and d high enough.
+     - Rows headroom_mi and headroom_mk, from the follower bench's sweep of the input from
+       0.055 to 0.35 V at every corner: met. They moved there from channel_nyq because the
+       extracted core renumbers its devices. At the crossings the least is 29 mV for Mi
+       (ss, -40 C) and 23 mV for Mk (ff, 85 C, 1.14 V), from the corner crossings. channel_nyq
+       prints Mi's least Vsd and Mk's least Vds over the record. The pedestal is -9 to
+       -12 mV (bootswitch bench).
    * - R7
      - Off-switch leakage at ff_hot droops the held node, more at low held voltage, which
        makes an odd-order spur.
      - medium
      - Switch at L 0.15 um; droop measured against held voltage.
-     - Bootswitch bench prints droop at 15, 60 and 150 mV held. channel_nyq at ff_hot
-       gives 66.0 dBc, the lowest SFDR of the four corners.
+     - Bootswitch bench prints droop at 15, 60 and 150 mV held. channel_nyq on the
+       extracted core gives 63.5 dBc at ff_hot and 63.3 dBc at ss_cold, the lowest.
    * - R8
      - The bias lines recover slowly from power-down, so records start with low follower
        currents.
@@ -98,8 +102,9 @@ column and the netlist (schematic or extracted core) it ran on.
      - About 37 channel runs at 10 core-minutes overrun CI.
      - medium
      - A channel run must take at most 4 core-minutes; offset runs four held samples.
-     - channel_nyq at tt timed with signoff sim: 1.6 core-minutes, recorded in the
-       README.
+     - On the schematic a channel_nyq run took 1.6 core-minutes. On the extracted core,
+       whose 550 devices are each finger of the drawn units, it takes about 10, over the
+       budget. The CI time is recorded in the README.
    * - R10
      - At reltol 1e-3 a 0.7 V node carries -51 dB of error, too coarse for 62 dBc.
      - medium
@@ -111,27 +116,30 @@ column and the netlist (schematic or extracted core) it ran on.
      - medium
      - A noiseless 1 Mohm tie to the transient's gate voltage, whose source is corrected
        once by the error of a first operating point.
-     - noise bench, row noise_operating_point (Vgs error at most 10 mV) at 27 and 85 C:
-       met, 0.5 mV at 85 C. Without the correction the error was 13 mV at 85 C.
+     - noise bench on the extracted core, row noise_operating_point (Vgs error at most
+       10 mV) at 27 and 85 C: met, 0.77 mV at 85 C. Row noise_switch_on checks that the
+       tie reaches the extracted gate nets (switch Vgs at least 0.9 V): met, 1.04 V.
    * - R12
      - Charge sharing on the boost capacitor lowers Vgs at the top of the input range.
      - low
      - Boost capacitor 1.4 pF.
-     - channel_nyq prints switch_vgs_min and switch_vgs_max at every corner: 1.02 V at
-       ss_cold to 1.12 V at ff_hot. The bootswitch bench gives at least 0.87 VDD.
+     - channel_nyq prints switch_vgs_min and switch_vgs_max at every corner: on the
+       extracted core 0.99 V (ss_hot) to 1.10 V (ff_hot), at least 0.87 VDD, where wire on
+       the boosted nodes shares the boost charge. The bootswitch bench gives at least
+       0.87 VDD at every corner and crossing.
    * - R13
      - With a plain PMOS follower in its place, the first-cut channel gave 4 dB more SFDR
        and a tenth of the hold settling. After each sampling edge node d undershoots and
        recovers slowly, which leaves a residue at the sub-ADC instant.
      - high
-     - Mn at L 0.3 um, W 160 um and 700 uA, so d's time constant falls from about 140 ps
-       to well under 100 ps. Mk grew to twelve units.
+     - Mn at L 0.3 um and W 160 um, so d's time constant falls from about 140 ps to well
+       under 100 ps, with six Mi and thirteen Mk units near 118 uA each.
      - follower_compare bench at every corner: rows follower_gain_advantage (ratio 1.035
        to 1.037) and follower_cin_advantage (33 to 36 fF) met, row
-       follower_hd3_advantage open (-1.7, -1.5 and -1.4 dB at ss_cold, ss_hot and
-       ff_hot, +3.7 dB at tt), schematic. d follows the output at 0.79 to 0.81 with 4.5 to
-       5.8 degrees of lag. channel_nyq row function: see the README for its figures on the
-       extracted core.
+       follower_hd3_advantage open (-0.4, -3.3, -3.4 and -2.1 dB at tt, ss_cold, ss_hot
+       and ff_hot with the follower current that the drawn core needs), schematic. d
+       follows the output at 0.79 to 0.81 with 4.5 to 5.8 degrees of lag. channel_nyq row
+       function: met on the extracted core.
    * - C1
      - In power-down the 1 um ties held the clk stack nodes of x and z at VDD while the
        clk NMOS gates rose, so at every clk rise in power-down the stack node reached VDD +

@@ -131,7 +131,10 @@ sampling edge. Three attempts are recorded:
    L 0.3 um with 700 uA, so Mk grew to twelve units.
 
 With the third attempt the row is met at every corner on the schematic, 0.17 mV at tt
-and 0.78 mV at ss_hot with the new clock generator (channel_nyq).
+and 0.78 mV at ss_hot with the new clock generator (channel_nyq). On the first drawn
+core it failed again, as the next entries explain, and it is met on the extracted core
+with a sixth Mi unit, a thirteenth Mk unit and the bias diodes at 0.85 of a unit, which
+run each follower unit near 118 uA.
 
 Enhanced follower against the plain one
 ---------------------------------------
@@ -155,8 +158,12 @@ Three attempts are recorded:
 
 Stacking Mi in series units lifts the slow corners to about +2.5 dB, but at ff_hot the
 plain follower's static and dynamic terms then cancel near -98 dBc, so the row would
-fail there by 19 dB. The row stays open. Note that both followers are near -73 dBc at
-the slow corners, well under the distortion budget.
+fail there by 19 dB. The row stays open. With the follower current raised for the drawn
+core (six Mi units near 118 uA each, next entries) it reads -0.4, -3.3, -3.4 and -2.1 dB
+at tt, ss_cold, ss_hot and ff_hot (follower_compare, schematic). At the slow corners the
+enhanced follower's HD3 is then -65 to -67 dBc against the plain one's -69 to -70 dBc,
+near the follower's -66 dBc share of the distortion budget, and the channel's SFDR at
+242.1875 MHz on the extracted core is 63.3 dBc at its worst (ss_cold).
 
 Bias cell power-down devices overstressed at the pd edges
 ---------------------------------------------------------
@@ -215,3 +222,53 @@ only through its transient fallback, and with the power-down sequence at ss_cold
 not converge at all (powerdown bench). That bench now starts from zero with uic and waits
 30 ns for the bias lines before pd is asserted. The other channel benches still start
 from the fallback operating point, which signoff notes in its output.
+
+Wire on the drawn core's nets
+-----------------------------
+The first drawn core, with the follower then in use, read 2.0 mV of hold settling at tt
+and 2.4 mV at ss_hot (channel_nyq, extracted core), against 0.2 and 0.8 mV on the
+schematic. Three things added up. The switch opened 237 ps after the falling clock edge
+at ss_hot instead of 170 ps, because trk carried 112 fF of wire in the core against the
+45 fF that the clock generator was sized for, and the switch gate 41 fF. The wire on the
+boost capacitor's plates and the pass device's gate (55, 54 and 42 fF) shared the boost
+charge, so the switch's Vgs fell from 1.02 to 0.93 V. The follower's output and d node
+carried 93 and 125 fF of wire. Each bootswitch is now drawn as one block beside the
+switch core with its boost capacitor below it, the drain and source contacts cover only
+the middle 1 um of each finger, and trk and trkb cross the centre in different
+channels. That brought g, top, bot and pg to 22, 32, 43 and 24 fF, trk and trkb to 61
+and 56 fF, and hold settling at ss_hot to 1.06 mV. Lumped estimates of the remaining wire
+on the schematic showed that more follower current closes the rest (1.18 mV with five
+Mi units, 0.84 mV with six), so Mi has six units and Mk thirteen, and the bias diodes
+are 0.85 of a unit. The extracted core then reads 0.78 mV at ss_hot and 0.40 mV at
+ss_cold. The extra current costs the follower 1 to 2 dB of HD3 at the slow corners, where
+Mi works nearer its knee (follower comparison bench).
+
+Extraction leaves out the n-well
+--------------------------------
+Magic's extraction on this kit gives an n-well no capacitance, so the junction of each
+Mp well to the substrate, about 35 to 40 fF a side from the kit's diode data, is missing
+from the extracted core. With it core_bandwidth at ss_hot fell from 1.25 to 1.20 GHz on
+the first drawn core. A 40 fF estimate on each output now stands beside the extracted
+core in the channel netlist and in the core bandwidth bench, and the case is listed as a
+tool item in the pending list.
+
+Bench probes on the extracted core
+----------------------------------
+The extracted core is flat, with its devices renumbered and its inner nets named x1_n
+for x1.n. Probes of device parameters (@n.xdut.xcore.xfp.xmi...) then stop ngspice, and
+a resistor tied to a hierarchical net name makes a new, dangling node without any error.
+The noise bench did that: its ties landed on new nodes and the bench printed a Vgs
+error of 3e-8 mV with the switch gates untied. The channel benches now read only nets by
+their extracted names, the noise bench prints the switch's own Vgs in the transient and
+judges it (row noise_switch_on), and the headroom rows moved to the follower bench, whose
+leaves stay schematic. channel_nyq prints Mi's least Vsd and Mk's least Vds instead.
+
+Drain-source capacitance of the switches
+----------------------------------------
+The schematic carried a 2 fF estimate of each main switch's and feedthrough dummy's
+drain-source fringe. The first drawn core had about 8.1 fF on each of the four, most of
+it strip-to-strip and track coupling. With the contacts on the middle of each finger the
+final core has 4.31 and 4.30 fF across the main switches (sp to vinp, sn to vinn) and
+4.18 and 4.17 fF across the feedthrough dummies (sn to vinp, sp to vinn), from
+`signoff extract`. The four match to within 0.15 fF, so the dummies still cancel the
+coupling.
