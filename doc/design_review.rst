@@ -5,8 +5,8 @@ The channel plan was reviewed before design work by reviewers who read only the
 specification, the plan and the locked limits, and who worked concrete cases by hand. A
 second review of the plan added case P1. R13 was found by measuring the first-cut channel
 against a plain follower. The new clock generator's structure was reviewed before it was
-built on, by a reviewer who had no part in it, who worked its cases by hand and by
-ngspice runs of a copy rebuilt from its written structure (C1 to C5). The table keeps each
+built on, apart from its design, by working its cases by hand and by ngspice runs of a
+copy rebuilt from its written structure (C1 to C5). The table keeps each
 finding, the fix taken, and the bench or run that shows it, with the run named in the last
 column and the netlist (schematic or extracted core) it ran on.
 
