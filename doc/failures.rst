@@ -107,7 +107,9 @@ attempt must trade these together, likely with a faster follower.
    best for timing -24.4 mV. Neither was better on both, so the committed cell keeps the
    pass gate.
 
-The stress rows stay open with the figures of the third attempt. Its worst devices are
+The stress rows stay open. With the final follower and the drawn core the whole-channel
+margin is -26.5 mV at ss_cold on the extracted core (-31.2 mV on the schematic) and the
+core's -6.0 mV (channel_nyq). The worst devices are
 the trk inverter and the hld gate (Mtkn, Mztn, Mzt) and the hldb feedback device of x
 (Mxhn): at the sampling edge trk passes VDD by 60 to 73 mV and the stack node xs1 dips
 63 to 82 mV below ground. The power-down row has the same figure while the clock runs.
