@@ -210,11 +210,11 @@ Outside CI: `make layout` draws th_core into build/layout, `make doc/th_core_lay
 remakes the layout picture, and `make crossings` runs each block's shortest bench at the
 corner crossings (doc/crossings.rst).
 
-A whole `.ci/run` on a fresh clone took 38 minutes of wall time on this project's 8-core
-machine (timed with /usr/bin/time), over the 30 minutes aimed at: the 17 runs of the
-channel decks on the extracted core (four corners of channel_nyq, its eight mismatch
-samples, channel_low, four of powerdown) take 8 to 10 core-minutes each. During that run
-four niced schematic runs of the channel benches shared the machine.
+A whole `.ci/run` on a fresh clone took 42 minutes of wall time on this project's 8-core
+machine with nothing else running (timed with /usr/bin/time), over the 30 minutes aimed
+at. The 17 runs of the channel decks on the extracted core (four corners of channel_nyq,
+its eight mismatch samples, channel_low, four of powerdown) take 8 to 10 core-minutes
+each.
 
 The build needs xschem, ngspice 45, Magic, netgen, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with numpy and pytest (requirements.txt), and `signoff`, the
