@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists layout test signoff channel crossings check clean
+.PHONY: all netlists layout extracted test signoff channel crossings check clean
 
 all: netlists
 
@@ -33,6 +33,14 @@ build/layout/th_core.gds: layout/th_core.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1
 	@test -s $@ || { echo "no GDS from $<, see build/layout/magic.log"; exit 1; }
 
+# Extracted th_core for the channel benches: Magic's extraction as signoff makes it for the
+# drawn core alone, with each transistor's fingers merged into one device (haylock/parallel.py)
+extracted: build/extracted/th_core.merged.spice
+
+build/extracted/th_core.merged.spice: build/layout/th_core.gds build/netlist/th_core.spice haylock/parallel.py
+	signoff extract signoff/th_core.toml th_core
+	python3 -m haylock.parallel build/extracted/th_core.spice $@
+
 # Picture of the drawn core for the docs, made by layout/plot.py from the GDS
 PYTHON_EXE ?= python3
 
@@ -43,7 +51,7 @@ test:
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
-signoff: netlists layout
+signoff: netlists layout extracted
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; done; exit $$status
 
@@ -51,7 +59,7 @@ signoff: netlists layout
 # a missed row too, so a run counts as failed only where a row was not measured.
 CHANNEL_BENCHES := channel_low channel_nyq
 
-channel: netlists layout
+channel: netlists layout extracted
 	@mkdir -p build/channel
 	@for bench in $(CHANNEL_BENCHES); do \
 		signoff sim signoff/haylock.toml $$bench --corner tt > build/channel/$$bench.log 2>&1 & done; wait
@@ -68,7 +76,7 @@ channel: netlists layout
 CROSSING_BENCHES := clkgen bootswitch follower core_bw track_bw
 CROSSINGS := ff_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 
-crossings: netlists layout
+crossings: netlists layout extracted
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 		( for corner in $(CROSSINGS); do \
