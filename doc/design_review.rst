@@ -6,7 +6,10 @@ specification, the plan and the locked limits, and who worked concrete cases by 
 second review of the plan added case P1. R13 was found by measuring the first-cut channel
 against a plain follower. The new clock generator's structure was reviewed before it was
 built on, apart from its design, by working its cases by hand and by ngspice runs of a
-copy rebuilt from its written structure (C1 to C5). The table keeps each
+copy rebuilt from its written structure (C1 to C5). The power-down controller's planned
+structure was reviewed the same way before its RTL was written, with an Icarus sketch of the
+state machine and ngspice runs of the clock generator driven from a kit flip-flop and
+inverter (D1 to D4). The table keeps each
 finding, the fix taken, and the bench or run that shows it, with the run named in the last
 column and the netlist (schematic or extracted core) it ran on.
 
@@ -191,3 +194,33 @@ column and the netlist (schematic or extracted core) it ran on.
      - The controller gets a reset input, or pd must be high until the supply is valid,
        and unused states return to power-down.
      - Not built yet: the controller is on the pending list with this rule.
+   * - D1
+     - clkgen's own pd_n falls through a 2 um device into about 150 fF and takes 0.6 to
+       0.7 ns. With clk_en registered on the falling clock edge (kit flip-flop and inverter
+       at ss, 1.14 V), pd_n is below 0.3 V only 1.15 to 1.21 ns after that edge, past the
+       next rising edge, so hld sags to 0.80 V there, and a later edge gives a runt track
+       phase that ends in a sampling edge at a random time.
+     - medium
+     - clk_en falls on a rising edge, so the clock parks within that track phase (its sample
+       is not flagged by ready), and rises on a falling edge, so the first track phase after
+       the wait is whole (pd_n passes 0.9 V 0.71 to 0.74 ns after the falling edge in the
+       same runs).
+     - Not run yet on the controller as built.
+   * - D2
+     - A synchroniser that clears to 0 with the other registers starts a wake when rst_n
+       is released with pd high: bias_en pulses high for two cycles.
+     - low
+     - The synchroniser resets to the power-down value.
+     - Not run yet on the controller as built.
+   * - D3
+     - A reset test that starts rst_n low at time zero sees no reset edge in Icarus, so a
+       correct controller shows unknown outputs until the first falling clock edge.
+     - low
+     - The reset test starts rst_n high and pulls it low after time zero.
+     - Not run yet.
+   * - D4
+     - The wake wait was estimated from the typical bias settling. The worst figure is at
+       the ss_cold_bcs crossing (follower bench, 20.9 ns), and twice that is 21 cycles.
+     - low
+     - WAKE_CYCLES is twice the worst wake-up of the channel over the corners and crossings.
+     - Not run yet on the channel.

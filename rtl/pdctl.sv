@@ -1,0 +1,80 @@
+// Power-down controller of the Haylock channel.
+// pd is synchronised to clk. Going down, the clock generator is parked first and the bias
+// is cut one cycle later; coming up, the bias is turned on and WAKE_CYCLES cycles are counted
+// for its lines to settle before the clock is released, and ready follows one whole cycle later.
+// rst_n must be held low until the supply is valid, and every unused state returns to OFF.
+
+module pdctl #(
+    parameter int WAKE_CYCLES = 24
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic pd,
+    output logic clk_en,
+    output logic bias_en,
+    output logic ready
+);
+
+    localparam int COUNT_BITS = $clog2(WAKE_CYCLES + 1);
+
+    typedef enum logic [1:0] {
+        OFF  = 2'd0,
+        WAKE = 2'd1,
+        RUN  = 2'd2,
+        PARK = 2'd3
+    } state_t;
+
+    state_t state;
+    logic [1:0] pd_sync;
+    logic [COUNT_BITS-1:0] count;
+    logic run_rise, run_fall, settled;
+
+    // pd synchroniser, reset to the power-down value
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) pd_sync <= 2'b11;
+        else        pd_sync <= {pd_sync[0], pd};
+
+    // State and wake counter
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state <= OFF;
+            count <= '0;
+        end else begin
+            count <= '0;
+            case (state)
+                OFF:  if (!pd_sync[1]) state <= WAKE;
+                WAKE: if (pd_sync[1]) state <= OFF;
+                      else if (count == COUNT_BITS'(WAKE_CYCLES - 1)) state <= RUN;
+                      else count <= count + 1'b1;
+                RUN:  if (pd_sync[1]) state <= PARK;
+                PARK: state <= OFF;
+                default: state <= OFF;
+            endcase
+        end
+
+    // The clock generator parks slowly (its own pd_n takes most of a track phase), so
+    // clk_en falls on a rising edge and parks within that cycle's track phase. It rises
+    // on a falling edge so that the first track phase after the wait is a whole one.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) run_rise <= 1'b0;
+        else        run_rise <= (state == WAKE && !pd_sync[1] && count == COUNT_BITS'(WAKE_CYCLES - 1))
+                                || (state == RUN && !pd_sync[1]);
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) run_fall <= 1'b0;
+        else        run_fall <= run_rise;
+
+    assign clk_en = run_rise & run_fall;
+
+    // ready after one whole cycle of running clock
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) settled <= 1'b0;
+        else        settled <= run_rise & run_fall;
+
+    assign ready = settled & run_rise;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) bias_en <= 1'b0;
+        else        bias_en <= (state == OFF) ? !pd_sync[1] : (state != PARK);
+
+endmodule
