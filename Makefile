@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists layout extracted test signoff channel crossings check clean
+.PHONY: all netlists layout extracted schematic-pngs sweeps-follower test signoff channel crossings check clean
 
 all: netlists
 
@@ -47,7 +47,26 @@ PYTHON_EXE ?= python3
 doc/th_core_layout.png: build/layout/th_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-test:
+# Schematic pictures for the datasheet: xschem's SVG export under a virtual display,
+# cropped by plots/schematic.py
+SCHEMATIC_PNGS := doc/follower_schematic.png doc/bootswitch_schematic.png
+
+schematic-pngs: $(SCHEMATIC_PNGS)
+
+doc/%_schematic.png: xschem/%.sch plots/schematic.py
+	@mkdir -p build/plots $(HOME)/.xschem
+	xvfb-run -a xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' --svg \
+		--plotfile $(abspath build/plots/$*.svg) $<
+	python3 plots/schematic.py build/plots/$*.svg $@
+
+# HD3 of the three followers against input frequency at the sign-off corners, outside CI
+FOLLOWER_RUNS := build/signoff/sweeps.sim.follower_sweep/spec/follower_sweep
+
+sweeps-follower: netlists
+	signoff sim benches/sweeps.toml follower_sweep > build/follower_sweep.log 2>&1 || { cat build/follower_sweep.log; exit 1; }
+	python3 plots/follower_sweep.py $(FOLLOWER_RUNS) doc/follower_sweep.csv doc/follower_hd3.png
+
+test: netlists
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.

@@ -1,0 +1,32 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+SYMBOLS = sorted((ROOT / "xschem").glob("*.sym"))
+
+
+def symbol_pins(path):
+    return re.findall(r"^B 5 .*\{name=(\S+) dir=", path.read_text(), re.MULTILINE)
+
+
+def subcircuit_ports(cell):
+    for source in (ROOT / "build" / "netlist" / f"{cell}.spice", ROOT / "spice" / f"{cell}.spice"):
+        if source.exists():
+            for line in source.read_text().splitlines():
+                fields = line.split()
+                if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == cell:
+                    return fields[2:]
+    raise AssertionError(f"no subcircuit {cell}; run make netlists first")
+
+
+def test_every_cell_has_a_symbol():
+    names = {path.stem for path in SYMBOLS}
+    assert {"clkgen", "bias", "bootswitch", "follower", "th_core", "haylock"} <= names
+
+
+@pytest.mark.parametrize("symbol", SYMBOLS, ids=[path.stem for path in SYMBOLS])
+def test_symbol_pins_follow_the_subcircuit(symbol):
+    # xschem's @pinlist takes the symbol's pin order, which must be the subcircuit's
+    assert symbol_pins(symbol) == subcircuit_ports(symbol.stem)
