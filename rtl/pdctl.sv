@@ -5,7 +5,8 @@
 // rst_n must be held low until the supply is valid, and every unused state returns to OFF.
 
 module pdctl #(
-    parameter int WAKE_CYCLES = 24
+    // twice the slowest bias wake-up of the channel, 24.6 ns at ss_hot
+    parameter int WAKE_CYCLES = 25
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -75,6 +76,6 @@ module pdctl #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) bias_en <= 1'b0;
-        else        bias_en <= (state == OFF) ? !pd_sync[1] : (state != PARK);
+        else        bias_en <= (state == OFF || state == WAKE) ? !pd_sync[1] : (state != PARK);
 
 endmodule
