@@ -274,3 +274,20 @@ final core has 4.31 and 4.30 fF across the main switches (sp to vinp, sn to vinn
 4.18 and 4.17 fF across the feedthrough dummies (sn to vinp, sp to vinn), from
 `signoff extract`. The four match to within 0.15 fF, so the dummies still cancel the
 coupling.
+
+Extracted core too slow for CI
+------------------------------
+Magic writes every finger of the drawn devices as a transistor of its own, so the
+extracted th_core carries 550 transistors where the schematic has about 70, and a
+channel_nyq run on it took 8 to 10 core-minutes against the 4 that CI allows. The first
+fix merged each set of parallel fingers into one device with the summed width and w over
+ng per finger. A check on four 5 um fingers against one 20 um device with ng = 4 showed
+why that is wrong: the kit's model gives the merged device 15% less gate capacitance and
+20% less drain capacitance, and channel_nyq at tt moved from a switch Vgs of 1.048 V and a
+hold settling of 0.26 mV to 1.064 V and 0.10 mV. Equal fingers are now merged into one
+device with m, each copy carrying the fingers' mean junction areas and perimeters
+(haylock/parallel.py), which gives the same capacitances to the last digit in that check.
+channel_nyq at tt on the merged netlist gives 66.84 dBc, 0.2603 mV and 1.048 V against
+67.08 dBc, 0.2602 mV and 1.048 V on Magic's own netlist in the last CI run, and takes
+1.8 core-minutes. The kit's model scales mismatch with m, so a merged device draws the
+mismatch of its whole area once, which is the statistics of its fingers' mean.
