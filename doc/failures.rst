@@ -287,7 +287,7 @@ why that is wrong: the kit's model gives the merged device 15% less gate capacit
 hold settling of 0.26 mV to 1.064 V and 0.10 mV. Equal fingers are now merged into one
 device with m, each copy carrying the fingers' mean junction areas and perimeters
 (haylock/parallel.py), which gives the same capacitances to the last digit in that check.
-channel_nyq at tt on the merged netlist gives 66.84 dBc, 0.2603 mV and 1.048 V against
-67.08 dBc, 0.2602 mV and 1.048 V on Magic's own netlist in the last CI run, and takes
-1.8 core-minutes. The kit's model scales mismatch with m, so a merged device draws the
+channel_nyq at tt (signoff sim) on the merged netlist gives 66.84 dBc, 0.2603 mV and
+1.048 V in 1.8 core-minutes, against 67.08 dBc, 0.2602 mV and 1.048 V in 13.8 core-minutes
+on Magic's own netlist. The kit's model scales mismatch with m, so a merged device draws the
 mismatch of its whole area once, which is the statistics of its fingers' mean.
