@@ -224,3 +224,15 @@ column and the netlist (schematic or extracted core) it ran on.
      - low
      - WAKE_CYCLES is twice the worst wake-up of the channel over the corners and crossings.
      - Not run yet on the channel.
+   * - D5
+     - Found by the flow, not by the review: clk_en as the AND of a rising-edge and a
+       falling-edge register reached the port 0.29 ns (clock tree) + 0.27 ns (flip-flop) +
+       0.24 ns (and2) after the falling edge at the kit's slow Liberty corner, and setup
+       slack against a release 0.4 ns after that edge was -0.40 ns.
+     - medium
+     - clk_en comes straight from a falling-edge register whose asynchronous clear is
+       run_rise (with rst_n), so it rises with no gate after the register and still falls
+       as soon as run_rise falls on a rising edge. The outputs are the same on every clock
+       edge (Icarus, 80,000 steps of random pd and rst_n against the earlier RTL, no
+       mismatch).
+     - Not run yet through the flow.

@@ -28,7 +28,7 @@ module pdctl #(
     state_t state;
     logic [1:0] pd_sync;
     logic [COUNT_BITS-1:0] count;
-    logic run_rise, run_fall, settled;
+    logic run_rise, release_n, settled;
 
     // pd synchroniser, reset to the power-down value
     always_ff @(posedge clk or negedge rst_n)
@@ -61,16 +61,18 @@ module pdctl #(
         else        run_rise <= (state == WAKE && !pd_sync[1] && count == COUNT_BITS'(WAKE_CYCLES - 1))
                                 || (state == RUN && !pd_sync[1]);
 
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) run_fall <= 1'b0;
-        else        run_fall <= run_rise;
+    // The release must reach the clock generator early in the hold phase, so clk_en comes
+    // straight from a falling-edge register, and run_rise falling clears it at once.
+    assign release_n = rst_n & run_rise;
 
-    assign clk_en = run_rise & run_fall;
+    always_ff @(negedge clk or negedge release_n)
+        if (!release_n) clk_en <= 1'b0;
+        else            clk_en <= 1'b1;
 
     // ready after one whole cycle of running clock
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) settled <= 1'b0;
-        else        settled <= run_rise & run_fall;
+        else        settled <= clk_en;
 
     assign ready = settled & run_rise;
 
