@@ -1,5 +1,6 @@
 * The channel under test and the world around it: supply, reference current, 50 ohm
-* source resistors and the sub-ADC loads. Each deck adds its clock, pd and sources.
+* source resistors and the sub-ADC loads. Each deck adds its clock, the two power-down
+* lines and the sources.
 
 .include ../spice/haylock.spice
 .include ../build/netlist/th_core.spice
@@ -13,7 +14,7 @@ rclk clksrc clk 50
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
+xdut vinp vinn clk pd_clk pd_bias iref outp outn vdd 0 haylock
 
 * sub-ADC input and its wire
 cloadp outp 0 170f

@@ -2,7 +2,9 @@ Haylock hold-mode feedthrough at 242.1875 MHz
 
 .include dut.inc
 
-vpd pd 0 0
+* The power-down controller awake: ready high, pd low, so both power-down lines low
+vpdclk pd_clk 0 0
+vpdbias pd_bias 0 0
 
 * Tracks for 1 ns, then parked in hold
 vclk clksrc 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)

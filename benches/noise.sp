@@ -2,7 +2,9 @@ Haylock output noise in track, .noise from the transient's switch state
 
 .include dut.inc
 
-vpd pd 0 0
+* The power-down controller awake: ready high, pd low, so both power-down lines low
+vpdclk pd_clk 0 0
+vpdbias pd_bias 0 0
 
 * One full cycle, then parked in track. Its value at time 0 is track, so the
 * operating point below is in track too.

@@ -2,7 +2,9 @@ Haylock differential offset, zero input, four held samples
 
 .include dut.inc
 
-vpd pd 0 0
+* The power-down controller awake: ready high, pd low, so both power-down lines low
+vpdclk pd_clk 0 0
+vpdbias pd_bias 0 0
 
 vclk clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
 

@@ -2,7 +2,9 @@ Haylock track-mode bandwidth from coherent tones
 
 .include dut.inc
 
-vpd pd 0 0
+* The power-down controller awake: ready high, pd low, so both power-down lines low
+vpdclk pd_clk 0 0
+vpdbias pd_bias 0 0
 
 * One full cycle, then parked in track
 vclk clksrc 0 pwl(0 {vdd} 1n {vdd} 1.03n 0 2n 0 2.03n {vdd})

@@ -1,8 +1,8 @@
 * haylock: the channel
 
-.subckt haylock vinp vinn clk pd iref outp outn vdd vss
-xclk clk pd trk trkb hld hldb vdd vss clkgen
-xbias iref pd vbp vbn vdd vss bias
+.subckt haylock vinp vinn clk pd_clk pd_bias iref outp outn vdd vss
+xclk clk pd_clk trk trkb hld hldb vdd vss clkgen
+xbias iref pd_bias vbp vbn vdd vss bias
 xcore vinp vinn outp outn trk trkb hld hldb vbp vbn vdd vss th_core
 
 * Wire-load estimates between the blocks, clock and bias lines from their cells to the core
