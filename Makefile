@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists layout extracted test signoff channel crossings check clean
+.PHONY: all netlists layout extracted controller test signoff channel crossings check clean
 
 all: netlists
 
@@ -41,6 +41,19 @@ build/extracted/th_core.merged.spice: build/layout/th_core.gds build/netlist/th_
 	signoff extract signoff/th_core.toml th_core
 	python3 -m haylock.parallel build/extracted/th_core.spice $@
 
+# The power-down controller compiled for ngspice's d_cosim (Icarus). The RTL sets no
+# timescale and Icarus would take whole seconds, so picoseconds are given here.
+# WAKE_CYCLES is twice the channel's slowest bias wake-up, 24.62 ns at ss_hot (wake bench,
+# benches/crossings.toml), in 2 ns cycles.
+WAKE_CYCLES := 25
+
+controller: build/pdctl/pdctl.vvp
+
+build/pdctl/pdctl.vvp: rtl/pdctl.sv Makefile
+	@mkdir -p $(@D)
+	echo '+timescale+1ps/1ps' > $(@D)/timescale.f
+	iverilog -g2012 -c $(@D)/timescale.f -P pdctl.WAKE_CYCLES=$(WAKE_CYCLES) -o $@ $<
+
 # Picture of the drawn core for the docs, made by layout/plot.py from the GDS
 PYTHON_EXE ?= python3
 
@@ -51,7 +64,7 @@ test:
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/, whole. Only SIGNOFF PASS is signed off.
-signoff: netlists layout extracted
+signoff: netlists layout extracted controller
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; done; exit $$status
 
@@ -59,7 +72,7 @@ signoff: netlists layout extracted
 # a missed row too, so a run counts as failed only where a row was not measured.
 CHANNEL_BENCHES := channel_low channel_nyq
 
-channel: netlists layout extracted
+channel: netlists layout extracted controller
 	@mkdir -p build/channel
 	@for bench in $(CHANNEL_BENCHES); do \
 		signoff sim signoff/haylock.toml $$bench --corner tt > build/channel/$$bench.log 2>&1 & done; wait

@@ -99,8 +99,12 @@ column and the netlist (schematic or extracted core) it ran on.
        currents.
      - medium
      - The wake-up wait of the power-down controller comes from a transistor run.
-     - Follower bench prints wake_vbp_ns and wake_vbn_ns (15 to 19 ns without wire
-       load). pdctl is not built yet, so the case stays open in the pending list.
+     - The wake bench (whole channel, extracted core, clock parked) gives vbp, vbn and
+       both outputs within 1 mV of their final values at most 24.62 ns after the bias is
+       turned on (ss_hot), so WAKE_CYCLES is 25. In the powerdown bench (extracted core,
+       four corners) bias_en leads clk_en by 51.0 ns (row powerdown_bias_lead) and the
+       first held sample after ready is within 0.64 mV of a settled one (row
+       powerdown_first_sample, worst at ss_hot).
    * - R9
      - About 37 channel runs at 10 core-minutes overrun CI.
      - medium
@@ -193,7 +197,12 @@ column and the netlist (schematic or extracted core) it ran on.
      - high
      - The controller gets a reset input, or pd must be high until the supply is valid,
        and unused states return to power-down.
-     - Not built yet: the controller is on the pending list with this rule.
+     - pdctl has an asynchronous reset, rst_n, on every register, which must be held low
+       until the supply is valid, and its unused state encodings return to OFF. The
+       powerdown bench (extracted core, four corners) powers up in reset with pd high,
+       lowers pd during reset and releases rst_n. The controller's outputs stay low in
+       reset, bias_en rises first, clk_en 51.0 ns later and ready one cycle after that,
+       58.8 ns at most after the release (row powerdown_ready).
    * - D1
      - clkgen's own pd_n falls through a 2 um device into about 150 fF and takes 0.6 to
        0.7 ns. With clk_en registered on the falling clock edge (kit flip-flop and inverter
@@ -205,7 +214,14 @@ column and the netlist (schematic or extracted core) it ran on.
        is not flagged by ready), and rises on a falling edge, so the first track phase after
        the wait is whole (pd_n passes 0.9 V 0.71 to 0.74 ns after the falling edge in the
        same runs).
-     - Not run yet on the controller as built.
+     - powerdown bench (extracted core, four corners), with 0.43 ns on every controller
+       output (sg13g2_dfrbp_1 clock-to-Q, slow Liberty) and sg13g2_inv_4 on each pd pin.
+       hld stays at least 76.6 mV above 0.9 VDD and trk at least as far below 0.1 VDD
+       while parked (row powerdown_park), and the first track phase after each wake is
+       0.9996 of a running one or more (row powerdown_first_track). The park itself adds
+       stress at the slow corners, because pd_n is half way at that cycle's sampling edge
+       (-42.7 mV at ss_cold, design failure notes), so the powerdown stress row stays
+       open.
    * - D2
      - A synchroniser that clears to 0 with the other registers starts a wake when rst_n
        is released with pd high: bias_en pulses high for two cycles.
@@ -223,4 +239,7 @@ column and the netlist (schematic or extracted core) it ran on.
        the ss_cold_bcs crossing (follower bench, 20.9 ns), and twice that is 21 cycles.
      - low
      - WAKE_CYCLES is twice the worst wake-up of the channel over the corners and crossings.
-     - Not run yet on the channel.
+     - wake bench on the channel (extracted core) at the four corners and at ss_cold_bcs:
+       24.62 ns at ss_hot is the worst, against 22.68 ns at ss_cold_bcs, so WAKE_CYCLES
+       is 25, set where make compiles the controller. Row powerdown_bias_lead holds the
+       wait at 49.3 ns or more.

@@ -221,9 +221,9 @@ Operating point of the whole channel at ss_cold
 -----------------------------------------------
 The boosted nodes have no DC path, so ngspice's operating point of the channel converges
 only through its transient fallback, and with the power-down sequence at ss_cold it did
-not converge at all (powerdown bench). That bench now starts from zero with uic and waits
-30 ns for the bias lines before pd is asserted. The other channel benches still start
-from the fallback operating point, which signoff notes in its output.
+not converge at all (powerdown bench). That bench now starts from zero with uic, in reset
+and powered down. The other channel benches still start from the fallback operating
+point, which signoff notes in its output.
 
 Wire on the drawn core's nets
 -----------------------------
@@ -274,3 +274,19 @@ final core has 4.31 and 4.30 fF across the main switches (sp to vinp, sn to vinn
 4.18 and 4.17 fF across the feedthrough dummies (sn to vinp, sp to vinn), from
 `signoff extract`. The four match to within 0.15 fF, so the dummies still cancel the
 coupling.
+
+Clock generator stress at the controller's park
+-----------------------------------------------
+The power-down controller drops clk_en just after a rising clock edge, so that the clock
+generator parks within that cycle. The clock generator's own pd_n is pulled down by a
+2 um device into about 150 fF and takes about 0.65 ns. At the slow corners it is still
+half way, 0.53 V at ss_cold, when the falling clock edge of that cycle samples. Mxpn is
+then only half on, and the falling clk couples xs2 (the NAND stack node under Mxcn) 93 mV
+below ground, so Mxk sees 1.233 V drain to source. At a running edge xs2 stays within
+1 mV of ground. The powerdown bench on the extracted core reads -42.7 mV at ss_cold and
+-26.1 mV at ss_hot, both at that sampling edge. Read from the same runs' data, the worst
+while the clock runs is -27.1 and -18.3 mV. At tt and ff_hot the park adds nothing
+(-10.6 and -14.3 mV around the park, -15.1 and -12.7 mV running). This is not fixed
+yet. A stronger pd_n pull-down in the clock generator, so that pd_n settles before the
+falling edge, or a controller that lets pd_n settle inside one clock phase would remove
+it. The powerdown stress row stays open in the pending list with these figures.

@@ -18,7 +18,9 @@ design apart: against a plain or cascoded follower at the same current and load 
            └─ ft dummy ──────────┘ (each to the other side's sampling node)
  clk ──[clkgen]── trk trkb hld hldb ── both switches and dummies
  iref ─[bias]── vbp vbn ── both followers
- pd ──── clkgen and bias
+ pd, rst_n ─[pdctl]── clk_en ─[inv]── pd_clk ── clkgen
+                    ── bias_en ─[inv]── pd_bias ── bias
+                    ── ready
 ```
 
 The switches, dummies, sampling capacitors and followers form th_core, which is drawn in
@@ -53,13 +55,19 @@ signoff/pending.
 | offset sigma, 20 mismatch samples, stretch | at most 5 mV | | 0.85 mV | offset | met |
 | device stress margin, every device | at least 0 mV | -31.2 mV (ss_cold) | -26.5 mV (ss_cold) | channel_nyq | open |
 | device stress margin, switches, dummies, followers | at least 0 mV | -7.5 mV (ss_cold) | -6.0 mV (ss_cold) | channel_nyq | open |
-| device stress margin, pd in mid-track and out in mid-hold | at least 0 mV | | -26.5 mV (ss_cold) | powerdown | open |
+| device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | -42.7 mV (ss_cold) | powerdown | open |
 | model SFDR against the transistors | within 3 dB | | | model | not built |
 
 The noise, offset, mismatch, power-down and th_core bandwidth rows were run on the
 extracted core only. On the extracted
 core the clock reaches the switch through more wire, so the switch opens later and its
 Vgs is lower, which is why hold settling and SFDR move between the two columns.
+
+The power-down rows hold at every corner on the extracted core (powerdown bench): ready
+58.8 ns at most after the reset release or pd falling, bias_en at least 51.0 ns ahead of
+clk_en, the first held sample after ready within 0.64 mV of the same input phase held 64
+samples away in the same run (ss_hot), hld and trk at least 76.6 mV inside 0.9 and 0.1 VDD while parked,
+and the first track phase after each wake at least 0.9996 of a running one.
 
 The project's own rows hold at every corner, on the leaf schematics: clock gaps of at
 least 60 ps, and 57 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
@@ -83,7 +91,9 @@ whose row stays open:
 
 The stress rows are open because the clock generator's edges kick its own nets and the
 switch's clock inputs 50 to 80 mV past the rails, and the kick follows the edge rate
-rather than the stage size. The HD3 comparison is open because at the slow corners Mi
+rather than the stage size. At the slow corners the controller's park adds to that,
+because the clock generator's own pd_n is still half way at the sampling edge that
+follows clk_en falling. The HD3 comparison is open because at the slow corners Mi
 works near its knee, and the enhanced follower's higher gain and output level take it
 further in. doc/failures.rst gives both, with the three attempts made on each.
 
@@ -125,18 +135,53 @@ in signoff/pending.
 |---|---|---|
 | vinp, vinn | in | differential input, 0.2 V common mode, 0.5 Vpp differential, 50 ohm source on each side |
 | clk | in | 500 MS/s sample clock; high tracks, the falling edge samples |
-| pd | in | power-down, active high, asynchronous; parks the clock in hold and cuts the bias |
+| rst_n | in | reset of the power-down controller, active low, asynchronous; must be held low until the supply is valid |
+| pd | in | power-down request, active high, asynchronous; goes through the power-down controller |
+| ready | out | high while the channel samples; rises about 58 ns after pd falls |
 | iref | in | 100 uA reference current, sunk into the bias cell |
 | outp, outn | out | held differential output |
 | vdd, vss | supply | 1.14 to 1.26 V, -40 to 85 C |
 
-With pd low the channel samples from power-up. The power-down controller, which will
-sequence pd and raise a ready output, is not built yet. Until it is, a user that powers
-down must allow the bias lines about 25 ns after pd falls (follower bench, 15 to 21 ns
-over the corners with no wire load on the lines) before taking samples. The controller
-must wake in order from any state its flip-flops take at power-up with pd tied low, so it
-will have a reset input, or pd must be held high until the supply is valid, and its
-unused states will return to power-down.
+## Power-down
+
+The power-down controller (rtl/pdctl.sv) synchronises pd to clk and sequences the two
+power-down lines of the analog channel, pd_clk on the clock generator and pd_bias on the
+bias cell, through a kit inverter each (sg13g2_inv_4). Going down, it parks the clock in
+hold and cuts the bias one cycle later. Coming up, it turns the bias on, waits
+WAKE_CYCLES clock cycles, releases the clock on a falling edge so that the first track
+phase is whole, and raises ready one cycle later. The first sample that the sub-ADC takes
+with ready high is good. Every unused state returns to power-down, and rst_n parks the
+clock and cuts the bias at once.
+
+WAKE_CYCLES is 25, set in the Makefile where the controller is compiled. It is twice the
+slowest bias wake-up of the channel, 24.62 ns at ss_hot, which the wake bench measures
+with the clock parked as the time the outputs take to come within 1 mV of their final
+values. vbp within 1 mV holds the follower current within about 1%. The wake bench
+runs outside CI (`signoff sim benches/crossings.toml wake --corner CORNER`):
+
+| corner | vbp, ns | vbn, ns | outputs, ns |
+|---|---|---|---|
+| tt | 19.96 | 17.80 | 20.71 |
+| ss_cold | 21.67 | 19.55 | 22.66 |
+| ss_hot | 22.44 | 20.21 | 24.62 |
+| ff_hot | 18.50 | 16.35 | |
+| ss_cold_bcs | 21.68 | 19.56 | 22.68 |
+
+At ff_hot the held node droops by 0.35 mV in 20 ns, so the outputs do not settle to 1 mV
+of a fixed value and only the bias lines are read there.
+
+The powerdown bench runs the RTL in Icarus inside ngspice (d_cosim), and the controller's
+outputs reach the channel through kit cells, sg13g2_inv_4 on pd_clk and pd_bias and
+sg13g2_buf_1 on ready. Every output of the logic model is delayed by 0.43 ns, the
+clock-to-Q of sg13g2_dfrbp_1 in the kit's slow Liberty (1.08 V, 125 C) at 0.1 ns clock
+slew and 23 fF, and ramps in 100 ps. The AND gate on clk_en and the inverter on the
+clock of the falling-edge registers are not in that delay. The run powers up in reset
+with pd high, lowers pd during reset and releases rst_n, samples a full-scale
+242.1875 MHz tone, raises pd in mid-track and lowers it in mid-hold, and wakes again. It
+takes about 2.7 core-minutes a corner.
+
+The other channel benches stand for the controller awake, ready high and pd low, so they
+tie pd_clk and pd_bias low and start with the channel running.
 
 ## Cells
 
@@ -147,7 +192,8 @@ unused states will return to power-down.
 | bootswitch | xschem/bootswitch.sch | bootstrapped NMOS switch, 1.4 pF cap_cmim boost capacitor |
 | follower | xschem/follower.sch | Mp with its n-well on its source, six Mi units, Mn, thirteen Mk units |
 | th_core | spice/th_core.spice, layout/th_core.tcl | both switches, cross-coupled feedthrough dummies, charge dummies, Cs, both followers |
-| haylock | spice/haylock.spice | clkgen, bias and th_core |
+| haylock | spice/haylock.spice | clkgen, bias and th_core, with pd_clk and pd_bias as separate inputs |
+| pdctl | rtl/pdctl.sv | power-down controller, compiled by `make controller` into build/pdctl for the powerdown bench |
 
 The xschem leaves are drawn as schematics, with the supply at the top, the signal path
 from left to right and the reason for each size beside its device. `make netlists`
@@ -168,7 +214,8 @@ The nets between the cells carry wire-load estimates in haylock.spice.
 | feedthrough | clock parked in hold, full-scale 242.1875 MHz | ft_db |
 | noise | .noise in track, each boosted gate tied through a noiseless 1 Mohm to its transient value | vn_uvrms, vgs_error_mv, switch_vgs_min |
 | offset | zero differential input, four held samples, 20 mismatch samples | offset_mv |
-| powerdown | whole channel from zero, pd asserted in mid-track at full-scale input and released in mid-hold | stress margins of every device and of the core |
+| powerdown | whole channel with the power-down controller in Icarus (d_cosim), from reset with pd high; pd falls, rises in mid-track at full-scale 242.1875 MHz input and falls in mid-hold | stress margins of every device and of the core, pd to ready, bias lead over the clock, first held sample after ready, park levels, first track phase |
+| wake | whole channel, clock parked, bias cut and turned back on (outside CI, benches/crossings.toml) | bias lines' and outputs' settling to 1 mV |
 | core_bw | th_core alone with the bias cell, clock phases from sources through 50 ohm, parked in track | bw_ghz |
 | bootswitch | one switch with its load, clock phases from sources | stress, gate in hold, Vgs, Ron, pedestal, droop |
 | clkgen | the clock generator driving both switches, their sampling loads and 45 fF of wire a phase | gaps, sampling delay, edges, power, pd state, stress of every device |
@@ -216,7 +263,7 @@ at. The 17 runs of the channel decks on the extracted core (four corners of chan
 its eight mismatch samples, channel_low, four of powerdown) take 8 to 10 core-minutes
 each.
 
-The build needs xschem, ngspice 45, Magic, netgen, KLayout, the IHP SG13G2 kit under
+The build needs xschem, ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with numpy and pytest (requirements.txt), and `signoff`, the
 project's sign-off command, which judges every figure against the specification's locked
 limits. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met
