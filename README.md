@@ -56,6 +56,7 @@ signoff/pending.
 | device stress margin, every device | at least 0 mV | -31.2 mV (ss_cold) | -26.5 mV (ss_cold) | channel_nyq | open |
 | device stress margin, switches, dummies, followers | at least 0 mV | -7.5 mV (ss_cold) | -6.0 mV (ss_cold) | channel_nyq | open |
 | device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | -42.7 mV (ss_cold) | powerdown | open |
+| device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | -6.4 mV (ss_cold) | powerdown | open |
 | model SFDR against the transistors | within 3 dB | | | model | not built |
 
 The noise, offset, mismatch, power-down and th_core bandwidth rows were run on the
