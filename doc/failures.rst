@@ -286,7 +286,10 @@ below ground, so Mxk sees 1.233 V drain to source. At a running edge xs2 stays w
 1 mV of ground. The powerdown bench on the extracted core reads -42.7 mV at ss_cold and
 -26.1 mV at ss_hot, both at that sampling edge. Read from the same runs' data, the worst
 while the clock runs is -27.1 and -18.3 mV. At tt and ff_hot the park adds nothing
-(-10.6 and -14.3 mV around the park, -15.1 and -12.7 mV running). This is not fixed
+(-10.6 and -14.3 mV around the park, -15.1 and -12.7 mV running). The excursion depends
+on the controller's output delay. A copy of the ss_cold run with 0.25 ns on the outputs
+instead of 0.43 ns reads -16.9 mV around the park, because pd_n is then further down at
+the sampling edge. This is not fixed
 yet. A stronger pd_n pull-down in the clock generator, so that pd_n settles before the
 falling edge, or a controller that lets pd_n settle inside one clock phase would remove
 it. The powerdown stress row stays open in the pending list with these figures.
