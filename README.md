@@ -138,7 +138,7 @@ in signoff/pending.
 | clk | in | 500 MS/s sample clock; high tracks, the falling edge samples |
 | rst_n | in | reset of the power-down controller, active low, asynchronous; must be held low until the supply is valid |
 | pd | in | power-down request, active high, asynchronous; goes through the power-down controller |
-| ready | out | high while the channel samples; rises about 58 ns after pd falls |
+| ready | out | high while the channel samples; rises at most 58.8 ns after pd falls or rst_n is released (powerdown bench) |
 | iref | in | 100 uA reference current, sunk into the bias cell |
 | outp, outn | out | held differential output |
 | vdd, vss | supply | 1.14 to 1.26 V, -40 to 85 C |
@@ -150,8 +150,8 @@ power-down lines of the analog channel, pd_clk on the clock generator and pd_bia
 bias cell, through a kit inverter each (sg13g2_inv_4). Going down, it parks the clock in
 hold and cuts the bias one cycle later. Coming up, it turns the bias on, waits
 WAKE_CYCLES clock cycles, releases the clock on a falling edge so that the first track
-phase is whole, and raises ready one cycle later. The first sample that the sub-ADC takes
-with ready high is good. Every unused state returns to power-down, and rst_n parks the
+phase is whole, and raises ready one cycle later, so the first sample that the sub-ADC
+takes with ready high has had a whole track phase. Every unused state returns to power-down, and rst_n parks the
 clock and cuts the bias at once.
 
 WAKE_CYCLES is 25, set in the Makefile where the controller is compiled. It is twice the
