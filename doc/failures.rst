@@ -221,9 +221,9 @@ Operating point of the whole channel at ss_cold
 -----------------------------------------------
 The boosted nodes have no DC path, so ngspice's operating point of the channel converges
 only through its transient fallback, and with the power-down sequence at ss_cold it did
-not converge at all (powerdown bench). That bench now starts from zero with uic and waits
-30 ns for the bias lines before pd is asserted. The other channel benches still start
-from the fallback operating point, which signoff notes in its output.
+not converge at all (powerdown bench). That bench now starts from zero with uic, in reset
+and powered down. The other channel benches still start from the fallback operating
+point, which signoff notes in its output.
 
 Wire on the drawn core's nets
 -----------------------------
@@ -291,3 +291,22 @@ channel_nyq at tt (signoff sim) on the merged netlist gives 66.84 dBc, 0.2603 mV
 1.048 V in 1.8 core-minutes, against 67.08 dBc, 0.2602 mV and 1.048 V in 13.8 core-minutes
 on Magic's own netlist. The kit's model scales mismatch with m, so a merged device draws the
 mismatch of its whole area once, which is the statistics of its fingers' mean.
+
+Clock generator stress at the controller's park
+-----------------------------------------------
+The power-down controller drops clk_en just after a rising clock edge, so that the clock
+generator parks within that cycle. The clock generator's own pd_n is pulled down by a
+2 um device into about 150 fF and takes about 0.65 ns. At the slow corners it is still
+half way, 0.53 V at ss_cold, when the falling clock edge of that cycle samples. Mxpn is
+then only half on, and the falling clk couples xs2 (the NAND stack node under Mxcn) 93 mV
+below ground, so Mxk sees 1.233 V drain to source. At a running edge xs2 stays within
+1 mV of ground. The powerdown bench on the extracted core reads -42.7 mV at ss_cold and
+-26.1 mV at ss_hot, both at that sampling edge. Read from the same runs' data, the worst
+while the clock runs is -27.1 and -18.3 mV. At tt and ff_hot the park adds nothing
+(-10.6 and -14.3 mV around the park, -15.1 and -12.7 mV running). The excursion depends
+on the controller's output delay. A copy of the ss_cold run with 0.25 ns on the outputs
+instead of 0.43 ns reads -16.9 mV around the park, because pd_n is then further down at
+the sampling edge. This is not fixed
+yet. A stronger pd_n pull-down in the clock generator, so that pd_n settles before the
+falling edge, or a controller that lets pd_n settle inside one clock phase would remove
+it. The powerdown stress row stays open in the pending list with these figures.
