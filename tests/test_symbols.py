@@ -1,9 +1,12 @@
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
 SYMBOLS = sorted((ROOT / "xschem").glob("*.sym"))
 
 
@@ -30,3 +33,20 @@ def test_every_cell_has_a_symbol():
 def test_symbol_pins_follow_the_subcircuit(symbol):
     # xschem's @pinlist takes the symbol's pin order, which must be the subcircuit's
     assert symbol_pins(symbol) == subcircuit_ports(symbol.stem)
+
+
+def test_xschem_places_every_symbol(tmp_path):
+    # a schematic that places each symbol once, netlisted by xschem itself
+    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+                    "--tcl", f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{ROOT / 'xschem'}",
+                    "-o", str(tmp_path), "-N", "symbols.spice", str(CASES / "symbols.sch")],
+                   check=True, capture_output=True, timeout=120)
+    instances = {}
+    for line in (tmp_path / "symbols.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("x"):
+            instances[fields[-1]] = len(fields) - 2
+    for symbol in SYMBOLS:
+        assert instances.get(symbol.stem) == len(subcircuit_ports(symbol.stem)), symbol.stem
