@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists layout extracted test signoff channel crossings check clean
+.PHONY: all netlists layout extracted test signoff channel crossings logic flow check clean
 
 all: netlists
 
@@ -85,6 +85,14 @@ crossings: netlists layout extracted
 			cp -r build/signoff/crossings.sim.$$bench/spec build/crossings/$$bench.$$corner; \
 		done ) & done; wait
 	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' build/crossings/*.log
+
+# Power-down controller: the Icarus benches against the reference model, and the
+# OpenROAD flow into build/flow with its slack and route figures
+logic:
+	tests/logic/run
+
+flow:
+	flow/run
 
 check: test signoff
 

@@ -1,0 +1,71 @@
+// Cycle-level reference model of the power-down controller
+
+`timescale 1ns / 1ps
+//
+// Written from the controller's planned behaviour, not from its RTL. The wait is a run-time
+// input, so one model serves every WAKE_CYCLES. Blocking assignments are fine here because
+// the testbench never moves pd or rst_n within 0.1 ns of a clock edge.
+
+module pdctl_reference (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic pd,
+    input  int   wake_cycles,
+    output logic clk_en,
+    output logic bias_en,
+    output logic ready
+);
+
+    typedef enum int {OFF, WAKE, RUN, PARK} mode_t;
+
+    mode_t mode;
+    logic  pd_first, pd_second;
+    int    waited;
+
+    // Rising edge: synchroniser, mode, bias, and the clock parked on leaving RUN
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            pd_first  = 1'b1;
+            pd_second = 1'b1;
+            mode      = OFF;
+            waited    = 0;
+            clk_en    = 1'b0;
+            bias_en   = 1'b0;
+            ready     = 1'b0;
+        end else begin
+            case (mode)
+                OFF:
+                    if (!pd_second) begin
+                        mode   = WAKE;
+                        waited = 0;
+                    end
+                WAKE:
+                    if (pd_second)
+                        mode = OFF;
+                    else begin
+                        waited = waited + 1;
+                        if (waited >= wake_cycles) mode = RUN;
+                    end
+                RUN:
+                    if (pd_second) mode = PARK;
+                PARK:
+                    mode = OFF;
+            endcase
+            pd_second = pd_first;
+            pd_first  = pd;
+
+            bias_en = (mode != OFF);
+            if (mode != RUN) begin
+                clk_en = 1'b0;
+                ready  = 1'b0;
+            end
+        end
+
+    // Falling edge: the clock is released, and ready follows after one whole cycle of it
+    always @(negedge clk)
+        if (rst_n && mode == RUN) begin
+            ready  = clk_en;
+            clk_en = 1'b1;
+        end
+
+endmodule
