@@ -205,19 +205,31 @@ column and the netlist (schematic or extracted core) it ran on.
        is not flagged by ready), and rises on a falling edge, so the first track phase after
        the wait is whole (pd_n passes 0.9 V 0.71 to 0.74 ns after the falling edge in the
        same runs).
-     - Not run yet on the controller as built.
+     - The channel bench with a real clk_en delay is not run yet. The OpenROAD flow
+       (`signoff sim signoff/haylock.toml flow`) times clk_en against 0.4 ns after the
+       falling edge and 1 ns after the rising edge: the rise misses by 0.421 ns at the
+       slow Liberty corner (0.82 ns after the edge) and meets at the fast one (row
+       logic_setup_slack, open, design failure notes). The fall meets with 0.14 ns.
    * - D2
      - A synchroniser that clears to 0 with the other registers starts a wake when rst_n
        is released with pd high: bias_en pulses high for two cycles.
      - low
      - The synchroniser resets to the power-down value.
-     - Not run yet on the controller as built.
+     - Reset test in the logic bench (`signoff sim signoff/haylock.toml logic`): rst_n
+       released in the high and in the low clock phase with pd held high for 2 x
+       WAKE_CYCLES cycles after it, every output compared with the reference model and
+       required low: reset_mismatches = 0. In a scratch copy whose synchroniser clears to
+       0, the same test counts 204 mismatches.
    * - D3
      - A reset test that starts rst_n low at time zero sees no reset edge in Icarus, so a
        correct controller shows unknown outputs until the first falling clock edge.
      - low
      - The reset test starts rst_n high and pulls it low after time zero.
-     - Not run yet.
+     - Reset test in the logic bench: rst_n starts high and falls at 0.4 or 1.4 ns in six
+       sequences, and every output is sampled every 0.1 ns from that fall. Row logic_reset
+       met, unknown_outputs = 0 (`signoff sim signoff/haylock.toml logic`). Started with
+       rst_n low at time zero, the same test counts 72 unknown samples on the same
+       controller.
    * - D4
      - The wake wait was estimated from the typical bias settling. The worst figure is at
        the ss_cold_bcs crossing (follower bench, 20.9 ns), and twice that is 21 cycles.

@@ -274,3 +274,46 @@ final core has 4.31 and 4.30 fF across the main switches (sp to vinp, sn to vinn
 4.18 and 4.17 fF across the feedthrough dummies (sn to vinp, sp to vinn), from
 `signoff extract`. The four match to within 0.15 fF, so the dummies still cancel the
 coupling.
+
+bias_en after an aborted wake
+-----------------------------
+The power-down controller decodes bias_en one edge ahead of its state, so that bias_en
+rises on the edge that enters WAKE and falls on the edge that enters OFF. The decode
+loads 1 in every WAKE cycle, though, and so misses the step from WAKE back to OFF when pd
+returns during the wait. bias_en then stays high for one whole cycle with the state
+already in OFF. In the logic bench (seed 7211), rst_n is released at 5.5 ns with pd high,
+pd falls at 6.24 ns and rises again at 14.42 ns. The state goes from OFF to WAKE at 11 ns
+and back to OFF at 19 ns, but bias_en stays high until 21 ns, where the reference model
+has it low from 19 ns. Every aborted wake does this, in every instance of the bench,
+which gives 8270 mismatching compares, all on bias_en. The effect on the channel is
+small, because the clock is parked and the bias stays on 2 ns longer, but the controller
+does not do what its structure says, and the logic_bench row is missed. The fix is to
+decode WAKE like OFF, from the synchronised pd. In a scratch copy with that change the
+bench counts no mismatch, and the planted wake counter fault is caught with 133944. The
+RTL is not changed yet.
+
+clk_en late at the slow Liberty corner
+--------------------------------------
+clk_en rises from a falling-edge register through an AND gate with the rising-edge
+register that drops it. The clock generator's pd_n then needs about 0.4 ns to pass 0.9 V
+through the kit inverter (ss, 1.14 V, from the review of the controller), and it must do
+so before the next rising edge, so the flow's SDC asks for clk_en within 0.4 ns of the
+falling edge. At the slow Liberty corner (1.08 V, 125 C, 5% derate) the routed design
+takes 0.82 ns: 0.30 ns of clock tree and clock inverter, 0.27 ns in the register and 0.24
+ns in the AND gate driving the port. The fast corner meets it with 0.05 ns to spare.
+Three attempts are recorded (`flow/run` and the same flow with the changes named, slack
+at the slow corner):
+
+1. The stock flow with the kit's traps handled: -0.485 ns, with an output buffer of 0.13
+   ns on clk_en.
+2. No port buffers and a tree of sg13g2_buf_8 and sg13g2_buf_16: -0.403 ns. The tree
+   stayed at 0.29 ns, two buffers deep, because Liberty's fanout limit of 8 splits the 14
+   clock sinks.
+3. As 2, with sg13g2_buf_16 as root and tree buffer, a 20 um cluster diameter and a
+   placement density of 0.7: -0.411 ns.
+
+The committed flow keeps the second attempt's unbuffered ports with the stock tree
+buffers, and gives -0.421 ns. With ideal clocks, the routed design of the second attempt
+still misses by 0.10 ns (register and AND gate alone), so no tree can close the row at
+this corner. The row stays open, and a fix must come from the controller's structure or
+from a faster pd_n in the clock generator.

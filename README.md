@@ -130,13 +130,10 @@ in signoff/pending.
 | outp, outn | out | held differential output |
 | vdd, vss | supply | 1.14 to 1.26 V, -40 to 85 C |
 
-With pd low the channel samples from power-up. The power-down controller, which will
-sequence pd and raise a ready output, is not built yet. Until it is, a user that powers
-down must allow the bias lines about 25 ns after pd falls (follower bench, 15 to 21 ns
-over the corners with no wire load on the lines) before taking samples. The controller
-must wake in order from any state its flip-flops take at power-up with pd tied low, so it
-will have a reset input, or pd must be held high until the supply is valid, and its
-unused states will return to power-down.
+With pd low the channel samples from power-up. The power-down controller (below) is not
+part of the channel's netlist or benches yet. Until it is, a user that powers down must
+allow the bias lines about 25 ns after pd falls (follower bench, 15 to 21 ns over the
+corners with no wire load on the lines) before taking samples.
 
 ## Cells
 
@@ -158,6 +155,96 @@ with. Every device carries its junction areas and perimeters, and matched device
 Mi and Mk units) are separate instances, so that mismatch and the layout see every unit.
 The nets between the cells carry wire-load estimates in haylock.spice.
 
+## Power-down controller
+
+rtl/pdctl.sv sequences power-down and wake-up for the clock generator and the bias cell.
+pd goes through a two-flop synchroniser on the rising clock edge. When pd rises, clk_en
+falls on a rising edge, so the clock generator parks within that track phase, and
+bias_en falls one cycle later. When pd falls, bias_en rises and the controller waits
+WAKE_CYCLES cycles (24, twice the slowest bias wake-up) for the bias lines to settle.
+clk_en then rises on a falling edge, so the first track phase is a whole one, and ready
+rises one cycle after that, on the edge that samples the end of that phase. ready falls
+together with clk_en. A pd pulse during the wait sends the controller back to power-down,
+and the wait starts again from zero.
+
+rst_n clears every register asynchronously and must be held low until the supply is
+valid. The synchroniser resets to the power-down value, so a release with pd high starts
+nothing, and on a release with pd low no register but the first synchroniser stage
+changes on the first clock edge. The outputs are meant to reach the analog pins through
+kit inverters (clkgen's and bias's pd are active high).
+
+| port | direction | function |
+|---|---|---|
+| clk | in | channel clock, 2 ns; high tracks, the falling edge samples |
+| rst_n | in | asynchronous reset, active low |
+| pd | in | power-down request, active high, asynchronous |
+| clk_en | out | high lets the clock generator run, low parks it in hold |
+| bias_en | out | high turns the bias cell on |
+| ready | out | high while the held samples are valid |
+
+The latencies below count from the first rising clock edge after pd changes, so up to one
+more cycle must be added when counting from pd itself.
+
+| event | cycles | at WAKE_CYCLES = 24 |
+|---|---|---|
+| pd falls, bias_en rises | 2 | 4 ns |
+| pd falls, clk_en rises | WAKE_CYCLES + 2.5 | 53 ns |
+| pd falls, ready rises | WAKE_CYCLES + 3.5 | 55 ns |
+| pd rises, clk_en and ready fall | 2 | 4 ns |
+| pd rises, bias_en falls | 3 | 6 ns |
+
+### Logic bench
+
+The logic bench (`make logic`, bench `logic`) runs two Icarus testbenches from
+tests/logic. The first drives the controller beside a cycle-level reference model written
+from the controller's intended behaviour, and compares clk_en, bias_en and ready 0.3 ns
+after every clock edge. The stimulus (seed 7211) toggles pd 4000 times, at 0.1 to 0.9 ns
+into either clock phase, after anything from a fraction of a cycle to 200 cycles, and
+pulses rst_n in each state of the model in turn. The same stimulus runs the RTL's own
+WAKE_CYCLES and waits of 2, 15, 16, 31 and 32 cycles, on either side of each counter
+width step. The second is the reset test: six sequences in which rst_n starts high and
+falls after time zero, is released in either clock phase with pd high or low, and pulses
+again while the clock runs. Every output is sampled every 0.1 ns from the fall of rst_n,
+and each sample that is not 0 or 1 counts as unknown. With pd held high through the
+release every output must stay low.
+
+`signoff sim signoff/haylock.toml logic` gives failures = 8270 and unknown_outputs = 0.
+Every failure is bias_en staying high for a cycle after an aborted wake (doc/failures.rst,
+"bias_en after an aborted wake"), so the logic_bench row is open and logic_reset is met.
+
+### Flow
+
+`make flow` (bench `flow`) takes the controller through the kit's OpenROAD flow
+($FLOW_HOME, platform ihp-sg13g2) by flow/run, with flow/config.mk and flow/pdctl.sdc,
+into build/flow. It repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners together, with a 5% derate early and late, and reads the slack at each
+corner again from the routed database and its extraction (flow/report.tcl). A run takes
+about 2 minutes on two cores.
+
+The output delays are what each receiver needs before the next clock edge, and every
+output carries an sg13g2_inv_4 and 20 fF of wire:
+
+| output | must settle | reason |
+|---|---|---|
+| clk_en, rising | within 0.4 ns of the falling edge | clkgen's pd_n then takes about 0.4 ns to pass 0.9 V, before the next track phase |
+| clk_en, falling | before the falling edge | pd_n then takes about 0.9 ns to fall below 0.3 V, before the next rising edge |
+| ready | 0.95 ns after the falling edge | it is read with the held sample |
+| bias_en | within the cycle | the bias lines take tens of ns anyway |
+
+pd and rst_n are asynchronous, so they get a 1 ns bound to every register instead of a
+clock relation.
+
+| figure | limit | slow corner | fast corner | status |
+|---|---|---|---|---|
+| setup slack after routing | at least 0 ns | -0.421 ns | 0.049 ns | open |
+| hold slack after routing | at least 0 ns | 0.295 ns | 0.124 ns | met |
+| detailed-route violations | 0 | 0 | | met |
+
+These come from `signoff sim signoff/haylock.toml flow`. The setup miss is the rising
+clk_en, 0.82 ns after the falling edge at the slow corner. The clock tree, the register
+and the AND gate that form clk_en leave no way to reach 0.4 ns there, as
+doc/failures.rst ("clk_en late at the slow Liberty corner") explains.
+
 ## Benches
 
 | bench | what it runs | figures |
@@ -174,6 +261,8 @@ The nets between the cells carry wire-load estimates in haylock.spice.
 | clkgen | the clock generator driving both switches, their sampling loads and 45 fF of wire a phase | gaps, sampling delay, edges, power, pd state, stress of every device |
 | follower | bias cell and both followers | gain, distortion, headroom, Mn's current, each device's output capacitance, Mp's gate capacitance, noise, wake-up |
 | follower_compare | enhanced, plain and cascoded followers, each pair on its own bias cell | gain, HD3 at 23.4375 and 242.1875 MHz, input capacitance, step residue, d's tracking |
+| logic | the power-down controller against its reference model, and its reset test, in Icarus | failures, unknown_outputs |
+| flow | the power-down controller through the OpenROAD flow | setup_slack_ns, hold_slack_ns at each corner and worst, route_violations |
 
 The channel benches and core_bw run on the extracted core under `signoff run`. The block
 benches run on their leaf schematics. Every bench feeds its signals through 50 ohm and the
@@ -206,6 +295,11 @@ configuration in signoff/):
 
     make check
 
+The power-down controller's logic bench and its OpenROAD flow, with their figures:
+
+    make logic
+    make flow
+
 Outside CI: `make layout` draws th_core into build/layout, `make doc/th_core_layout.png`
 remakes the layout picture, and `make crossings` runs each block's shortest bench at the
 corner crossings (doc/crossings.rst).
@@ -216,7 +310,8 @@ at. The 17 runs of the channel decks on the extracted core (four corners of chan
 its eight mismatch samples, channel_low, four of powerdown) take 8 to 10 core-minutes
 each.
 
-The build needs xschem, ngspice 45, Magic, netgen, KLayout, the IHP SG13G2 kit under
+The build needs xschem, ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Yosys with
+read_slang, OpenROAD and its flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with numpy and pytest (requirements.txt), and `signoff`, the
 project's sign-off command, which judges every figure against the specification's locked
 limits. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met
