@@ -21,6 +21,11 @@ set hold {}
 foreach corner {slow fast} {
     set corner_setup [sta::worst_slack -max -corner $corner]
     set corner_hold [sta::worst_slack -min -corner $corner]
+
+    # With nothing constrained the timer gives a slack near 1e30
+    if {abs($corner_setup) > 1000 || abs($corner_hold) > 1000} {
+        error "no constrained path at the $corner corner"
+    }
     puts [format "setup_slack_%s_ns = %.3f" $corner $corner_setup]
     puts [format "hold_slack_%s_ns = %.3f" $corner $corner_hold]
     lappend setup $corner_setup

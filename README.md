@@ -161,10 +161,10 @@ rtl/pdctl.sv sequences power-down and wake-up for the clock generator and the bi
 pd goes through a two-flop synchroniser on the rising clock edge. When pd rises, clk_en
 falls on a rising edge, so the clock generator parks within that track phase, and
 bias_en falls one cycle later. When pd falls, bias_en rises and the controller waits
-WAKE_CYCLES cycles (24, twice the slowest bias wake-up) for the bias lines to settle.
-clk_en then rises on a falling edge, so the first track phase is a whole one, and ready
-rises one cycle after that, on the edge that samples the end of that phase. ready falls
-together with clk_en. A pd pulse during the wait sends the controller back to power-down,
+WAKE_CYCLES cycles (24 now, twice the slowest bias wake-up measured so far) for the bias
+lines to settle. clk_en then rises on a falling edge, so the first track phase is a whole
+one, and ready rises one cycle later, on the falling edge that ends that phase. ready
+falls together with clk_en. A pd pulse during the wait sends the controller back to power-down,
 and the wait starts again from zero.
 
 rst_n clears every register asynchronously and must be held low until the supply is
@@ -209,7 +209,7 @@ and each sample that is not 0 or 1 counts as unknown. With pd held high through 
 release every output must stay low.
 
 `signoff sim signoff/haylock.toml logic` gives failures = 8270 and unknown_outputs = 0.
-Every failure is bias_en staying high for a cycle after an aborted wake (doc/failures.rst,
+Every failure is bias_en staying high for a cycle after an aborted wake (Design failures,
 "bias_en after an aborted wake"), so the logic_bench row is open and logic_reset is met.
 
 ### Flow
@@ -242,8 +242,8 @@ clock relation.
 
 These come from `signoff sim signoff/haylock.toml flow`. The setup miss is the rising
 clk_en, 0.82 ns after the falling edge at the slow corner. The clock tree, the register
-and the AND gate that form clk_en leave no way to reach 0.4 ns there, as
-doc/failures.rst ("clk_en late at the slow Liberty corner") explains.
+and the AND gate that form clk_en leave no way to reach 0.4 ns there, as Design
+failures ("clk_en late at the slow Liberty corner") explains.
 
 ## Benches
 
