@@ -16,6 +16,7 @@ module pdctl_tb;
 
     int resets[4];
     int wakes, aborts, short_pulses;
+    int pd_changes[2], releases[2];  // indexed by the clock's level
 
     always #1 clk = ~clk;
 
@@ -59,6 +60,7 @@ module pdctl_tb;
             wait_to(half_cycles());
             if ($realtime - start < 2.0) short_pulses++;
             pd = ~pd;
+            pd_changes[clk]++;
         end
         pd = 1'b0;
         #600;
@@ -81,6 +83,7 @@ module pdctl_tb;
                 resets[target]++;
                 wait_to(pick(0, 8));
                 rst_n = 1'b1;
+                releases[clk]++;
             end
             target = (target + 1) % 4;
         end
@@ -101,6 +104,10 @@ module pdctl_tb;
         $display("coverage wakes = %0d", wakes);
         $display("coverage aborted_wakes = %0d", aborts);
         $display("coverage short_pd_pulses = %0d", short_pulses);
+        $display("coverage pd_changes_clock_high = %0d", pd_changes[1]);
+        $display("coverage pd_changes_clock_low = %0d", pd_changes[0]);
+        $display("coverage releases_clock_high = %0d", releases[1]);
+        $display("coverage releases_clock_low = %0d", releases[0]);
         $display("wake_cycles = %0d", own_wait.wake_cycles);
         $display("mismatches = %0d", own_wait.mismatches + wait_2.mismatches + wait_15.mismatches
                  + wait_16.mismatches + wait_31.mismatches + wait_32.mismatches);
