@@ -227,13 +227,21 @@ column and the netlist (schematic or extracted core) it ran on.
        is released with pd high: bias_en pulses high for two cycles.
      - low
      - The synchroniser resets to the power-down value.
-     - Not run yet on the controller as built.
+     - Reset test in the logic bench (`signoff sim signoff/haylock.toml logic`): rst_n
+       released in the high and in the low clock phase with pd held high for 2 x
+       WAKE_CYCLES cycles after it, every output compared with the reference model and
+       required low: reset_mismatches = 0. In a scratch copy whose synchroniser clears to
+       0, the same test counts 204 mismatches.
    * - D3
      - A reset test that starts rst_n low at time zero sees no reset edge in Icarus, so a
        correct controller shows unknown outputs until the first falling clock edge.
      - low
      - The reset test starts rst_n high and pulls it low after time zero.
-     - Not run yet.
+     - Reset test in the logic bench: rst_n starts high and falls at 0.4 or 1.4 ns in six
+       sequences, and every output is sampled every 0.1 ns from that fall. Row logic_reset
+       met, unknown_outputs = 0 (`signoff sim signoff/haylock.toml logic`). Started with
+       rst_n low at time zero, the same test counts 72 unknown samples on the same
+       controller.
    * - D4
      - The wake wait was estimated from the typical bias settling. The worst figure is at
        the ss_cold_bcs crossing (follower bench, 20.9 ns), and twice that is 21 cycles.
