@@ -17,8 +17,10 @@ vclk clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
 vsrcp srcp 0 sin(0.2 0.125 242.1875meg 0 0 19.6875)
 vsrcn srcn 0 sin(0.2 -0.125 242.1875meg 0 0 19.6875)
 
-* Controller in Icarus, compiled from the RTL by make (build/pdctl)
-.model pdctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/pdctl/pdctl.vvp"] delay=0.43n
+* Controller in Icarus, compiled from the RTL by make (build/pdctl). Its outputs move 0.6 ns
+* after their clock edge and ramp in 100 ps, the latest that the flow's constraint on clk_en
+* allows.
+.model pdctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/pdctl/pdctl.vvp"] delay=0.6n
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model from_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 alogic_in [clk rst_n pd] [clk_d rst_n_d pd_d] to_logic

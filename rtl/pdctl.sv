@@ -1,6 +1,6 @@
 // Power-down controller of the Haylock channel.
 // pd is synchronised to clk. Going down, the clock generator is parked first and the bias
-// is cut one cycle later; coming up, the bias is turned on and WAKE_CYCLES cycles are counted
+// is cut half a cycle later; coming up, the bias is turned on and WAKE_CYCLES cycles are counted
 // for its lines to settle before the clock is released, and ready follows one whole cycle later.
 // rst_n must be held low until the supply is valid, and every unused state returns to OFF.
 
@@ -28,7 +28,7 @@ module pdctl #(
     state_t state;
     logic [1:0] pd_sync;
     logic [COUNT_BITS-1:0] count;
-    logic run_rise, release_n, settled;
+    logic run_rise, settled;
 
     // pd synchroniser, reset to the power-down value
     always_ff @(posedge clk or negedge rst_n)
@@ -53,21 +53,17 @@ module pdctl #(
             endcase
         end
 
-    // The clock generator parks slowly (its own pd_n takes most of a track phase), so
-    // clk_en falls on a rising edge and parks within that cycle's track phase. It rises
-    // on a falling edge so that the first track phase after the wait is a whole one.
+    // run_rise is the clock's state decoded on the rising edge. clk_en copies it on the
+    // falling edge, so the clock generator is released and parked only in hold, and it
+    // comes straight from a register because its pd_n must settle before the next rising edge.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) run_rise <= 1'b0;
         else        run_rise <= (state == WAKE && !pd_sync[1] && count == COUNT_BITS'(WAKE_CYCLES - 1))
                                 || (state == RUN && !pd_sync[1]);
 
-    // The release must reach the clock generator early in the hold phase, so clk_en comes
-    // straight from a falling-edge register, and run_rise falling clears it at once.
-    assign release_n = rst_n & run_rise;
-
-    always_ff @(negedge clk or negedge release_n)
-        if (!release_n) clk_en <= 1'b0;
-        else            clk_en <= 1'b1;
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) clk_en <= 1'b0;
+        else        clk_en <= run_rise;
 
     // ready after one whole cycle of running clock
     always_ff @(negedge clk or negedge rst_n)

@@ -38,15 +38,15 @@ T {power-down} 40 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=Mpdp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.4p ad=4.4p ps=26.2u pd=26.2u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=Mpdn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=Mpdn l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.88p ad=2.88p ps=17.44u pd=17.44u}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=Cpd model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 T {pd_n only drives quiet
 nodes; 150 fF holds it} 220 140 0 0 0.2 0.2 {}
-T {Mpdp wide, so pd_n is up and
-zn discharged before the first
-clk rise after release} 140 -260 0 0 0.2 0.2 {}
+T {Mpdp and Mpdn wide, so pd_n
+settles within the hold phase
+in which the controller moves pd} 140 -260 0 0 0.2 0.2 {}
 N 120 -320 120 -230 {lab=vdd}
 N 120 -170 120 -70 {lab=pd_n}
 N 120 -70 120 30 {lab=pd_n}

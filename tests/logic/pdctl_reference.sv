@@ -22,7 +22,7 @@ module pdctl_reference (
     logic  pd_first, pd_second;
     int    waited;
 
-    // Rising edge: synchroniser, mode, bias, and the clock parked on leaving RUN
+    // Rising edge: synchroniser, mode, bias, and ready dropped on leaving RUN
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             pd_first  = 1'b1;
@@ -55,17 +55,14 @@ module pdctl_reference (
             pd_first  = pd;
 
             bias_en = (mode != OFF);
-            if (mode != RUN) begin
-                clk_en = 1'b0;
-                ready  = 1'b0;
-            end
+            if (mode != RUN) ready = 1'b0;
         end
 
-    // Falling edge: the clock is released, and ready follows after one whole cycle of it
+    // Falling edge: the clock is released or parked, and ready follows one whole cycle of it
     always @(negedge clk)
-        if (rst_n && mode == RUN) begin
-            ready  = clk_en;
-            clk_en = 1'b1;
+        if (rst_n) begin
+            ready  = (mode == RUN) && clk_en;
+            clk_en = (mode == RUN);
         end
 
 endmodule
