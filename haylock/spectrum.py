@@ -69,6 +69,21 @@ def sfdr(samples, cycles):
                     float(amplitudes[fundamental]), float(others[spur]))
 
 
+def sndr(samples, cycles):
+    """Signal to noise and distortion of a coherent record, in dB: the fundamental's power
+    over that of every other bin but DC."""
+    record = _as_record(samples)
+    points = len(record)
+    result = sfdr(record, cycles)
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    power[1:(points + 1) // 2] *= 2
+    fundamental = power[result.fundamental_bin]
+    rest = power[1:].sum() - fundamental
+    if rest <= 0:
+        return math.inf
+    return 10 * math.log10(fundamental / rest)
+
+
 def _as_record(samples):
     try:
         record = np.asarray(samples, dtype=float).ravel()

@@ -1,0 +1,227 @@
+"""Model parameters fitted to the block simulations of the model bench."""
+
+import math
+
+import numpy as np
+from numpy.polynomial import polynomial
+
+from haylock import model, post, spectrum, waveform
+
+# The sampling deck's timing: seven dc levels sampled on edges 5.515 ns + k 4 ns, then a
+# 309 MHz tone of 0.125 V a side from 30.52 ns, sampled on twenty edges from 33.515 ns
+LEVEL_EDGES_S = 5.515e-9 + 4e-9 * np.arange(7)
+TONE_START_S = 30.52e-9
+TONE_HZ = 309e6
+TONE_PEAK_V = 0.125
+TONE_EDGES_S = 33.515e-9 + 2e-9 * np.arange(20)
+EDGE_TOLERANCE_S = 50e-12
+
+# Track windows for the capacitance fit: from 0.3 ns after trk rises to 50 ps before it falls
+TRACK_SETTLED_S = 0.3e-9
+TRACK_END_S = 50e-12
+
+SIDES = ("p", "n")
+
+
+class FitError(ValueError):
+    """A block simulation's data can't give the parameters."""
+
+
+def pick_edges(edges, wanted):
+    """The measured falling clock edges nearest the wanted ones, which must all be there."""
+    chosen = []
+    for time in wanted:
+        k = int(np.argmin(np.abs(edges - time))) if len(edges) else -1
+        if k < 0 or abs(edges[k] - time) > EDGE_TOLERANCE_S:
+            raise FitError(f"no falling clock edge near {time * 1e9:.3f} ns")
+        chosen.append(edges[k])
+    return np.array(chosen)
+
+
+def at(data, name, times):
+    return np.interp(times, data["time"], data[name])
+
+
+def side_nets(side):
+    return {"source": f"v(src{side})", "input": f"v(vin{side})", "sample": f"v(xdut.xcore.s{side})",
+            "gate": f"v(xdut.xcore.xsw{side}_g)", "output": f"v(out{side})"}
+
+
+def levels(data, vdd):
+    """Per level and side: the dc level, the held node at mid-hold and at the sub-ADC instant,
+    the output there and the switch's Vgs at the end of track."""
+    time = data["time"]
+    edges = pick_edges(waveform.falling_edges(time, data["v(clk)"], vdd / 2), LEVEL_EDGES_S)
+    trk_falls = waveform.falling_edges(time, data["v(xdut.trk)"], vdd / 2)
+    ends = np.array([trk_falls[np.argmin(np.abs(trk_falls - edge))] for edge in edges]) - post.VGS_LEAD_S
+    rows = {name: [] for name in ("level", "mid_hold", "subadc", "output", "vgs")}
+    for side in SIDES:
+        net = side_nets(side)
+        rows["level"].append(at(data, net["source"], edges))
+        rows["mid_hold"].append(at(data, net["sample"], edges + model.MID_HOLD_S))
+        rows["subadc"].append(at(data, net["sample"], edges + model.SUBADC_S))
+        rows["output"].append(at(data, net["output"], edges + model.SUBADC_S))
+        rows["vgs"].append(at(data, net["gate"], ends) - at(data, net["input"], ends))
+    return {name: np.concatenate(columns) for name, columns in rows.items()}
+
+
+def track_windows(data, vdd):
+    """Samples of the tone's track phases, from 0.3 ns after trk rises to 50 ps before it falls."""
+    time = data["time"]
+    trk = data["v(xdut.trk)"]
+    rises = waveform.falling_edges(time, -trk, -vdd / 2)
+    falls = waveform.falling_edges(time, trk, vdd / 2)
+    window = np.zeros(len(time), dtype=bool)
+    for rise in rises[rises > TONE_START_S]:
+        later = falls[falls > rise]
+        if len(later):
+            window |= (time > rise + TRACK_SETTLED_S) & (time < later[0] - TRACK_END_S)
+    if window.sum() < 100:
+        raise FitError("the tone's record holds too little of track for the capacitance fit")
+    return window
+
+
+def track_capacitances(data, vdd, source_ohm, ron_ohm):
+    """Cs from the switch's drop, vin - vs = Ron(vin) Cs dvs/dt, then Cin from the source's
+    current, (vsrc - vin)/Rs = Cin dvin/dt + Cs dvs/dt. The nodes move nearly together, so
+    Cs is not taken from the second equation alone."""
+    time = data["time"]
+    window = track_windows(data, vdd)
+    drops, charges, currents, input_rates = [], [], [], []
+    for side in SIDES:
+        net = side_nets(side)
+        vin, vs = data[net["input"]][window], data[net["sample"]][window]
+        sample_rate = np.gradient(data[net["sample"]], time)[window]
+        drops.append(vin - vs)
+        charges.append(polynomial.polyval(vin - model.COMMON_MODE, ron_ohm) * sample_rate)
+        currents.append((data[net["source"]][window] - vin) / source_ohm )
+        input_rates.append((np.gradient(data[net["input"]], time)[window], sample_rate))
+    drop, charge = np.concatenate(drops), np.concatenate(charges)
+    sample_f = float(np.dot(drop, charge) / np.dot(charge, charge))
+    current = np.concatenate(currents)
+    input_rate = np.concatenate([rate for rate, _ in input_rates])
+    sample_rate = np.concatenate([rate for _, rate in input_rates])
+    rest = current - sample_f * sample_rate
+    input_f = float(np.dot(rest, input_rate) / np.dot(input_rate, input_rate))
+    if not (0 < input_f < 5e-12 and 0 < sample_f < 5e-12):
+        raise FitError(f"track capacitances out of range: Cin {input_f * 1e15:.1f} fF, Cs {sample_f * 1e15:.1f} fF")
+    return input_f, sample_f
+
+
+def follower_fit(dc):
+    """a1 and a3 from the differential output against both held nodes, so that the common
+    drift of the bias lines over the record drops out. The sides hold opposite levels, so
+    the differential output can't see a2, which comes from both sides' outputs with a0."""
+    count = len(dc["subadc"]) // 2
+    if count < 4:
+        raise FitError(f"{count} dc levels can't fit the follower")
+    x = dc["subadc"] - model.COMMON_MODE
+    a0, _, a2, _ = polyfit(x, dc["output"], 3)
+    xp, xn = x[:count], x[count:]
+    difference = dc["output"][:count] - dc["output"][count:] - a2 * (xp ** 2 - xn ** 2)
+    (a1, a3), *_ = np.linalg.lstsq(np.column_stack([xp - xn, xp ** 3 - xn ** 3]), difference, rcond=None)
+    return (a0, float(a1), a2, float(a3))
+
+
+def polyfit(x, y, order, weights=None):
+    if len(x) <= order:
+        raise FitError(f"{len(x)} points can't fit order {order}")
+    return tuple(float(term) for term in polynomial.polyfit(x, y, order, w=weights))
+
+
+def ron_table(data):
+    """Ron polynomial from the switch deck's sweep at the measured Vgs."""
+    level, resistance = data["v(s)"], data["ron"]
+    if np.any(resistance <= 0) or np.any(resistance > 1e4):
+        raise FitError("the switch deck's Ron is out of range")
+    return polyfit(level - model.COMMON_MODE, resistance, 3)
+
+
+def tone_samples(data, vdd):
+    """Per tone sample and side: the edge, the held node at mid-hold and the sub-ADC instant,
+    and the output there."""
+    time = data["time"]
+    edges = pick_edges(waveform.falling_edges(time, data["v(clk)"], vdd / 2), TONE_EDGES_S)
+    rows = []
+    for side in SIDES:
+        net = side_nets(side)
+        rows.append((edges, at(data, net["sample"], edges + model.MID_HOLD_S),
+                     at(data, net["sample"], edges + model.SUBADC_S), at(data, net["output"], edges + model.SUBADC_S)))
+    return rows
+
+
+def tone_source(sign):
+    omega = 2 * math.pi * TONE_HZ
+    return lambda time: model.COMMON_MODE + sign * TONE_PEAK_V * np.sin(omega * (time - TONE_START_S))
+
+
+def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
+    """Every model parameter from the three block simulations' data."""
+    dc = levels(sampling, vdd)
+    x = dc["level"] - model.COMMON_MODE
+    held = dc["subadc"] - model.COMMON_MODE
+    ron_ohm = ron_table(switch)
+    input_f, sample_f = track_capacitances(sampling, vdd, source_ohm, ron_ohm)
+    values = {
+        "corner": corner, "temp_c": temp_c, "source_ohm": source_ohm,
+        "input_f": input_f, "sample_f": sample_f,
+        "vgs_v": polyfit(x, dc["vgs"], 2),
+        "ron_ohm": ron_ohm,
+        "aperture_s": (0.0,),
+        "pedestal_v": polyfit(x, dc["mid_hold"] - dc["level"], 3),
+        "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 2),
+        "follower": follower_fit(dc),
+        "residue": (0.0, 0.0, 0.0),
+        "follower_noise_v": noise_v,
+    }
+    first = model.from_dict(values)
+
+    # Sampling instant against the held level, from the tone's samples less their pedestal:
+    # target = vs(t + ta) ~ vs(t + t0) + s (ta - t0), linear in the terms of ta, so each
+    # pass is a least-squares fit in volts, and near the peaks the slope weighs little.
+    # The pedestal's cubic term is refitted with it, because the charge that the switch
+    # leaves under a moving input differs from the dc case.
+    tones = [(edges, mid_hold - polynomial.polyval(mid_hold - model.COMMON_MODE, first.pedestal_v[:3]), tone_source(sign))
+             for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
+    aperture, cubic = (0.0, 0.0, 0.0), 0.0
+    for _ in range(3):
+        rows, misses = [], []
+        for edges, target, source in tones:
+            x = target - model.COMMON_MODE
+            opening = polynomial.polyval(x, aperture)
+            level, slope = model.track(first, source, edges + opening)
+            rows.append(np.column_stack([slope * 1e-9, slope * x * 1e-9, slope * x * x * 1e-9, x ** 3]))
+            misses.append(target - level + slope * opening)
+        terms, *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(misses), rcond=None)
+        aperture = tuple(float(term) * 1e-9 for term in terms[:3])
+        cubic = float(terms[3])
+    pedestal = first.pedestal_v[:3] + (cubic,)
+    second = model.from_dict(dict(values, aperture_s=aperture, pedestal_v=pedestal))
+
+    # Follower terms on the differential output against both sides' held nodes at the
+    # sub-ADC instant, over the dc levels and the tone's samples, so that the bias lines'
+    # common drift drops out. The residue's even terms cancel between the sides, and the
+    # sides' opposite levels hide a0 and a2, which come from the dc fit of each side.
+    a0, _, a2, _ = second.follower
+    count = len(dc["subadc"]) // 2
+    xp, xn = dc["subadc"][:count] - model.COMMON_MODE, dc["subadc"][count:] - model.COMMON_MODE
+    zero = np.zeros(count)
+    rows = [np.column_stack([xp - xn, xp ** 3 - xn ** 3, zero, zero])]
+    outputs = [dc["output"][:count] - dc["output"][count:] - a2 * (xp ** 2 - xn ** 2)]
+    sides = []
+    for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1)):
+        level, slope = model.sample(second, tone_source(sign), edges)
+        sides.append((subadc - model.COMMON_MODE, slope * 1e-9, output))
+    (xp, sp, op), (xn, sn, on) = sides
+    rows.append(np.column_stack([xp - xn, xp ** 3 - xn ** 3, sp - sn, xp ** 2 * sp - xn ** 2 * sn]))
+    outputs.append(op - on - a2 * (xp ** 2 - xn ** 2))
+    (a1, a3, r1, r2), *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(outputs), rcond=None)
+    return model.from_dict(dict(values, aperture_s=aperture, pedestal_v=pedestal, follower=(a0, float(a1), a2, float(a3)),
+                                residue=(float(r1) * 1e-9, float(r2) * 1e-9, 0.0)))
+
+
+def sfdr_of_channel(data, vdd, frequency, samples=64):
+    """Transistor SFDR from the channel deck, with the held-sample definition of the post script."""
+    edges, held, _ = post.held_samples(data, samples, vdd)
+    rate = 1 / np.mean(np.diff(edges))
+    return spectrum.sfdr(held, frequency * samples / rate).sfdr_dbc

@@ -1,0 +1,145 @@
+"""The model bench: block simulations, the model fitted to them, and the channel at 242.1875 MHz."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from numpy.polynomial import polynomial
+
+from haylock import fit, model, spectrum, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+FIN = 242.1875e6
+
+# An ngspice line that voids a run
+FAILURE = re.compile(r"^\s*(error\b|.*simulation interrupted|.*timestep too small|.*singular matrix)", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A block simulation failed or left no data."""
+
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner", "vdd", "temp")}
+    except KeyError as error:
+        raise BenchError(f"the bench must run under signoff: {error.args[0]} is not set") from None
+
+
+def deck(name, folder, settings, values=None):
+    """The bench's deck in the run folder, with the corner's header and cells filled in."""
+    text = (DECKS / f"{name}.sp").read_text()
+    fills = {"@HEADER@": settings["header"], "@NETLIST@": settings["netlist"], "@ROOT@": str(ROOT)}
+    fills.update(values or {})
+    for marker, value in fills.items():
+        text = text.replace(marker, value)
+    if "@" in text:
+        raise BenchError(f"deck {name} keeps an unfilled marker")
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def spiceinit(folder):
+    """The kit's .spiceinit beside the decks, one thread a run."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    target = Path(folder) / ".spiceinit"
+    shutil.copy(kit, target)
+    with open(target, "a") as stream:
+        stream.write("\nset num_threads=1\n")
+
+
+def start(path):
+    log = open(path.with_suffix(".log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=log, stderr=subprocess.STDOUT,
+                               env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    return process, log
+
+
+def finish(path, running, outputs):
+    """Wait for a run and check it: exit code, error lines and every file it must write."""
+    process, log = running
+    code = process.wait()
+    log.close()
+    text = path.with_suffix(".log").read_text(errors="replace")
+    failed = [line for line in text.splitlines() if FAILURE.match(line)]
+    if code != 0 or failed:
+        raise BenchError(f"{path.name} failed (exit {code}): {failed[0] if failed else 'see its log'}")
+    for name in outputs:
+        if not (path.parent / name).is_file() or (path.parent / name).stat().st_size == 0:
+            raise BenchError(f"{path.name} wrote no {name}")
+
+
+def run(settings):
+    folder = Path(settings["dir"])
+    vdd, temp_c = float(settings["vdd"]), float(settings["temp"])
+    spiceinit(folder)
+
+    # the channel beside the sampling deck, then the two short ones
+    channel = deck("channel", folder, settings)
+    sampling = deck("sampling", folder, settings)
+    running = {channel: start(channel), sampling: start(sampling)}
+    try:
+        finish(sampling, running.pop(sampling), ["sampling.dat"])
+        sampling_data = waveform.read(folder / "sampling.dat")
+        dc = fit.levels(sampling_data, vdd)
+        vgs = fit.polyfit(dc["level"] - model.COMMON_MODE, dc["vgs"], 2)
+
+        switch = deck("switch", folder, settings, {f"@VGS{k}@": f"{term:.6g}" for k, term in enumerate(vgs)})
+        finish(switch, start(switch), ["switch.dat"])
+        noise = deck("noise", folder, settings)
+        finish(noise, start(noise), [])
+        found = re.findall(r"^follower_noise_uvrms = ([-+0-9.eE]+)", (folder / "noise.log").read_text(), re.MULTILINE)
+        if not found or not float(found[0]) > 0:
+            raise BenchError("the noise deck printed no follower noise")
+
+        # the differential noise of both followers, as the noise of one side
+        follower_noise = float(found[0]) * 1e-6 / np.sqrt(2)
+        parameters = fit.parameters(sampling_data, waveform.read(folder / "switch.dat"), follower_noise,
+                                    settings["corner"], temp_c, vdd)
+        model.save(parameters, folder / "parameters.json")
+        model_dbc, _ = model.figures(parameters, FIN)
+
+        finish(channel, running.pop(channel), ["channel.dat"])
+    finally:
+        for process, log in running.values():
+            process.kill()
+            log.close()
+    transistor_dbc = fit.sfdr_of_channel(waveform.read(folder / "channel.dat"), vdd, FIN)
+    report(parameters, model_dbc, transistor_dbc)
+
+
+def report(parameters, model_dbc, transistor_dbc):
+    top = 0.125
+    print(f"sfdr_delta_db = {model.agreement(model_dbc, transistor_dbc):.3f}")
+    print(f"sfdr_model_dbc = {model_dbc:.3f}")
+    print(f"sfdr_transistor_dbc = {transistor_dbc:.3f}")
+    print(f"ron_mid_ohm = {polynomial.polyval(0.0, parameters.ron_ohm):.3f}")
+    print(f"ron_top_ohm = {polynomial.polyval(top, parameters.ron_ohm):.3f}")
+    print(f"vgs_top_v = {polynomial.polyval(top, parameters.vgs_v):.4f}")
+    print(f"vgs_fall_mv = {1e3 * (polynomial.polyval(-top, parameters.vgs_v) - polynomial.polyval(top, parameters.vgs_v)):.2f}")
+    print(f"sample_cap_ff = {parameters.sample_f * 1e15:.1f}")
+    print(f"input_cap_ff = {parameters.input_f * 1e15:.1f}")
+    print(f"aperture_ps = {parameters.aperture_s[0] * 1e12:.2f}")
+    print(f"pedestal_mid_mv = {parameters.pedestal_v[0] * 1e3:.3f}")
+    print(f"follower_gain = {parameters.follower[1]:.5f}")
+    print(f"follower_a3 = {parameters.follower[3]:.5f}")
+    print(f"residue_ps = {parameters.residue[0] * 1e12:.4f}")
+    print(f"ktc_uvrms = {1e6 * np.sqrt(2 * model.BOLTZMANN * (parameters.temp_c + 273.15) / parameters.sample_f):.1f}")
+    print(f"follower_noise_uvrms = {1e6 * np.sqrt(2) * parameters.follower_noise_v:.1f}")
+
+
+def main():
+    try:
+        run(environment())
+    except (BenchError, fit.FitError, model.ParameterError, spectrum.RecordError, waveform.WaveformError, OSError) as error:
+        sys.exit(f"error: {error}")
+
+
+if __name__ == "__main__":
+    main()
