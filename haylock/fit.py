@@ -16,8 +16,9 @@ TONE_PEAK_V = 0.125
 TONE_EDGES_S = 33.515e-9 + 2e-9 * np.arange(20)
 EDGE_TOLERANCE_S = 50e-12
 
-# Track windows for the capacitance fit: from 0.3 ns after trk rises to 50 ps before it falls
-TRACK_SETTLED_S = 0.3e-9
+# Track windows for the capacitance fit: from 0.5 ns after trk rises, once the boosted
+# gate has reached its full Vgs at the slow corners, to 50 ps before trk falls
+TRACK_SETTLED_S = 0.5e-9
 TRACK_END_S = 50e-12
 
 SIDES = ("p", "n")
@@ -66,7 +67,7 @@ def levels(data, vdd):
 
 
 def track_windows(data, vdd):
-    """Samples of the tone's track phases, from 0.3 ns after trk rises to 50 ps before it falls."""
+    """Samples of the tone's track phases, from 0.5 ns after trk rises to 50 ps before it falls."""
     time = data["time"]
     trk = data["v(xdut.trk)"]
     rises = waveform.falling_edges(time, -trk, -vdd / 2)
@@ -84,25 +85,23 @@ def track_windows(data, vdd):
 def track_capacitances(data, vdd, source_ohm, ron_ohm):
     """Cs from the switch's drop, vin - vs = Ron(vin) Cs dvs/dt, then Cin from the source's
     current, (vsrc - vin)/Rs = Cin dvin/dt + Cs dvs/dt. The nodes move nearly together, so
-    Cs is not taken from the second equation alone."""
+    Cs is not taken from the second equation alone. Each is the median over the samples
+    of the steeper half of the tone, where the drops are largest."""
     time = data["time"]
     window = track_windows(data, vdd)
-    drops, charges, currents, input_rates = [], [], [], []
+    samples, inputs = [], []
     for side in SIDES:
         net = side_nets(side)
         vin, vs = data[net["input"]][window], data[net["sample"]][window]
         sample_rate = np.gradient(data[net["sample"]], time)[window]
-        drops.append(vin - vs)
-        charges.append(polynomial.polyval(vin - model.COMMON_MODE, ron_ohm) * sample_rate)
-        currents.append((data[net["source"]][window] - vin) / source_ohm )
-        input_rates.append((np.gradient(data[net["input"]], time)[window], sample_rate))
-    drop, charge = np.concatenate(drops), np.concatenate(charges)
-    sample_f = float(np.dot(drop, charge) / np.dot(charge, charge))
-    current = np.concatenate(currents)
-    input_rate = np.concatenate([rate for rate, _ in input_rates])
-    sample_rate = np.concatenate([rate for _, rate in input_rates])
-    rest = current - sample_f * sample_rate
-    input_f = float(np.dot(rest, input_rate) / np.dot(input_rate, input_rate))
+        input_rate = np.gradient(data[net["input"]], time)[window]
+        steep = np.abs(sample_rate) > 0.5 * np.abs(sample_rate).max()
+        resistance = polynomial.polyval(vin - model.COMMON_MODE, ron_ohm)
+        samples.append(((vin - vs) / (resistance * sample_rate))[steep])
+        inputs.append((((data[net["source"]][window] - vin) / source_ohm)[steep], sample_rate[steep], input_rate[steep]))
+    sample_f = float(np.median(np.concatenate(samples)))
+    current, sample_rate, input_rate = (np.concatenate(column) for column in zip(*inputs))
+    input_f = float(np.median((current - sample_f * sample_rate) / input_rate))
     if not (0 < input_f < 5e-12 and 0 < sample_f < 5e-12):
         raise FitError(f"track capacitances out of range: Cin {input_f * 1e15:.1f} fF, Cs {sample_f * 1e15:.1f} fF")
     return input_f, sample_f
@@ -176,27 +175,38 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     }
     first = model.from_dict(values)
 
-    # Sampling instant against the held level, from the tone's samples less their pedestal:
-    # target = vs(t + ta) ~ vs(t + t0) + s (ta - t0), linear in the terms of ta, so each
-    # pass is a least-squares fit in volts, and near the peaks the slope weighs little.
-    # The pedestal's cubic term is refitted with it, because the charge that the switch
-    # leaves under a moving input differs from the dc case.
-    tones = [(edges, mid_hold - polynomial.polyval(mid_hold - model.COMMON_MODE, first.pedestal_v[:3]), tone_source(sign))
+    # Sampling instant against the held level, with the pedestal's linear and cubic terms,
+    # because the charge that the switch leaves under a moving input differs from the dc
+    # case. Gauss-Newton on the model's own differential held node at the sub-ADC instant
+    # against the tone's, where the sides' even errors cancel as they do in the output.
+    # The linear term and t0 take up the fundamental's error, so that t2 and the cubic
+    # term are left to the third harmonic.
+    tones = [(edges, subadc, tone_source(sign))
              for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
-    aperture, cubic = (0.0, 0.0, 0.0), 0.0
-    for _ in range(3):
-        rows, misses = [], []
-        for edges, target, source in tones:
-            x = target - model.COMMON_MODE
-            opening = polynomial.polyval(x, aperture)
-            level, slope = model.track(first, source, edges + opening)
-            rows.append(np.column_stack([slope * 1e-9, slope * x * 1e-9, slope * x * x * 1e-9, x ** 3]))
-            misses.append(target - level + slope * opening)
-        terms, *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(misses), rcond=None)
-        aperture = tuple(float(term) * 1e-9 for term in terms[:3])
-        cubic = float(terms[3])
-    pedestal = first.pedestal_v[:3] + (cubic,)
-    second = model.from_dict(dict(values, aperture_s=aperture, pedestal_v=pedestal))
+
+    def trial(terms):
+        p0, _, p2, _ = first.pedestal_v
+        return model.from_dict(dict(values, aperture_s=(terms[0] * 1e-9, 0.0, terms[1] * 1e-9),
+                                    pedestal_v=(p0, terms[2], p2, terms[3])))
+
+    def misses(terms):
+        found = []
+        for edges, subadc, source in tones:
+            level, _ = model.sample(trial(terms), source, edges)
+            found.append(model.hold(trial(terms), level) - subadc)
+        return found[0] - found[1]
+
+    terms = np.array([0.15, 0.0, first.pedestal_v[1], first.pedestal_v[3]])
+    steps = np.array([1e-3, 1e-1, 1e-3, 1e-2])
+    for _ in range(4):
+        miss = misses(terms)
+        jacobian = np.column_stack([(misses(terms + np.eye(4)[k] * steps[k]) - miss) / steps[k] for k in range(4)])
+        terms = terms - np.linalg.lstsq(jacobian, miss - miss.mean(), rcond=None)[0]
+    miss = misses(terms)
+    if np.sqrt(np.mean((miss - miss.mean()) ** 2)) > 1e-3:
+        raise FitError("the sampling instant's fit leaves more than 1 mV rms at the sub-ADC instant")
+    second = trial(terms)
+    aperture, pedestal = second.aperture_s, second.pedestal_v
 
     # Follower terms on the differential output against both sides' held nodes at the
     # sub-ADC instant, over the dc levels and the tone's samples, so that the bias lines'
