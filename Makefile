@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists layout extracted test signoff channel crossings check clean
+.PHONY: all netlists layout extracted test signoff channel crossings sweeps check clean
 
 all: netlists
 
@@ -85,6 +85,24 @@ crossings: netlists layout extracted
 			cp -r build/signoff/crossings.sim.$$bench/spec build/crossings/$$bench.$$corner; \
 		done ) & done; wait
 	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' build/crossings/*.log
+
+# The model's 4096-point sweeps at tt (doc/model_sweeps.rst), from the parameters that the
+# model bench's block simulations leave. signoff sim exits 1 for a missed row too, so the
+# run counts as failed only where it left no parameters. The transistor points on the
+# plot are the recorded channel_low and channel_nyq runs at tt that doc/model_sweeps.rst names.
+SWEEP_RUN := build/signoff/haylock.sim.model/spec/model/tt
+TRANSISTOR_SFDR := 23.4375:72.2 242.1875:66.84
+
+sweeps: netlists layout extracted
+	@mkdir -p build/sweeps
+	@rm -f $(SWEEP_RUN)/parameters.json
+	-signoff sim signoff/haylock.toml model --corner tt > build/sweeps/model.log 2>&1
+	@cat build/sweeps/model.log
+	@test -s $(SWEEP_RUN)/parameters.json || { echo "the model bench left no parameters, see build/sweeps/model.log"; exit 1; }
+	python3 -m haylock.model $(SWEEP_RUN)/parameters.json --csv doc/model_sweeps.csv --command "make sweeps"
+	python3 -m haylock.plots doc/model_sweeps.csv --frequency-png doc/model_sweep_frequency.png \
+		--amplitude-png doc/model_sweep_amplitude.png --transistor $(TRANSISTOR_SFDR) \
+		--transistor-label "transistors, recorded runs"
 
 check: test signoff
 
