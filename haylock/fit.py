@@ -7,13 +7,14 @@ from numpy.polynomial import polynomial
 
 from haylock import model, post, spectrum, waveform
 
-# The sampling deck's timing: seven dc levels sampled on edges 5.515 ns + k 4 ns, then a
-# 309 MHz tone of 0.125 V a side from 30.52 ns, sampled on twenty edges from 33.515 ns
+# The sampling deck's timing: seven dc levels sampled on edges 5.515 ns + k 4 ns, then
+# tones of 0.125 V a side at 309 MHz from 30.52 ns and at 191 MHz from 64.52 ns, each
+# sampled on sixteen edges from 3 ns after its start
 LEVEL_EDGES_S = 5.515e-9 + 4e-9 * np.arange(7)
 TONE_START_S = 30.52e-9
-TONE_HZ = 309e6
+TONES = ((309e6, 30.52e-9), (191e6, 64.52e-9))
 TONE_PEAK_V = 0.125
-TONE_EDGES_S = 33.515e-9 + 2e-9 * np.arange(20)
+TONE_EDGES_S = np.concatenate([start + 2.995e-9 + 2e-9 * np.arange(16) for _, start in TONES])
 EDGE_TOLERANCE_S = 50e-12
 
 # Track windows for the capacitance fit: from 0.5 ns after trk rises, once the boosted
@@ -150,15 +151,20 @@ def tone_samples(data, vdd):
 
 
 def tone_source(sign):
-    omega = 2 * math.pi * TONE_HZ
-    return lambda time: model.COMMON_MODE + sign * TONE_PEAK_V * np.sin(omega * (time - TONE_START_S))
+    """One side of the deck's source after the dc levels: each tone from its start."""
+    (first_hz, first_start), (second_hz, second_start) = TONES
+
+    def source(time):
+        first = np.sin(2 * math.pi * first_hz * (time - first_start))
+        second = np.sin(2 * math.pi * second_hz * (time - second_start))
+        return model.COMMON_MODE + sign * TONE_PEAK_V * np.where(time < second_start, first, second)
+    return source
 
 
 def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     """Every model parameter from the three block simulations' data."""
     dc = levels(sampling, vdd)
     x = dc["level"] - model.COMMON_MODE
-    held = dc["subadc"] - model.COMMON_MODE
     ron_ohm = ron_table(switch)
     input_f, sample_f = track_capacitances(sampling, vdd, source_ohm, ron_ohm)
     values = {
@@ -170,7 +176,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
         "pedestal_v": polyfit(x, dc["mid_hold"] - dc["level"], 3),
         "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 2),
         "follower": follower_fit(dc),
-        "residue": (0.0, 0.0, 0.0),
+        "residue": (0.0, 0.0),
         "follower_noise_v": noise_v,
     }
     first = model.from_dict(values)
@@ -178,9 +184,10 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     # Sampling instant against the held level, with the pedestal's linear and cubic terms,
     # because the charge that the switch leaves under a moving input differs from the dc
     # case. Gauss-Newton on the model's own differential held node at the sub-ADC instant
-    # against the tone's, where the sides' even errors cancel as they do in the output.
+    # against the tones', where the sides' even errors cancel as they do in the output.
     # The linear term and t0 take up the fundamental's error, so that t2 and the cubic
-    # term are left to the third harmonic.
+    # term are left to the third harmonic. The instant's linear term cancels between the
+    # sides, so it stays at zero.
     tones = [(edges, subadc, tone_source(sign))
              for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
 
@@ -209,7 +216,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     aperture, pedestal = second.aperture_s, second.pedestal_v
 
     # Follower terms on the differential output against both sides' held nodes at the
-    # sub-ADC instant, over the dc levels and the tone's samples, so that the bias lines'
+    # sub-ADC instant, over the dc levels and the tones' samples, so that the bias lines'
     # common drift drops out. The residue's even terms cancel between the sides, and the
     # sides' opposite levels hide a0 and a2, which come from the dc fit of each side.
     a0, _, a2, _ = second.follower
@@ -227,7 +234,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     outputs.append(op - on - a2 * (xp ** 2 - xn ** 2))
     (a1, a3, r1, r2), *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(outputs), rcond=None)
     return model.from_dict(dict(values, aperture_s=aperture, pedestal_v=pedestal, follower=(a0, float(a1), a2, float(a3)),
-                                residue=(float(r1) * 1e-9, float(r2) * 1e-9, 0.0)))
+                                residue=(float(r1) * 1e-9, float(r2) * 1e-9)))
 
 
 def sfdr_of_channel(data, vdd, frequency, samples=64):

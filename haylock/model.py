@@ -105,8 +105,8 @@ def from_dict(values, origin="parameters"):
             raise ParameterError(f"{origin}: {name} must be positive")
     if len(checked["follower"]) < 2 or checked["follower"][1] <= 0:
         raise ParameterError(f"{origin}: the follower needs a positive gain term")
-    if len(checked["residue"]) != 3:
-        raise ParameterError(f"{origin}: residue takes three terms")
+    if len(checked["residue"]) != 2:
+        raise ParameterError(f"{origin}: residue takes two terms")
     return Parameters(**checked)
 
 
@@ -184,11 +184,11 @@ def hold(parameters, level):
 
 def follower(parameters, held, slope):
     """Output at the sub-ADC instant: a0 + a1 x + a2 x^2 + a3 x^3 of the held node, plus the
-    residue r1 s + r2 x^2 s + r3 s^3 of the slope s at the sampling instant. The residue's
-    even terms cancel between the sides, so the model has none."""
+    residue (r1 + r2 x^2) s of the slope s at the sampling instant. The residue's even
+    terms cancel between the sides, so the model has none."""
     x = held - COMMON_MODE
-    r1, r2, r3 = parameters.residue
-    return polynomial.polyval(x, parameters.follower) + (r1 + r2 * x * x) * slope + r3 * slope ** 3
+    r1, r2 = parameters.residue
+    return polynomial.polyval(x, parameters.follower) + (r1 + r2 * x * x) * slope
 
 
 def noise_rms(parameters):

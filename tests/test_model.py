@@ -18,7 +18,7 @@ def ideal(**changes):
     values = {
         "corner": "tt", "temp_c": 27.0, "source_ohm": 50.0, "input_f": 0.3e-12, "sample_f": 1e-12,
         "vgs_v": (1.0,), "ron_ohm": (10.0,), "aperture_s": (0.0,), "pedestal_v": (0.0,),
-        "droop_v_per_s": (0.0,), "follower": (0.0, 1.0), "residue": (0.0, 0.0, 0.0), "follower_noise_v": 0.0,
+        "droop_v_per_s": (0.0,), "follower": (0.0, 1.0), "residue": (0.0, 0.0), "follower_noise_v": 0.0,
     }
     values.update(changes)
     return model.from_dict(values)
@@ -64,7 +64,7 @@ def test_cubic_follower_term_gives_its_hd3():
 
 
 def test_follower_terms_keep_their_signs():
-    parameters = ideal(follower=(0.7, 0.9, 0.1, -0.2), residue=(2e-12, 3e-10, 0.0))
+    parameters = ideal(follower=(0.7, 0.9, 0.1, -0.2), residue=(2e-12, 3e-10))
     top, slope = 0.325, 1e8
     expected = 0.7 + 0.9 * 0.125 + 0.1 * 0.125 ** 2 - 0.2 * 0.125 ** 3 + (2e-12 + 3e-10 * 0.125 ** 2) * slope
     assert model.follower(parameters, np.array([top]), np.array([slope]))[0] == pytest.approx(expected, rel=1e-12)

@@ -1,4 +1,4 @@
-Haylock model parameters: the channel at seven dc levels, then a 309 MHz tone
+Haylock model parameters: the channel at seven dc levels, then tones at 309 and 191 MHz
 
 .include @HEADER@
 .include @NETLIST@
@@ -14,16 +14,17 @@ rclk clksrc clk 50
 
 * Seven dc levels a side, each stepped at the start of a track phase and sampled on its
 * second falling edge (5.515 ns + k 4 ns), ending at 0.2 V. A full-scale 309 MHz tone
-* rides on the last level from 30.52 ns. 309 MHz is not coherent on purpose, so the
-* twenty samples from 33.515 ns fall on twenty different phases of the tone.
+* rides on the last level from 30.52 ns, and a 191 MHz one from 64.52 ns, both at the
+* start of a track phase. Neither is coherent, so that the sixteen samples taken of each
+* fall on sixteen different phases, and they lie either side of 242.1875 MHz.
 vstairp stairp 0 pwl(0 0.075 6.52n 0.075 6.57n 0.116667 10.52n 0.116667 10.57n 0.158333
 + 14.52n 0.158333 14.57n 0.241667 18.52n 0.241667 18.57n 0.283333 22.52n 0.283333 22.57n 0.325
 + 26.52n 0.325 26.57n 0.2)
 vstairn stairn 0 pwl(0 0.325 6.52n 0.325 6.57n 0.283333 10.52n 0.283333 10.57n 0.241667
 + 14.52n 0.241667 14.57n 0.158333 18.52n 0.158333 18.57n 0.116667 22.52n 0.116667 22.57n 0.075
 + 26.52n 0.075 26.57n 0.2)
-vtonep srcp stairp sin(0 0.125 309meg 30.52n)
-vtonen srcn stairn sin(0 -0.125 309meg 30.52n)
+btonep srcp stairp v = (time < 64.52n) ? 0.125*sin(2*pi*309meg*(time-30.52n))*(time > 30.52n) : 0.125*sin(2*pi*191meg*(time-64.52n))
+btonen srcn stairn v = (time < 64.52n) ? -0.125*sin(2*pi*309meg*(time-30.52n))*(time > 30.52n) : -0.125*sin(2*pi*191meg*(time-64.52n))
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
@@ -36,7 +37,7 @@ cloadn outn 0 170f
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(vinp) v(vinn) v(outp) v(outn) v(xdut.trk) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xcore.xswp_g) v(xdut.xcore.xswn_g)
-tran 5p 72.6n 0 5p
+tran 5p 98.6n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata sampling.dat v(clk) v(srcp) v(srcn) v(vinp) v(vinn) v(outp) v(outn) v(xdut.trk) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xcore.xswp_g) v(xdut.xcore.xswn_g)
