@@ -129,7 +129,10 @@ column and the netlist (schematic or extracted core) it ran on.
      - channel_nyq prints switch_vgs_min and switch_vgs_max at every corner: on the
        extracted core 0.99 V (ss_hot) to 1.10 V (ff_hot), at least 0.87 VDD, where wire on
        the boosted nodes shares the boost charge. The bootswitch bench gives at least
-       0.87 VDD at every corner and crossing.
+       0.87 VDD at every corner and crossing. Row switch_vgs_top (switch_drive bench,
+       schematic) holds the Vgs late in track at 0.325 V to at least 0.85 VDD: met, least
+       0.871 VDD at ff_hot. The model bench measures Vgs against input on the extracted
+       core and takes the model's Ron at it.
    * - R13
      - With a plain PMOS follower in its place, the first-cut channel gave 4 dB more SFDR
        and a tenth of the hold settling. After each sampling edge node d undershoots and

@@ -39,7 +39,8 @@ class ParameterError(ValueError):
 
 @dataclass(frozen=True)
 class Parameters:
-    """Model parameters at one corner. Polynomials are in x = v - 0.2 V, lowest order first."""
+    """Model parameters at one corner. Polynomials are in x = v - 0.2 V, lowest order first.
+    ron_ohm is the switch's Ron at the boosted Vgs that vgs_v gives at each input level."""
 
     corner: str
     temp_c: float

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from haylock.spectrum import RecordError, folded_bin, sfdr
+from haylock.spectrum import RecordError, folded_bin, sfdr, sndr
 
 POINTS = 64
 CYCLES = 31
@@ -72,3 +72,27 @@ def test_garbled_record_fails(record):
 def test_wrong_tone_fails():
     with pytest.raises(RecordError, match="largest tone"):
         sfdr(tone(5), CYCLES)
+
+
+# SNDR
+
+def test_sndr_of_one_harmonic_is_its_level():
+    record = tone(CYCLES, 0.25) + tone(3 * CYCLES, 0.25e-3, 0.7) + 0.2
+    assert sndr(record, CYCLES) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sndr_adds_every_spur():
+    record = tone(CYCLES, 0.25) + tone(3 * CYCLES, 0.25e-3) + tone(2 * CYCLES, 0.25e-3)
+    assert sndr(record, CYCLES) == pytest.approx(60.0 - 10 * math.log10(2), abs=0.01)
+
+
+def test_sndr_of_white_noise_is_its_power():
+    sigma = 1e-4
+    record = tone(1983, 0.25, points=4096) + np.random.default_rng(1).normal(0.0, sigma, 4096)
+    assert sndr(record, 1983) == pytest.approx(10 * math.log10(0.25 ** 2 / 2 / sigma ** 2), abs=0.3)
+
+
+@pytest.mark.parametrize("record, cycles", [([], 31), (tone(31.5), 31.5)])
+def test_sndr_of_an_empty_or_non_coherent_record_fails(record, cycles):
+    with pytest.raises(RecordError):
+        sndr(record, cycles)

@@ -54,10 +54,11 @@ signoff/pending.
 | device stress margin, every device | at least 0 mV | -31.2 mV (ss_cold) | -26.5 mV (ss_cold) | channel_nyq | open |
 | device stress margin, switches, dummies, followers | at least 0 mV | -7.5 mV (ss_cold) | -6.0 mV (ss_cold) | channel_nyq | open |
 | device stress margin, pd in mid-track and out in mid-hold | at least 0 mV | | -26.5 mV (ss_cold) | powerdown | open |
-| model SFDR against the transistors | within 3 dB | | | model | not built |
+| model SFDR at 242.1875 MHz against the transistors | within 3 dB | | 1.35 dB (ss_cold) | model | met |
 
-The noise, offset, mismatch, power-down and th_core bandwidth rows were run on the
-extracted core only. On the extracted
+The noise, offset, mismatch, power-down, th_core bandwidth and model rows were run on the
+extracted core only. The model row's figures come from `signoff sim signoff/haylock.toml
+model --corner CORNER`, run once at each corner, not from a whole `signoff run`. On the extracted
 core the clock reaches the switch through more wire, so the switch opens later and its
 Vgs is lower, which is why hold settling and SFDR move between the two columns.
 
@@ -65,9 +66,11 @@ The project's own rows hold at every corner, on the leaf schematics: clock gaps 
 least 60 ps, and 57 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
 its bias, Mp's gate capacitance at most 144 fF, Mi and Mk headroom of at least 29 mV and
 30 mV over the input range (follower), the switch's own stress margin at least 1.7 mV and
-its gate in hold at most 44 mV (bootswitch). On the extracted core the noise bench's Vgs
-error is at most 0.8 mV and its switch Vgs at least 1.04 V, and the switch Vgs at the
-sampling instant stays between 0.99 V (ss_hot) and 1.10 V (ff_hot), at least 0.87 VDD.
+its gate in hold at most 44 mV (bootswitch), and the switch's Vgs late in track at the top
+of the range at least 0.871 VDD (switch_drive, ff_hot). On the extracted core the noise
+bench's Vgs error is at most 0.8 mV and its switch Vgs at least 1.04 V, and the switch Vgs
+at the sampling instant stays between 0.99 V (ss_hot) and 1.10 V (ff_hot), at least
+0.87 VDD.
 The crossings are in doc/crossings.rst.
 
 The follower comparison bench (follower_compare) runs the enhanced follower beside a
@@ -171,11 +174,13 @@ The nets between the cells carry wire-load estimates in haylock.spice.
 | powerdown | whole channel from zero, pd asserted in mid-track at full-scale input and released in mid-hold | stress margins of every device and of the core |
 | core_bw | th_core alone with the bias cell, clock phases from sources through 50 ohm, parked in track | bw_ghz |
 | bootswitch | one switch with its load, clock phases from sources | stress, gate in hold, Vgs, Ron, pedestal, droop |
+| switch_drive | two switches with their loads at 0.075 and 0.325 V, clock phases from sources | Vgs at both ends of the range, its fall, Vgs at the top over VDD |
+| model | command: block simulations of the extracted core, the model fitted to them, and the channel at 242.1875 MHz | model and transistor SFDR and their difference, Ron, Vgs, Cs, sampling instant, pedestal, follower gain, kT/C and follower noise |
 | clkgen | the clock generator driving both switches, their sampling loads and 45 fF of wire a phase | gaps, sampling delay, edges, power, pd state, stress of every device |
 | follower | bias cell and both followers | gain, distortion, headroom, Mn's current, each device's output capacitance, Mp's gate capacitance, noise, wake-up |
 | follower_compare | enhanced, plain and cascoded followers, each pair on its own bias cell | gain, HD3 at 23.4375 and 242.1875 MHz, input capacitance, step residue, d's tracking |
 
-The channel benches and core_bw run on the extracted core under `signoff run`. The block
+The channel benches, core_bw and model run on the extracted core under `signoff run`. The block
 benches run on their leaf schematics. Every bench feeds its signals through 50 ohm and the
 clock through 50 ohm with 30 ps edges, and loads each output with 170 fF (150 fF plus a
 20 fF wire estimate). Channel runs use reltol 1e-4, gear integration and a 5 ps maximum
@@ -188,6 +193,12 @@ SFDR, gain and the tone-response bandwidth come from the Python package `haylock
 wants a coherent record, with the number of cycles a whole number prime to the record
 length, and it fails with a clear error on a non-coherent, empty or garbled record, as
 does the bench that fed it.
+
+The behavioural model (model.py, fitted by fit.py, run by modelbench.py) computes held
+samples from the switch's Ron against input at its boosted Vgs, the track RC, the
+sampling instant, pedestal, droop, the follower's cubic and slope residue, kT/C and the
+follower's noise. doc/model_sweeps.rst describes its terms, their fits and its 4096-point
+sweeps.
 
 On the schematic a channel_nyq run at tt took 1.6 core-minutes, and halving its maximum
 step to 2.5 ps moved SFDR by 0.05 dB. On the extracted core, whose 550 devices are the
@@ -207,8 +218,9 @@ configuration in signoff/):
     make check
 
 Outside CI: `make layout` draws th_core into build/layout, `make doc/th_core_layout.png`
-remakes the layout picture, and `make crossings` runs each block's shortest bench at the
-corner crossings (doc/crossings.rst).
+remakes the layout picture, `make crossings` runs each block's shortest bench at the
+corner crossings (doc/crossings.rst), and `make sweeps` runs the model bench at tt and the
+model's SFDR and SNDR sweeps over frequency and amplitude (doc/model_sweeps.rst).
 
 A whole `.ci/run` on a fresh clone took 42 minutes of wall time on this project's 8-core
 machine with nothing else running (timed with /usr/bin/time), over the 30 minutes aimed
@@ -217,7 +229,8 @@ its eight mismatch samples, channel_low, four of powerdown) take 8 to 10 core-mi
 each.
 
 The build needs xschem, ngspice 45, Magic, netgen, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3 with numpy and pytest (requirements.txt), and `signoff`, the
+`$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (requirements.txt, matplotlib for
+the sweep plots only), and `signoff`, the
 project's sign-off command, which judges every figure against the specification's locked
 limits. Only a run whose last line is SIGNOFF PASS is signed off. Rows that are not met
 yet, and parts of the specification not built yet, are listed in signoff/pending with
@@ -229,3 +242,5 @@ their measured figures; `signoff run` prints them.
   their fixes and the runs that cover them.
 - doc/failures.rst: each design failure met so far, with its cause and fix.
 - doc/crossings.rst: the blocks at the corner crossings.
+- doc/model_sweeps.rst: the behavioural model, its agreement with the transistors and its
+  sweeps.
