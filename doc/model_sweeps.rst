@@ -64,8 +64,8 @@ at 309 MHz and 191 MHz, sixteen samples each. The tones lie either side of
 242.1875 MHz and are not coherent, so their samples fall on many phases. The tones'
 differential fits matter because the sides' even-order errors cancel in the output,
 and the bias lines drift in common over the first tens of nanoseconds, which only the
-differential output ignores. With a single 309 MHz tone the model missed the transistors
-by 2.2 dB at tt and 3.0 dB at ss_cold. With both tones it meets the row at every corner.
+differential output ignores. With a single 309 MHz tone the model differed from the
+transistors by 2.2 dB at tt and 3.0 dB at ss_cold, and with both tones by 1.4 dB at most.
 
 At tt the fit gives Ron 21.1 ohm at mid-range and 22.2 ohm at the top, the switch's Vgs
 falling 23 mV across the range, Cs 606 fF, the sampling instant 166 ps after the
@@ -74,8 +74,8 @@ falling clock edge, a pedestal of -6.0 mV at mid-range and a follower gain of 0.
 Agreement with the transistors
 ------------------------------
 
-The same bench runs the channel at 242.1875 MHz on a 64-sample record, on its own
-(benches share no results), and prints the size of the SFDR difference. The model's
+The same bench runs the channel at 242.1875 MHz on a 64-sample record in a run of its
+own, and prints the size of the SFDR difference. The model's
 SFDR is taken without noise, like the transistor run, whose devices are silent in
 transient. Figures from `signoff sim signoff/haylock.toml model --corner CORNER`, run
 once at each corner on the extracted core:
@@ -105,6 +105,14 @@ once at each corner on the extracted core:
      - 0.83
 
 A run takes about 3.8 core-minutes, most of it the channel run.
+
+The planted fault boost_capacitor_quarter draws the boost capacitor at 15 by 15 um
+instead of 30.5 by 30.5 um, in the schematic and the layout. Its row is switch_vgs_top on
+the switch_drive bench, which takes seconds. In a copy with the patch applied and rebuilt,
+switch_drive read 0.711 VDD at tt against 0.887 VDD clean, and the model bench at tt
+gave Ron 31.2 ohm at mid-range and 36.6 ohm at the top (21.1 and 22.2 ohm clean) with the
+Vgs falling 83 mV across the range (23 mV clean). The transistors' SFDR at tt moved only
+from 66.84 to 67.06 dBc, and the model stayed within 2.2 dB of it.
 
 Sweeps
 ------
@@ -207,12 +215,32 @@ Misses and limits
 
 At 23.4375 MHz the model gives 81.9 dBc on a 64-sample record against the
 transistors' 72.2 dBc (channel_low, tt), so it misses by about 10 dB there and the
-frequency sweep's low end is optimistic. The dc levels give -79.9 dBc of third harmonic
-from source to output at full scale, so the transistors' low-frequency spur is not a
-static term. The model has no term for it. The sampling deck shows the bias lines
-drifting in common by 6.5 mV over its first 25 ns, and a common bias response to the
-square of the signal would modulate both followers' gain and give such a spur. That
-cause has not been checked.
+frequency sweep's low end is optimistic. The cause was traced with two extra channel runs
+at 23.4375 MHz and tt on the extracted core, outside the benches. Freezing the bias lines
+with 1 nF left the SFDR at 72.19 dBc, so the bias lines play no part. Saving the sampling
+nodes showed a held-node cubic equal to the dc levels' (-0.0073 against -0.0075 V/V^3,
+differential), while the follower's own quadratic and cubic terms, -0.018 and -0.032 a
+side, differ from the model's -0.27 and -0.008. The sampling deck takes its dc levels
+from 5.5 to 29.5 ns, while the bias lines still drift from the operating point, and in
+an order that follows time, so the drift corrupts those two terms. The tone-fitted
+pedestal cubic then makes up for the follower's, and at 242.1875 MHz the errors cancel.
+
+Three further fits were tried, each at tt and ss_cold against the same transistor runs,
+with the dc levels moved after 14.5 ns and put in an order apart from time, which gives
+the follower's terms as the channel shows them:
+
+1. The pedestal's cubic kept from the dc levels, and a term that moves the sampling
+   instant with level times slope: 23.4375 MHz matches (72.19 against 72.25 dBc at tt),
+   but 242.1875 MHz misses by 3.0 dB at tt and 5.5 dB at ss_cold.
+2. As 1, with the cubic refitted to the tones and the dc levels together: 0.3 dB at tt
+   and 3.0 dB at ss_cold at 242.1875 MHz, and 65.9 dBc at 23.4375 MHz.
+3. The cubic from the tones alone, without the slope term: 1.6 dB at tt and ss_cold,
+   and 81.9 dBc again at 23.4375 MHz.
+
+After the first fit the held node's third-harmonic error at the tones grows about as the
+square of frequency (0.14 mV at 309 MHz, 0.05 mV at 191 MHz, tt), in a phase that none
+of the model's terms takes. No fit met both frequencies, so the committed fit is the one
+above, which meets the specification's row at every corner.
 
 With noise on, SNDR at full scale is near 56.8 dB and is set by noise: kT/C of 606 fF
 is 82 uVrms a side and the follower's estimate 147 uVrms a side. On 4096 points the noise

@@ -198,7 +198,8 @@ The behavioural model (model.py, fitted by fit.py, run by modelbench.py) compute
 samples from the switch's Ron against input at its boosted Vgs, the track RC, the
 sampling instant, pedestal, droop, the follower's cubic and slope residue, kT/C and the
 follower's noise. doc/model_sweeps.rst describes its terms, their fits and its 4096-point
-sweeps.
+sweeps. The model agrees with the transistors at 242.1875 MHz, and at 23.4375 MHz it reads
+about 10 dB above them, a miss that the same document explains.
 
 On the schematic a channel_nyq run at tt took 1.6 core-minutes, and halving its maximum
 step to 2.5 ps moved SFDR by 0.05 dB. On the extracted core, whose 550 devices are the
