@@ -1,11 +1,4 @@
-"""Behavioural model of the channel's errors and noise, with parameters from block simulations.
-
-Each side is a source behind its 50 ohm, an input node, the switch's Ron and the sampling
-node. The switch opens a signal-dependent time after the falling clock edge, the held
-node takes its pedestal and droops, and the follower maps it to the output, where the
-sub-ADC reads it 0.95 ns after the edge. The follower enters hold behind the sample, so
-a residue that grows with the slope at the sampling instant is left at that point.
-"""
+"""Behavioural model of the channel's errors and noise, with parameters from block simulations."""
 
 import argparse
 import json
