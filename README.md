@@ -58,9 +58,9 @@ signoff/pending.
 
 The noise, offset, mismatch, power-down, th_core bandwidth and model rows were run on the
 extracted core only. The model row's figures come from `signoff sim signoff/haylock.toml
-model --corner CORNER`, run once at each corner, not from a whole `signoff run`. On the extracted
-core the clock reaches the switch through more wire, so the switch opens later and its
-Vgs is lower, which is why hold settling and SFDR move between the two columns.
+model --corner CORNER`, run once at each corner, not from a whole `signoff run`. On the
+extracted core the clock reaches the switch through more wire, so the switch opens later
+and its Vgs is lower, which is why hold settling and SFDR move between the two columns.
 
 The project's own rows hold at every corner, on the leaf schematics: clock gaps of at
 least 60 ps, and 57 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
@@ -227,7 +227,8 @@ A whole `.ci/run` on a fresh clone took 42 minutes of wall time on this project'
 machine with nothing else running (timed with /usr/bin/time), over the 30 minutes aimed
 at. The 17 runs of the channel decks on the extracted core (four corners of channel_nyq,
 its eight mismatch samples, channel_low, four of powerdown) take 8 to 10 core-minutes
-each.
+each. The model bench adds about 3.8 core-minutes at each corner (make sweeps, timed
+with /usr/bin/time at tt), most of it its own channel run.
 
 The build needs xschem, ngspice 45, Magic, netgen, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (requirements.txt, matplotlib for
