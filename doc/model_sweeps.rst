@@ -225,7 +225,7 @@ from 5.5 to 29.5 ns, while the bias lines still drift from the operating point, 
 an order that follows time, so the drift corrupts those two terms. The tone-fitted
 pedestal cubic then makes up for the follower's, and at 242.1875 MHz the errors cancel.
 
-Three further fits were tried, each at tt and ss_cold against the same transistor runs,
+Four further fits were tried, each at tt and ss_cold against the same transistor runs,
 with the dc levels moved after 14.5 ns and put in an order apart from time, which gives
 the follower's terms as the channel shows them:
 
@@ -236,6 +236,9 @@ the follower's terms as the channel shows them:
    and 3.0 dB at ss_cold at 242.1875 MHz, and 65.9 dBc at 23.4375 MHz.
 3. The cubic from the tones alone, without the slope term: 1.6 dB at tt and ss_cold,
    and 81.9 dBc again at 23.4375 MHz.
+4. As 1, with the follower's gain and residue fitted end to end against the model's own
+   held node and a third residue term in the level times the slope squared: 72.21 dBc
+   at 23.4375 MHz, but 3.5 dB at tt and 7.7 dB at ss_cold at 242.1875 MHz.
 
 After the first fit the held node's third-harmonic error at the tones grows about as the
 square of frequency (0.14 mV at 309 MHz, 0.05 mV at 191 MHz, tt), in a phase that none
