@@ -1,0 +1,244 @@
+"""Model parameters fitted to the block simulations of the model bench."""
+
+import math
+
+import numpy as np
+from numpy.polynomial import polynomial
+
+from haylock import model, post, spectrum, waveform
+
+# The sampling deck's timing: seven dc levels sampled on edges 5.515 ns + k 4 ns, then
+# tones of 0.125 V a side at 309 MHz from 30.52 ns and at 191 MHz from 64.52 ns, each
+# sampled on sixteen edges from 3 ns after its start
+LEVEL_EDGES_S = 5.515e-9 + 4e-9 * np.arange(7)
+TONE_START_S = 30.52e-9
+TONES = ((309e6, 30.52e-9), (191e6, 64.52e-9))
+TONE_PEAK_V = 0.125
+TONE_EDGES_S = np.concatenate([start + 2.995e-9 + 2e-9 * np.arange(16) for _, start in TONES])
+EDGE_TOLERANCE_S = 50e-12
+
+# Track windows for the capacitance fit: from 0.5 ns after trk rises, once the boosted
+# gate has reached its full Vgs at the slow corners, to 50 ps before trk falls
+TRACK_SETTLED_S = 0.5e-9
+TRACK_END_S = 50e-12
+
+SIDES = ("p", "n")
+
+
+class FitError(ValueError):
+    """A block simulation's data can't give the parameters."""
+
+
+def pick_edges(edges, wanted):
+    """The measured falling clock edges nearest the wanted ones, which must all be there."""
+    chosen = []
+    for time in wanted:
+        k = int(np.argmin(np.abs(edges - time))) if len(edges) else -1
+        if k < 0 or abs(edges[k] - time) > EDGE_TOLERANCE_S:
+            raise FitError(f"no falling clock edge near {time * 1e9:.3f} ns")
+        chosen.append(edges[k])
+    return np.array(chosen)
+
+
+def at(data, name, times):
+    return np.interp(times, data["time"], data[name])
+
+
+def side_nets(side):
+    return {"source": f"v(src{side})", "input": f"v(vin{side})", "sample": f"v(xdut.xcore.s{side})",
+            "gate": f"v(xdut.xcore.xsw{side}_g)", "output": f"v(out{side})"}
+
+
+def levels(data, vdd):
+    """Per level and side: the dc level, the held node at mid-hold and at the sub-ADC instant,
+    the output there and the switch's Vgs at the end of track."""
+    time = data["time"]
+    edges = pick_edges(waveform.falling_edges(time, data["v(clk)"], vdd / 2), LEVEL_EDGES_S)
+    trk_falls = waveform.falling_edges(time, data["v(xdut.trk)"], vdd / 2)
+    ends = np.array([trk_falls[np.argmin(np.abs(trk_falls - edge))] for edge in edges]) - post.VGS_LEAD_S
+    rows = {name: [] for name in ("level", "mid_hold", "subadc", "output", "vgs")}
+    for side in SIDES:
+        net = side_nets(side)
+        rows["level"].append(at(data, net["source"], edges))
+        rows["mid_hold"].append(at(data, net["sample"], edges + model.MID_HOLD_S))
+        rows["subadc"].append(at(data, net["sample"], edges + model.SUBADC_S))
+        rows["output"].append(at(data, net["output"], edges + model.SUBADC_S))
+        rows["vgs"].append(at(data, net["gate"], ends) - at(data, net["input"], ends))
+    return {name: np.concatenate(columns) for name, columns in rows.items()}
+
+
+def track_windows(data, vdd):
+    """Samples of the tone's track phases, from 0.5 ns after trk rises to 50 ps before it falls."""
+    time = data["time"]
+    trk = data["v(xdut.trk)"]
+    rises = waveform.falling_edges(time, -trk, -vdd / 2)
+    falls = waveform.falling_edges(time, trk, vdd / 2)
+    window = np.zeros(len(time), dtype=bool)
+    for rise in rises[rises > TONE_START_S]:
+        later = falls[falls > rise]
+        if len(later):
+            window |= (time > rise + TRACK_SETTLED_S) & (time < later[0] - TRACK_END_S)
+    if window.sum() < 100:
+        raise FitError("the tone's record holds too little of track for the capacitance fit")
+    return window
+
+
+def track_capacitances(data, vdd, source_ohm, ron_ohm):
+    """Cs from the switch's drop, vin - vs = Ron(vin) Cs dvs/dt, then Cin from the source's
+    current, (vsrc - vin)/Rs = Cin dvin/dt + Cs dvs/dt. The nodes move nearly together, so
+    Cs is not taken from the second equation alone. Each is the median over the samples
+    of the steeper half of the tone, where the drops are largest."""
+    time = data["time"]
+    window = track_windows(data, vdd)
+    samples, inputs = [], []
+    for side in SIDES:
+        net = side_nets(side)
+        vin, vs = data[net["input"]][window], data[net["sample"]][window]
+        sample_rate = np.gradient(data[net["sample"]], time)[window]
+        input_rate = np.gradient(data[net["input"]], time)[window]
+        steep = np.abs(sample_rate) > 0.5 * np.abs(sample_rate).max()
+        resistance = polynomial.polyval(vin - model.COMMON_MODE, ron_ohm)
+        samples.append(((vin - vs) / (resistance * sample_rate))[steep])
+        inputs.append((((data[net["source"]][window] - vin) / source_ohm)[steep], sample_rate[steep], input_rate[steep]))
+    sample_f = float(np.median(np.concatenate(samples)))
+    current, sample_rate, input_rate = (np.concatenate(column) for column in zip(*inputs))
+    input_f = float(np.median((current - sample_f * sample_rate) / input_rate))
+    if not (0 < input_f < 5e-12 and 0 < sample_f < 5e-12):
+        raise FitError(f"track capacitances out of range: Cin {input_f * 1e15:.1f} fF, Cs {sample_f * 1e15:.1f} fF")
+    return input_f, sample_f
+
+
+def follower_fit(dc):
+    """a1 and a3 from the differential output against both held nodes, so that the common
+    drift of the bias lines over the record drops out. The sides hold opposite levels, so
+    the differential output can't see a2, which comes from both sides' outputs with a0."""
+    count = len(dc["subadc"]) // 2
+    if count < 4:
+        raise FitError(f"{count} dc levels can't fit the follower")
+    x = dc["subadc"] - model.COMMON_MODE
+    a0, _, a2, _ = polyfit(x, dc["output"], 3)
+    xp, xn = x[:count], x[count:]
+    difference = dc["output"][:count] - dc["output"][count:] - a2 * (xp ** 2 - xn ** 2)
+    (a1, a3), *_ = np.linalg.lstsq(np.column_stack([xp - xn, xp ** 3 - xn ** 3]), difference, rcond=None)
+    return (a0, float(a1), a2, float(a3))
+
+
+def polyfit(x, y, order, weights=None):
+    if len(x) <= order:
+        raise FitError(f"{len(x)} points can't fit order {order}")
+    return tuple(float(term) for term in polynomial.polyfit(x, y, order, w=weights))
+
+
+def ron_table(data):
+    """Ron polynomial from the switch deck's sweep at the measured Vgs."""
+    level, resistance = data["v(s)"], data["ron"]
+    if np.any(resistance <= 0) or np.any(resistance > 1e4):
+        raise FitError("the switch deck's Ron is out of range")
+    return polyfit(level - model.COMMON_MODE, resistance, 3)
+
+
+def tone_samples(data, vdd):
+    """Per tone sample and side: the edge, the held node at mid-hold and the sub-ADC instant,
+    and the output there."""
+    time = data["time"]
+    edges = pick_edges(waveform.falling_edges(time, data["v(clk)"], vdd / 2), TONE_EDGES_S)
+    rows = []
+    for side in SIDES:
+        net = side_nets(side)
+        rows.append((edges, at(data, net["sample"], edges + model.MID_HOLD_S),
+                     at(data, net["sample"], edges + model.SUBADC_S), at(data, net["output"], edges + model.SUBADC_S)))
+    return rows
+
+
+def tone_source(sign):
+    """One side of the deck's source after the dc levels: each tone from its start."""
+    (first_hz, first_start), (second_hz, second_start) = TONES
+
+    def source(time):
+        first = np.sin(2 * math.pi * first_hz * (time - first_start))
+        second = np.sin(2 * math.pi * second_hz * (time - second_start))
+        return model.COMMON_MODE + sign * TONE_PEAK_V * np.where(time < second_start, first, second)
+    return source
+
+
+def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
+    """Every model parameter from the three block simulations' data."""
+    dc = levels(sampling, vdd)
+    x = dc["level"] - model.COMMON_MODE
+    ron_ohm = ron_table(switch)
+    input_f, sample_f = track_capacitances(sampling, vdd, source_ohm, ron_ohm)
+    values = {
+        "corner": corner, "temp_c": temp_c, "source_ohm": source_ohm,
+        "input_f": input_f, "sample_f": sample_f,
+        "vgs_v": polyfit(x, dc["vgs"], 2),
+        "ron_ohm": ron_ohm,
+        "aperture_s": (0.0,),
+        "pedestal_v": polyfit(x, dc["mid_hold"] - dc["level"], 3),
+        "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 2),
+        "follower": follower_fit(dc),
+        "residue": (0.0, 0.0),
+        "follower_noise_v": noise_v,
+    }
+    first = model.from_dict(values)
+
+    # Sampling instant against the held level, with the pedestal's linear and cubic terms,
+    # because the charge that the switch leaves under a moving input differs from the dc
+    # case. Gauss-Newton on the model's own differential held node at the sub-ADC instant
+    # against the tones', where the sides' even errors cancel as they do in the output.
+    # The linear term and t0 take up the fundamental's error, so that t2 and the cubic
+    # term are left to the third harmonic. The instant's linear term cancels between the
+    # sides, so it stays at zero.
+    tones = [(edges, subadc, tone_source(sign))
+             for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
+
+    def trial(terms):
+        p0, _, p2, _ = first.pedestal_v
+        return model.from_dict(dict(values, aperture_s=(terms[0] * 1e-9, 0.0, terms[1] * 1e-9),
+                                    pedestal_v=(p0, terms[2], p2, terms[3])))
+
+    def misses(terms):
+        found = []
+        for edges, subadc, source in tones:
+            level, _ = model.sample(trial(terms), source, edges)
+            found.append(model.hold(trial(terms), level) - subadc)
+        return found[0] - found[1]
+
+    terms = np.array([0.15, 0.0, first.pedestal_v[1], first.pedestal_v[3]])
+    steps = np.array([1e-3, 1e-1, 1e-3, 1e-2])
+    for _ in range(4):
+        miss = misses(terms)
+        jacobian = np.column_stack([(misses(terms + np.eye(4)[k] * steps[k]) - miss) / steps[k] for k in range(4)])
+        terms = terms - np.linalg.lstsq(jacobian, miss - miss.mean(), rcond=None)[0]
+    miss = misses(terms)
+    if np.sqrt(np.mean((miss - miss.mean()) ** 2)) > 1e-3:
+        raise FitError("the sampling instant's fit leaves more than 1 mV rms at the sub-ADC instant")
+    second = trial(terms)
+    aperture, pedestal = second.aperture_s, second.pedestal_v
+
+    # Follower terms on the differential output against both sides' held nodes at the
+    # sub-ADC instant, over the dc levels and the tones' samples, so that the bias lines'
+    # common drift drops out. The residue's even terms cancel between the sides, and the
+    # sides' opposite levels hide a0 and a2, which come from the dc fit of each side.
+    a0, _, a2, _ = second.follower
+    count = len(dc["subadc"]) // 2
+    xp, xn = dc["subadc"][:count] - model.COMMON_MODE, dc["subadc"][count:] - model.COMMON_MODE
+    zero = np.zeros(count)
+    rows = [np.column_stack([xp - xn, xp ** 3 - xn ** 3, zero, zero])]
+    outputs = [dc["output"][:count] - dc["output"][count:] - a2 * (xp ** 2 - xn ** 2)]
+    sides = []
+    for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1)):
+        level, slope = model.sample(second, tone_source(sign), edges)
+        sides.append((subadc - model.COMMON_MODE, slope * 1e-9, output))
+    (xp, sp, op), (xn, sn, on) = sides
+    rows.append(np.column_stack([xp - xn, xp ** 3 - xn ** 3, sp - sn, xp ** 2 * sp - xn ** 2 * sn]))
+    outputs.append(op - on - a2 * (xp ** 2 - xn ** 2))
+    (a1, a3, r1, r2), *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(outputs), rcond=None)
+    return model.from_dict(dict(values, aperture_s=aperture, pedestal_v=pedestal, follower=(a0, float(a1), a2, float(a3)),
+                                residue=(float(r1) * 1e-9, float(r2) * 1e-9)))
+
+
+def sfdr_of_channel(data, vdd, frequency, samples=64):
+    """Transistor SFDR from the channel deck, with the held-sample definition of the post script."""
+    edges, held, _ = post.held_samples(data, samples, vdd)
+    rate = 1 / np.mean(np.diff(edges))
+    return spectrum.sfdr(held, frequency * samples / rate).sfdr_dbc
