@@ -213,18 +213,18 @@ column and the netlist (schematic or extracted core) it ran on.
        next rising edge, so hld sags to 0.80 V there, and a later edge gives a runt track
        phase that ends in a sampling edge at a random time.
      - medium
-     - clk_en falls on a rising edge, so the clock parks within that track phase (its sample
-       is not flagged by ready), and rises on a falling edge, so the first track phase after
-       the wait is whole (pd_n passes 0.9 V 0.71 to 0.74 ns after the falling edge in the
-       same runs).
-     - powerdown bench (extracted core, four corners), with 0.43 ns on every controller
-       output (sg13g2_dfrbp_1 clock-to-Q, slow Liberty) and sg13g2_inv_4 on each pd pin.
-       hld stays at least 76.6 mV above 0.9 VDD and trk at least as far below 0.1 VDD
-       while parked (row powerdown_park), and the first track phase after each wake is
-       0.9996 of a running one or more (row powerdown_first_track). The park itself adds
-       stress at the slow corners, because pd_n is half way at that cycle's sampling edge
-       (-42.7 mV at ss_cold, design failure notes), so the powerdown stress row stays
-       open.
+     - First taken: clk_en fell on a rising edge, so the clock parked within that track
+       phase. The powerdown bench then showed pd_n half way at that cycle's sampling edge
+       at the slow corners, which added stress (-42.7 mV at ss_cold, design failure notes).
+       Now the review's other fix: Mpdn in clkgen is 12 um, so pd_n settles within the
+       hold phase, and clk_en comes from one falling-edge register, so the clock is parked
+       and released only in hold.
+     - powerdown bench (extracted core), controller outputs 0.6 ns after their edge with a
+       100 ps ramp, sg13g2_inv_4 on each pd pin: park margin 50.1, 12.3 and 90.0 mV and
+       first track phase 0.998, 0.997 and 1.000 of a running one at ss_cold, ss_hot and
+       ff_hot, and no stress beyond the running clock's. With 0.7 ns the park fails at
+       ss_cold (-57 mV), which sets the flow's bound on clk_en (0.65 ns after the falling
+       edge at mid-rail).
    * - D2
      - A synchroniser that clears to 0 with the other registers starts a wake when rst_n
        is released with pd high: bias_en pulses high for two cycles.
@@ -256,13 +256,11 @@ column and the netlist (schematic or extracted core) it ran on.
        wait at 49.3 ns or more.
    * - D5
      - Found by the flow, not by the review: clk_en as the AND of a rising-edge and a
-       falling-edge register reached the port 0.29 ns (clock tree) + 0.27 ns (flip-flop) +
-       0.24 ns (and2) after the falling edge at the kit's slow Liberty corner, and setup
-       slack against a release 0.4 ns after that edge was -0.40 ns.
+       falling-edge register reached the port 0.82 ns after the falling edge at the kit's
+       slow Liberty corner (clock tree 0.30, flip-flop 0.27, and2 0.24 ns).
      - medium
-     - clk_en comes straight from a falling-edge register whose asynchronous clear is
-       run_rise (with rst_n), so it rises with no gate after the register and still falls
-       as soon as run_rise falls on a rising edge. The outputs are the same on every clock
-       edge (Icarus, 80,000 steps of random pd and rst_n against the earlier RTL, no
-       mismatch).
-     - Not run yet through the flow.
+     - clk_en comes straight from one falling-edge register (with D1's final fix), and the
+       SDC loads each output with the kit cell beside the controller, as the powerdown
+       bench places it.
+     - `signoff sim signoff/haylock.toml flow`: setup slack +0.013 ns at the slow corner
+       and +0.376 ns at the fast one, hold slack +0.124 ns, no route violation.

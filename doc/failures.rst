@@ -306,10 +306,14 @@ while the clock runs is -27.1 and -18.3 mV. At tt and ff_hot the park adds nothi
 (-10.6 and -14.3 mV around the park, -15.1 and -12.7 mV running). The excursion depends
 on the controller's output delay. A copy of the ss_cold run with 0.25 ns on the outputs
 instead of 0.43 ns reads -16.9 mV around the park, because pd_n is then further down at
-the sampling edge. This is not fixed
-yet. A stronger pd_n pull-down in the clock generator, so that pd_n settles before the
-falling edge, or a controller that lets pd_n settle inside one clock phase would remove
-it. The powerdown stress row stays open in the pending list with these figures.
+the sampling edge. The fix does both: Mpdn is now 12 um, so pd_n settles within
+one clock phase, and the controller moves clk_en only on falling edges, so the clock is
+parked and released in hold, where nothing in the clock generator switches. With 0.6 ns on
+the controller's outputs the powerdown bench reads -27.1, -18.3 and -14.2 mV at ss_cold,
+ss_hot and ff_hot, the running clock's own figures. The Mpdn of 8 um parks cleanly with
+0.43 ns but not with 0.65 ns, 20 um slows the release through the fight with Mpdp, and a
+pd_n capacitor of 75 fF instead of 150 fF gains nothing at 0.7 ns (powerdown bench,
+ss_cold). The clkgen bench's gaps and stress are unchanged by the wider Mpdn.
 
 bias_en after an aborted wake
 -----------------------------
@@ -326,7 +330,7 @@ small, because the clock is parked and the bias stays on 2 ns longer, but the co
 does not do what its structure says, and the logic_bench row is missed. The fix is to
 decode WAKE like OFF, from the synchronised pd. In a scratch copy with that change the
 bench counts no mismatch, and the planted wake counter fault is caught with 133944. The
-RTL is not changed yet.
+RTL now decodes WAKE like OFF, and the logic bench counts no mismatch.
 
 clk_en late at the slow Liberty corner
 --------------------------------------
@@ -351,5 +355,10 @@ at the slow corner):
 The committed flow keeps the second attempt's unbuffered ports with the stock tree
 buffers, and gives -0.421 ns. With ideal clocks, the routed design of the second attempt
 still misses by 0.10 ns (register and AND gate alone), so no tree can close the row at
-this corner. The row stays open, and a fix must come from the controller's structure or
-from a faster pd_n in the clock generator.
+this corner. The fix came from both sides. The clock generator's pd_n now settles within
+a clock phase (the entry above), so clk_en comes from one falling-edge register with no
+gate after it, and the powerdown bench sets its bound: 0.65 ns after the falling edge at
+mid-rail passes at ss_cold and ss_hot, 0.75 ns does not. The SDC also loads each output
+with the kit cell that stands beside the controller (10.6 fF for an sg13g2_inv_4) and a
+few um of wire, because the wire to the channel comes after that cell. The flow then
+gives +0.013 ns of setup slack at the slow corner.

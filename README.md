@@ -95,9 +95,8 @@ whose row stays open:
 
 The stress rows are open because the clock generator's edges kick its own nets and the
 switch's clock inputs 50 to 80 mV past the rails, and the kick follows the edge rate
-rather than the stage size. At the slow corners the controller's park adds to that,
-because the clock generator's own pd_n is still half way at the sampling edge that
-follows clk_en falling. The HD3 comparison is open because at the slow corners Mi
+rather than the stage size. The power-down controller parks and releases the clock in
+hold and adds no stress of its own. The HD3 comparison is open because at the slow corners Mi
 works near its knee, and the enhanced follower's higher gain and output level take it
 further in. doc/failures.rst gives both, with the three attempts made on each.
 
@@ -146,47 +145,6 @@ in signoff/pending.
 | outp, outn | out | held differential output |
 | vdd, vss | supply | 1.14 to 1.26 V, -40 to 85 C |
 
-## Power-down
-
-The power-down controller (rtl/pdctl.sv) synchronises pd to clk and sequences the two
-power-down lines of the analog channel, pd_clk on the clock generator and pd_bias on the
-bias cell, through a kit inverter each (sg13g2_inv_4). Going down, it parks the clock in
-hold and cuts the bias one cycle later. Coming up, it turns the bias on, waits
-WAKE_CYCLES clock cycles, releases the clock on a falling edge so that the first track
-phase is whole, and raises ready one cycle later, so the first sample that the sub-ADC
-takes with ready high has had a whole track phase. Every unused state returns to power-down, and rst_n parks the
-clock and cuts the bias at once.
-
-WAKE_CYCLES is 25, set in the Makefile where the controller is compiled. It is twice the
-slowest bias wake-up of the channel, 24.62 ns at ss_hot, which the wake bench measures
-with the clock parked as the time the outputs take to come within 1 mV of their final
-values. vbp within 1 mV holds the follower current within about 1%. The wake bench
-runs outside CI (`signoff sim benches/crossings.toml wake --corner CORNER`):
-
-| corner | vbp, ns | vbn, ns | outputs, ns |
-|---|---|---|---|
-| tt | 19.96 | 17.80 | 20.71 |
-| ss_cold | 21.67 | 19.55 | 22.66 |
-| ss_hot | 22.44 | 20.21 | 24.62 |
-| ff_hot | 18.50 | 16.35 | |
-| ss_cold_bcs | 21.68 | 19.56 | 22.68 |
-
-At ff_hot the held node droops by 0.35 mV in 20 ns, so the outputs do not settle to 1 mV
-of a fixed value and only the bias lines are read there.
-
-The powerdown bench runs the RTL in Icarus inside ngspice (d_cosim), and the controller's
-outputs reach the channel through kit cells, sg13g2_inv_4 on pd_clk and pd_bias and
-sg13g2_buf_1 on ready. Every output of the logic model is delayed by 0.43 ns, the
-clock-to-Q of sg13g2_dfrbp_1 in the kit's slow Liberty (1.08 V, 125 C) at 0.1 ns clock
-slew and 23 fF, and ramps in 100 ps. The AND gate on clk_en and the inverter on the
-clock of the falling-edge registers are not in that delay. The run powers up in reset
-with pd high, lowers pd during reset and releases rst_n, samples a full-scale
-242.1875 MHz tone, raises pd in mid-track and lowers it in mid-hold, and wakes again. It
-takes about 2.7 core-minutes a corner.
-
-The other channel benches stand for the controller awake, ready high and pd low, so they
-tie pd_clk and pd_bias low and start with the channel running.
-
 ## Cells
 
 | cell | source | contents |
@@ -210,21 +168,25 @@ The nets between the cells carry wire-load estimates in haylock.spice.
 
 ## Power-down controller
 
-rtl/pdctl.sv sequences power-down and wake-up for the clock generator and the bias cell.
-pd goes through a two-flop synchroniser on the rising clock edge. When pd rises, clk_en
-falls on a rising edge, so the clock generator parks within that track phase, and
-bias_en falls one cycle later. When pd falls, bias_en rises and the controller waits
-WAKE_CYCLES cycles (24 now, twice the slowest bias wake-up measured so far) for the bias
-lines to settle. clk_en then rises on a falling edge, so the first track phase is a whole
-one, and ready rises one cycle later, on the falling edge that ends that phase. ready
-falls together with clk_en. A pd pulse during the wait sends the controller back to power-down,
-and the wait starts again from zero.
+rtl/pdctl.sv sequences power-down and wake-up for the clock generator and the bias cell,
+through the two power-down lines of the analog channel: pd_clk on the clock generator and
+pd_bias on the bias cell, each driven by a kit inverter (sg13g2_inv_4) beside the
+controller, because those pins are active high. pd goes through a two-flop synchroniser on
+the rising clock edge. When pd rises, ready falls at once, clk_en falls on the next falling
+edge, so the clock generator parks in hold, and bias_en falls half a cycle later. When pd
+falls, bias_en rises and the controller waits WAKE_CYCLES cycles for the bias lines to
+settle. clk_en then rises on a falling edge, so the first track phase is a whole one, and
+ready rises one cycle later, on the falling edge that ends that phase. A pd pulse during
+the wait sends the controller back to power-down, and the wait starts again from zero.
+
+The clock generator's own pd_n must settle within the hold phase in which clk_en moves,
+before the next rising edge. clk_en therefore comes straight from a falling-edge register,
+and clkgen's pd_n pull-down is 12 um wide. The flow holds clk_en to 0.65 ns after the
+falling edge, which the powerdown bench shows to be enough at ss_cold and ss_hot.
 
 rst_n clears every register asynchronously and must be held low until the supply is
 valid. The synchroniser resets to the power-down value, so a release with pd high starts
-nothing, and on a release with pd low no register but the first synchroniser stage
-changes on the first clock edge. The outputs are meant to reach the analog pins through
-kit inverters (clkgen's and bias's pd are active high).
+nothing, and every unused state returns to power-down.
 
 | port | direction | function |
 |---|---|---|
@@ -238,13 +200,48 @@ kit inverters (clkgen's and bias's pd are active high).
 The latencies below count from the first rising clock edge after pd changes, so up to one
 more cycle must be added when counting from pd itself.
 
-| event | cycles | at WAKE_CYCLES = 24 |
+| event | cycles | at WAKE_CYCLES = 25 |
 |---|---|---|
 | pd falls, bias_en rises | 2 | 4 ns |
-| pd falls, clk_en rises | WAKE_CYCLES + 2.5 | 53 ns |
-| pd falls, ready rises | WAKE_CYCLES + 3.5 | 55 ns |
-| pd rises, clk_en and ready fall | 2 | 4 ns |
+| pd falls, clk_en rises | WAKE_CYCLES + 2.5 | 55 ns |
+| pd falls, ready rises | WAKE_CYCLES + 3.5 | 57 ns |
+| pd rises, ready falls | 2 | 4 ns |
+| pd rises, clk_en falls | 2.5 | 5 ns |
 | pd rises, bias_en falls | 3 | 6 ns |
+
+WAKE_CYCLES is 25, twice the slowest bias wake-up of the channel, 24.62 ns at ss_hot,
+which the wake bench measures with the clock parked as the time the outputs take to come
+within 1 mV of their final values. vbp within 1 mV holds the follower current within
+about 1%. The wake bench runs outside CI (`signoff sim benches/crossings.toml wake
+--corner CORNER`), on the extracted core:
+
+| corner | vbp, ns | vbn, ns | outputs, ns |
+|---|---|---|---|
+| tt | 19.96 | 17.80 | 20.71 |
+| ss_cold | 21.67 | 19.55 | 22.66 |
+| ss_hot | 22.44 | 20.21 | 24.62 |
+| ff_hot | 18.50 | 16.35 | |
+| ss_cold_bcs | 21.68 | 19.56 | 22.68 |
+
+At ff_hot the held node droops by 0.35 mV in 20 ns, so the outputs do not settle to 1 mV
+of a fixed value and only the bias lines are read there.
+
+### Power-down bench
+
+The powerdown bench runs the RTL in Icarus inside ngspice (d_cosim), and the controller's
+outputs reach the channel through kit cells, sg13g2_inv_4 on pd_clk and pd_bias and
+sg13g2_buf_1 on ready. Every output of the logic model moves 0.6 ns after its clock edge
+and ramps in 100 ps, so it crosses mid-rail at the flow's bound on clk_en. The run powers
+up in reset with pd high, lowers pd during reset and releases rst_n, samples a
+full-scale 242.1875 MHz tone, raises pd in mid-track and lowers it in mid-hold, and wakes
+again. It prints the stress margins, the time from the reset release or pd falling to
+ready, the bias lead over the clock, the first held sample after each ready against the
+same input phase held 64 samples away, the park levels of hld and trk, and the length of
+the first track phase after each wake against a running one. It takes about 2.7
+core-minutes a corner.
+
+The other channel benches stand for the controller awake, ready high and pd low, so they
+tie pd_clk and pd_bias low and start with the channel running.
 
 ### Logic bench
 
@@ -259,11 +256,8 @@ width step. The second is the reset test: six sequences in which rst_n starts hi
 falls after time zero, is released in either clock phase with pd high or low, and pulses
 again while the clock runs. Every output is sampled every 0.1 ns from the fall of rst_n,
 and each sample that is not 0 or 1 counts as unknown. With pd held high through the
-release every output must stay low.
-
-`signoff sim signoff/haylock.toml logic` gives failures = 8270 and unknown_outputs = 0.
-Every failure is bias_en staying high for a cycle after an aborted wake (Design failures,
-"bias_en after an aborted wake"), so the logic_bench row is open and logic_reset is met.
+release every output must stay low. `signoff sim signoff/haylock.toml logic` gives
+failures = 0 and unknown_outputs = 0.
 
 ### Flow
 
@@ -274,13 +268,12 @@ Liberty corners together, with a 5% derate early and late, and reads the slack a
 corner again from the routed database and its extraction (flow/report.tcl). A run takes
 about 2 minutes on two cores.
 
-The output delays are what each receiver needs before the next clock edge, and every
-output carries an sg13g2_inv_4 and 20 fF of wire:
+The output delays are what each receiver needs before the next clock edge. Every output
+carries 15 fF, the kit cell beside the controller and a few um of wire.
 
 | output | must settle | reason |
 |---|---|---|
-| clk_en, rising | within 0.4 ns of the falling edge | clkgen's pd_n then takes about 0.4 ns to pass 0.9 V, before the next track phase |
-| clk_en, falling | before the falling edge | pd_n then takes about 0.9 ns to fall below 0.3 V, before the next rising edge |
+| clk_en | within 0.65 ns of the falling edge | clkgen's pd_n must settle before the next rising edge; the powerdown bench parks and releases cleanly at ss_cold and ss_hot with this, and not with 0.75 ns |
 | ready | 0.95 ns after the falling edge | it is read with the held sample |
 | bias_en | within the cycle | the bias lines take tens of ns anyway |
 
@@ -289,14 +282,12 @@ clock relation.
 
 | figure | limit | slow corner | fast corner | status |
 |---|---|---|---|---|
-| setup slack after routing | at least 0 ns | -0.421 ns | 0.049 ns | open |
+| setup slack after routing | at least 0 ns | 0.013 ns | 0.376 ns | met |
 | hold slack after routing | at least 0 ns | 0.295 ns | 0.124 ns | met |
 | detailed-route violations | 0 | 0 | | met |
 
-These come from `signoff sim signoff/haylock.toml flow`. The setup miss is the rising
-clk_en, 0.82 ns after the falling edge at the slow corner. The clock tree, the register
-and the AND gate that form clk_en leave no way to reach 0.4 ns there, as Design
-failures ("clk_en late at the slow Liberty corner") explains.
+These come from `signoff sim signoff/haylock.toml flow`. The setup path is clk_en at the
+slow corner: 0.30 ns of clock tree and clock inverter and 0.33 ns in the register.
 
 ## Benches
 
