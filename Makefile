@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := clkgen bias bootswitch follower
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/th_core.spice
 
-.PHONY: all netlists layout extracted controller schematic-pngs sweeps-follower sweeps test signoff channel crossings logic flow check clean
+.PHONY: all netlists layout extracted controller schematic-pngs sweeps-follower sweeps track-response test signoff channel crossings logic flow check clean
 
 all: netlists
 
@@ -74,6 +74,13 @@ FOLLOWER_RUNS := build/signoff/sweeps.sim.follower_sweep/spec/follower_sweep
 sweeps-follower: netlists
 	signoff sim benches/sweeps.toml follower_sweep > build/follower_sweep.log 2>&1 || { cat build/follower_sweep.log; exit 1; }
 	python3 plots/follower_sweep.py $(FOLLOWER_RUNS) doc/follower_sweep.csv doc/follower_hd3.png
+
+# Track-mode response for the datasheet, from the track_bw runs of the last signoff run
+SIGNOFF_RUNS := build/signoff/haylock/spec
+
+track-response:
+	@test -d $(SIGNOFF_RUNS)/track_bw || { echo "no track_bw runs in $(SIGNOFF_RUNS): run make signoff first"; exit 1; }
+	python3 plots/track_response.py $(SIGNOFF_RUNS)/track_bw doc/track_response.csv doc/track_response.png
 
 test: netlists
 	python3 -m pytest -q tests

@@ -289,8 +289,15 @@ device with m, each copy carrying the fingers' mean junction areas and perimeter
 (haylock/parallel.py), which gives the same capacitances to the last digit in that check.
 channel_nyq at tt (signoff sim) on the merged netlist gives 66.84 dBc, 0.2603 mV and
 1.048 V in 1.8 core-minutes, against 67.08 dBc, 0.2602 mV and 1.048 V in 13.8 core-minutes
-on Magic's own netlist. The kit's model scales mismatch with m, so a merged device draws the
-mismatch of its whole area once, which is the statistics of its fingers' mean.
+on Magic's own netlist. The kit's model scales its threshold and mobility mismatch with
+m, so for those a merged device draws the statistics of its fingers' mean. Its width and
+length offsets (4 and 2 nm) are drawn once for each instance, though, and not scaled by m
+or by the width. On Magic's netlist every finger drew its own, which averaged them away,
+and on the merged netlist each set of parallel fingers (a side's six Mi units and thirteen
+Mk units among them) draws one. The offset row's sigma over 20 samples went from 0.85 mV
+to 2.70 mV (CI runs, extracted core), which is still within the 5 mV stretch row. The
+schematic also draws once for each multi-finger device, so the merged netlist is the
+closer and the more pessimistic of the two, and the one signed off.
 
 Clock generator stress at the controller's park
 -----------------------------------------------

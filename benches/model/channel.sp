@@ -6,6 +6,7 @@ Haylock model bench: the channel at 242.1875 MHz, 64 held samples
 
 vvdd vdd 0 {vdd}
 iref vdd iref 100u
+* both power-down lines low: the controller awake
 vpd pd 0 0
 
 * 500 MS/s clock, 30 ps edges, through 50 ohm; the falling edge at 1.515 ns + k 2 ns samples
@@ -18,7 +19,7 @@ vsrcn srcn 0 sin(0.2 -0.125 242.1875meg)
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
+xdut vinp vinn clk pd pd iref outp outn vdd 0 haylock
 
 * sub-ADC input and its wire
 cloadp outp 0 170f

@@ -6,6 +6,7 @@ Haylock model parameters: the channel at seven dc levels, then tones at 309 and 
 
 vvdd vdd 0 {vdd}
 iref vdd iref 100u
+* both power-down lines low: the controller awake
 vpd pd 0 0
 
 * 500 MS/s clock, 30 ps edges, through 50 ohm; the falling edge at 1.515 ns + k 2 ns samples
@@ -28,7 +29,7 @@ btonen srcn stairn v = (time < 64.52n) ? -0.125*sin(2*pi*309meg*(time-30.52n))*(
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
-xdut vinp vinn clk pd iref outp outn vdd 0 haylock
+xdut vinp vinn clk pd pd iref outp outn vdd 0 haylock
 
 * sub-ADC input and its wire
 cloadp outp 0 170f
