@@ -80,7 +80,7 @@ SIGNOFF_RUNS := build/signoff/haylock/spec
 
 track-response:
 	@test -d $(SIGNOFF_RUNS)/track_bw || { echo "no track_bw runs in $(SIGNOFF_RUNS): run make signoff first"; exit 1; }
-	python3 plots/track_response.py $(SIGNOFF_RUNS)/track_bw doc/track_response.csv doc/track_response.png
+	PYTHONPATH=. python3 plots/track_response.py $(SIGNOFF_RUNS)/track_bw doc/track_response.csv doc/track_response.png
 
 test: netlists
 	python3 -m pytest -q tests

@@ -109,9 +109,10 @@ column and the netlist (schematic or extracted core) it ran on.
      - About 37 channel runs at 10 core-minutes overrun CI.
      - medium
      - A channel run must take at most 4 core-minutes; offset runs four held samples.
-     - On the schematic a channel_nyq run took 1.6 core-minutes. On the extracted core,
-       whose 550 devices are each finger of the drawn units, it takes about 10, over the
-       budget. The CI time is recorded in the README.
+     - On the schematic a channel_nyq run took 1.6 core-minutes. On Magic's netlist of
+       the extracted core, whose 550 devices are each finger of the drawn units, it took
+       8 to 14. With parallel fingers merged (design failure notes) it takes 1.8, and a
+       whole CI run 15 minutes (README).
    * - R10
      - At reltol 1e-3 a 0.7 V node carries -51 dB of error, too coarse for 62 dBc.
      - medium

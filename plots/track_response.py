@@ -34,7 +34,7 @@ def main(runs, csv, png):
     responses = {corner: corner_response(Path(runs) / corner) for corner in CORNERS}
 
     with open(csv, "w") as stream:
-        stream.write(f"# made by plots/track_response.py from the track_bw runs in {runs}; gain in dB\n")
+        stream.write("# made by make track-response (plots/track_response.py) from the track_bw runs of a signoff run; gain in dB\n")
         stream.write("tone_ghz," + ",".join(CORNERS) + "\n")
         for i, tone in enumerate(TONES):
             stream.write(f"{tone / 1e9:.2f}," + ",".join(f"{responses[c][i]:.3f}" for c in CORNERS) + "\n")

@@ -1,0 +1,376 @@
+Haylock track-and-hold channel
+==============================
+
+Haylock is one channel of a four-way time-interleaved ADC front end on IHP SG13G2, built
+from sg13_lv devices on a 1.2 V supply. It samples a 0.5 Vpp differential input at
+500 MS/s and holds each sample for a sub-ADC, which it drives at 150 fF per side plus
+wire. A bootstrapped NMOS switch on each side samples onto a 450 fF cap_cmim capacitor,
+and an enhanced PMOS source follower buffers the held voltage. The follower's drain is
+held one NMOS Vgs below its output, so the PMOS works at a fixed Vsd. Against a plain or
+cascoded follower at the same current and load this gives more gain and about a third of
+the input capacitance. A two-phase non-overlapping clock generator drives both switches,
+a bias mirror turns the 100 uA reference into the follower currents, and a small
+power-down controller parks the clock, cuts the bias and wakes the channel in order.
+
+.. image:: th_core_layout.png
+   :width: 100%
+
+Block diagram
+-------------
+
+::
+
+   vinp ─50Ω─┬─[bootswitch p]─┬─ sp ─[follower p]─── outp ─┤150 fF + wire
+             │                ├ Cs 450 fF, charge dummy (hld)
+             └─ ft dummy ──────────┐
+   vinn ─50Ω─┬─[bootswitch n]─┬─ sn ─[follower n]─── outn ─┤150 fF + wire
+             │                ├ Cs 450 fF, charge dummy (hld)
+             └─ ft dummy ──────────┘ (each to the other side's sampling node)
+   clk ──[clkgen]── trk trkb hld hldb ── both switches and dummies
+   iref ─[bias]── vbp vbn ── both followers
+   pd, rst_n ─[pdctl]── clk_en ─[inv]── pd_clk ── clkgen
+                      ── bias_en ─[inv]── pd_bias ── bias
+                      ── ready
+
+The switches, dummies, sampling capacitors and followers form th_core, which is drawn in
+Magic (34,082 um2) and extracted. The clock generator and the bias cell are schematics
+with wire-load estimates, and the power-down controller is synthesisable SystemVerilog
+that goes through the kit's OpenROAD flow.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Function
+   * - vinp, vinn
+     - in
+     - differential input, 0.2 V common mode, 0.5 Vpp differential, from 50 ohm a side
+   * - clk
+     - in
+     - 500 MS/s sample clock, 30 ps edges; high tracks, the falling edge samples
+   * - rst_n
+     - in
+     - asynchronous reset of the power-down controller, active low; held low until the
+       supply is valid
+   * - pd
+     - in
+     - power-down request, active high, asynchronous to clk
+   * - iref
+     - in
+     - 100 uA reference current, sunk into the bias cell
+   * - outp, outn
+     - out
+     - held differential output, for 150 fF per side plus wire
+   * - ready
+     - out
+     - high while the held samples are valid
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+
+The analog channel (spice/haylock.spice, symbol xschem/haylock.sym) has pd_clk and
+pd_bias in place of pd, rst_n and ready. The controller (rtl/pdctl.sv) drives them through
+a kit inverter each, so that a schematic places the channel symbol, the controller and two
+sg13g2_inv_4 cells. Each leaf cell (clkgen, bias, bootswitch, follower) and th_core have
+symbols of their own in xschem/.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - supply
+     - 1.14 to 1.26 V
+   * - temperature
+     - -40 to 85 C
+   * - input
+     - 0.5 Vpp differential at 0.2 V common mode, 50 ohm a side
+   * - clock
+     - 500 MS/s, 30 ps edges, 50 ohm source
+   * - reference current
+     - 100 uA
+   * - load
+     - 150 fF per side, plus 20 fF of estimated wire
+   * - sign-off corners
+     - tt (1.20 V, 27 C), ss_cold (1.14 V, -40 C, wcs passives), ss_hot (1.14 V, 85 C,
+       wcs), ff_hot (1.26 V, 85 C, bcs)
+
+Performance
+-----------
+
+Every figure below comes from the CI run of commit 24d0dd0 (`.ci/run` on a fresh clone,
+which runs `signoff run signoff/haylock.toml` and `signoff run signoff/th_core.toml`),
+unless the row says otherwise. The design has not changed since that commit. The channel benches simulate the
+extracted th_core (Magic's C-only extraction, parallel fingers merged, with a 40 fF
+estimate of each Mp n-well) with the clock generator and the bias cell as schematics.
+The worst corner's figure is given, with the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 12 24
+
+   * - Figure
+     - Limit
+     - Value
+     - Corner
+     - Source and bench
+   * - SFDR at 23.4375 MHz, 64 held samples
+     - at least 62 dBc
+     - 72.2 dBc
+     - tt
+     - extracted core, channel_low
+   * - SFDR at 242.1875 MHz, 64 held samples
+     - at least 56 dBc (60 stretch)
+     - 63.3 dBc
+     - ss_cold
+     - extracted core, channel_nyq
+   * - track-mode -3 dB bandwidth, source to loaded output
+     - at least 1.2 GHz
+     - 1.48 GHz
+     - ss_hot
+     - extracted core, track_bw
+   * - track-mode peaking
+     - at most 1 dB
+     - 0 dB
+     - all
+     - extracted core, track_bw
+   * - hold-mode feedthrough at 242.1875 MHz
+     - at most -50 dB
+     - -72.9 dB
+     - ff_hot
+     - extracted core, feedthrough
+   * - output noise, 1 MHz to 5 GHz, track mode
+     - at most 400 uVrms
+     - 209.6 uVrms
+     - tt, 85 C
+     - extracted core, noise (.noise estimate)
+   * - power with the clock running
+     - at most 9 mW
+     - 5.20 mW
+     - tt
+     - extracted core, channel_low
+   * - model SFDR at 242.1875 MHz against the transistors
+     - within 3 dB
+     - 1.35 dB
+     - ss_cold
+     - model against extracted core, model
+   * - differential offset sigma, 20 mismatch samples
+     - at most 5 mV (stretch)
+     - 2.70 mV
+     - tt
+     - extracted core, offset
+   * - held-sample gain at 23.4375 MHz
+     - 0.8 to 1.0
+     - 0.913
+     - tt
+     - extracted core, channel_low
+   * - hold settling, mid-hold to the sub-ADC point
+     - at most 1 mV
+     - 0.80 mV
+     - ss_hot
+     - extracted core, channel_nyq
+   * - hold settling, 8 mismatch samples
+     - at most 1 mV
+     - 0.30 mV
+     - tt
+     - extracted core, channel_nyq
+   * - device stress margin, every device
+     - at least 0 mV
+     - -26.5 mV (unmet)
+     - ss_cold
+     - extracted core, channel_nyq
+   * - device stress margin, switches, dummies, followers
+     - at least 0 mV
+     - -6.0 mV (unmet)
+     - ss_cold
+     - extracted core, channel_nyq
+   * - device stress margin through power-down and wake-up
+     - at least 0 mV
+     - -27.1 mV (unmet)
+     - ss_cold
+     - extracted core with the controller in Icarus, powerdown
+   * - the same, switches, dummies, followers
+     - at least 0 mV
+     - -6.5 mV (unmet)
+     - ss_cold
+     - extracted core with the controller, powerdown
+   * - pd falling or reset release to ready
+     - at most 60 ns
+     - 59.0 ns
+     - ss_hot
+     - extracted core with the controller, powerdown
+   * - first held sample after ready against a settled one
+     - at most 1 mV
+     - 0.62 mV
+     - ss_hot
+     - extracted core with the controller, powerdown
+   * - controller against its reference model
+     - no mismatch
+     - 0
+     - RTL
+     - Icarus, logic
+   * - controller outputs unknown after reset
+     - none
+     - 0
+     - RTL
+     - Icarus, logic
+   * - controller setup slack after routing, 5% derate
+     - at least 0 ns
+     - 0.013 ns
+     - slow Liberty
+     - OpenROAD flow, flow
+   * - controller hold slack after routing, 5% derate
+     - at least 0 ns
+     - 0.124 ns
+     - fast Liberty
+     - OpenROAD flow, flow
+   * - detailed-route violations
+     - 0
+     - 0
+     -
+     - OpenROAD flow, flow
+   * - th_core area
+     -
+     - 34,082 um2
+     -
+     - layout, DRC and LVS clean (th_core configuration)
+
+On the extracted core the switch's Vgs at the sampling instant stays between 0.99 V
+(ss_hot) and 1.10 V (ff_hot), at least 0.87 VDD, and the follower's current source and
+sink keep at least 198 mV and 195 mV of Vds over the record (channel_nyq). SFDR at
+242.1875 MHz is 66.9, 63.3, 64.2 and 63.8 dBc at tt, ss_cold, ss_hot and ff_hot, and
+bandwidth 1.66, 1.69, 1.48 and 1.63 GHz.
+
+Plots
+-----
+
+The model's 4096-point sweeps at tt (`make sweeps`, doc/model_sweeps.rst) give SFDR and
+SNDR against input frequency and amplitude. The model is fitted to block simulations of the
+extracted core at the same corner. SNDR is set by noise (kT/C and the follower's .noise
+estimate), 56.8 dB at low frequency and 56.2 dB at 242 MHz at full scale. The triangles
+are the transistor runs at tt (channel_low and channel_nyq on the extracted core). At
+23.4375 MHz the model reads far better than the transistors, because its follower terms
+are fitted where the tones of the model bench lie, near 242 MHz, so the low end of the
+SFDR curve is optimistic (doc/model_sweeps.rst gives the cause).
+
+.. image:: model_sweep_frequency.png
+
+.. image:: model_sweep_amplitude.png
+
+The track-mode response from source to loaded output at the four corners, from the
+track_bw runs of the same CI run (`make track-response` reads them from build/signoff,
+doc/track_response.csv). The gain includes the follower's, so the lowest tone reads
+-0.3 dB:
+
+.. image:: track_response.png
+
+The enhanced follower
+---------------------
+
+The follower is the design's technique. The PMOS follower Mp has its n-well on its source,
+and an NMOS Mn with its gate on the output holds Mp's drain one Vgs below the output, so
+Mp works at a fixed Vsd and its gate-drain capacitance is bootstrapped. The comparison
+bench (follower_compare) runs it beside a plain PMOS follower (drain to ground) and a
+cascoded one, each pair at the same Mi, Mp, load and 50 ohm source, on a bias cell of its
+own, at every corner. Figures are from the CI run, on the leaf schematics:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - enhanced / plain / cascoded
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gain at 23.4375 MHz
+     - 0.968 / 0.933 / 0.918
+     - 0.958 / 0.926 / 0.913
+     - 0.962 / 0.930 / 0.915
+     - 0.970 / 0.936 / 0.912
+   * - HD3 at 23.4375 MHz, dBc
+     - -77.3 / -77.7 / -67.4
+     - -65.2 / -68.3 / -64.5
+     - -66.8 / -69.8 / -63.6
+     - -81.4 / -80.4 / -57.6
+   * - HD3 at 242.1875 MHz, dBc
+     - -78.3 / -78.7 / -67.9
+     - -65.4 / -68.7 / -64.8
+     - -66.6 / -70.0 / -63.8
+     - -79.5 / -81.6 / -57.9
+   * - input capacitance at 242.1875 MHz, fF
+     - 14.6 / 49.8 / 55.2
+     - 14.9 / 49.5 / 54.7
+     - 15.3 / 48.1 / 53.3
+     - 14.9 / 50.6 / 57.1
+
+The enhanced follower has 3.4 to 3.7% more gain than the better of the other two and
+33 to 36 fF less input capacitance at every corner. Its HD3 beats the cascoded follower's
+everywhere but trails the plain one's by 0.4 to 3.4 dB at 242.1875 MHz, most at the slow
+corners, where Mi works near its knee and the enhanced follower's higher gain takes it
+further in. That row stays open (design failure notes, three attempts). HD3 against
+frequency for the three, from `make sweeps-follower` (leaf schematics, doc/follower_sweep.csv):
+
+.. image:: follower_hd3.png
+
+.. image:: follower_schematic.png
+   :width: 100%
+
+The bootstrapped switch keeps its Vgs near VDD across the input range with a 1.4 pF
+cap_cmim boost capacitor. In hold the capacitor is charged to VDD and the switch gate held
+at ground through a cascoded pull-down, and in track its top plate drives the gate:
+
+.. image:: bootswitch_schematic.png
+   :width: 100%
+
+Power-down and wake-up
+----------------------
+
+pd is synchronised to clk. When pd rises, ready falls at once, the clock generator is
+parked in hold on the next falling edge, and the bias is cut half a cycle later. When pd
+falls, the bias is turned on, the controller waits 25 cycles (twice the channel's slowest
+bias wake-up, 24.6 ns at ss_hot), releases the clock on a falling edge, and raises ready
+one cycle later, on the falling edge that ends the first whole track phase. From pd
+falling or the reset release, ready is high within 59.0 ns at every corner, and the first
+sample taken with ready high is within 0.62 mV of the same input phase held in a long run
+(powerdown bench, extracted core). The other benches stand for the controller awake,
+with ready high and pd low.
+
+Open rows
+---------
+
+These rows of the specification are not met. Each stays in signoff/pending with its best
+figure, and each has three recorded attempts in doc/failures.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 50
+
+   * - Row
+     - Best figure
+     - Cause
+   * - device stress margin, every device
+     - -26.5 mV at ss_cold
+     - The clock generator's edges kick its own nets and the switch's clock inputs past
+       the rails, and the kick follows the edge rate rather than the stage size.
+   * - device stress margin, switches, dummies and followers
+     - -6.0 mV at ss_cold
+     - trk passes ground at track start and reaches the switch's clock devices.
+   * - the same two through power-down
+     - -27.1 and -6.5 mV at ss_cold
+     - The same edges while the clock runs. The controller's park and release add none.
+   * - enhanced follower's HD3 advantage (the project's own row)
+     - -3.4 dB at ss_hot
+     - Mi's output conductance near its knee at the slow corners.
+
+Magic's extraction on this kit gives an n-well no capacitance, so a 40 fF estimate of each
+Mp well stands beside the extracted core (a tool item in signoff/pending).

@@ -43,33 +43,37 @@ signoff/pending.
 | SFDR at 23.4375 MHz, tt | at least 62 dBc | 76.8 dBc | 72.2 dBc | channel_low | met |
 | SFDR at 242.1875 MHz | at least 56 dBc | 64.7 dBc (ss_hot) | 63.3 dBc (ss_cold) | channel_nyq | met |
 | SFDR at 242.1875 MHz, stretch | at least 60 dBc | 64.7 dBc (ss_hot) | 63.3 dBc (ss_cold) | channel_nyq | met |
-| held-sample gain, 23.4375 MHz, tt | 0.8 to 1.0 | 0.898 | 0.914 | channel_low | met |
+| held-sample gain, 23.4375 MHz, tt | 0.8 to 1.0 | 0.898 | 0.913 | channel_low | met |
 | power, clock running, tt | at most 9 mW | 5.01 mW | 5.20 mW | channel_low | met |
-| hold settling, mid-hold to sub-ADC point | at most 1 mV | 0.29 mV (ss_hot) | 0.78 mV (ss_hot) | channel_nyq | met |
-| hold settling, 8 mismatch samples, tt | at most 1 mV | | 0.28 mV (worst sample) | channel_nyq | met |
-| track bandwidth, source to loaded output | at least 1.2 GHz | 1.69 GHz (ss_hot) | 1.47 GHz (ss_hot) | track_bw | met |
+| hold settling, mid-hold to sub-ADC point | at most 1 mV | 0.29 mV (ss_hot) | 0.80 mV (ss_hot) | channel_nyq | met |
+| hold settling, 8 mismatch samples, tt | at most 1 mV | | 0.30 mV (worst sample) | channel_nyq | met |
+| track bandwidth, source to loaded output | at least 1.2 GHz | 1.69 GHz (ss_hot) | 1.48 GHz (ss_hot) | track_bw | met |
 | track peaking | at most 1 dB | 0 dB | 0 dB | track_bw | met |
 | th_core bandwidth alone | at least 1.2 GHz | | 1.46 GHz (ss_hot) | core_bw | met |
-| hold feedthrough at 242.1875 MHz | at most -50 dB | -84.1 dB (ff_hot) | -73.0 dB (ff_hot) | feedthrough | met |
-| output noise, 1 MHz to 5 GHz, .noise estimate | at most 400 uVrms | | 209 uVrms (tt, 85 C) | noise | met |
-| offset sigma, 20 mismatch samples, stretch | at most 5 mV | | 0.85 mV | offset | met |
+| hold feedthrough at 242.1875 MHz | at most -50 dB | -84.1 dB (ff_hot) | -72.9 dB (ff_hot) | feedthrough | met |
+| output noise, 1 MHz to 5 GHz, .noise estimate | at most 400 uVrms | | 210 uVrms (tt, 85 C) | noise | met |
+| offset sigma, 20 mismatch samples, stretch | at most 5 mV | | 2.70 mV | offset | met |
 | device stress margin, every device | at least 0 mV | -31.2 mV (ss_cold) | -26.5 mV (ss_cold) | channel_nyq | open |
 | device stress margin, switches, dummies, followers | at least 0 mV | -7.5 mV (ss_cold) | -6.0 mV (ss_cold) | channel_nyq | open |
-| device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | -42.7 mV (ss_cold) | powerdown | open |
-| device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | -6.4 mV (ss_cold) | powerdown | open |
+| device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | -27.1 mV (ss_cold) | powerdown | open |
+| device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | -6.5 mV (ss_cold) | powerdown | open |
 | model SFDR at 242.1875 MHz against the transistors | within 3 dB | | 1.35 dB (ss_cold) | model | met |
 
 The noise, offset, mismatch, power-down, th_core bandwidth and model rows were run on the
-extracted core only. The model row's figures come from `signoff sim signoff/haylock.toml
-model --corner CORNER`, run once at each corner, not from a whole `signoff run`. On the
-extracted core the clock reaches the switch through more wire, so the switch opens later
-and its Vgs is lower, which is why hold settling and SFDR move between the two columns.
+extracted core only. On the extracted core the clock reaches the switch through more wire,
+so the switch opens later and its Vgs is lower, which is why hold settling and SFDR move
+between the two columns. The extracted column comes from the CI run of commit 24d0dd0, whose
+channel benches simulate the extraction with parallel fingers merged. That netlist draws
+each device's width and length mismatch once for all its fingers, as the schematic does,
+so the offset sigma is 2.70 mV against 0.85 mV on Magic's netlist, where every finger drew
+its own (doc/failures.rst).
 
 The power-down rows hold at every corner on the extracted core (powerdown bench): ready
-58.8 ns at most after the reset release or pd falling, bias_en at least 51.0 ns ahead of
-clk_en, the first held sample after ready within 0.64 mV of the same input phase held 64
-samples away in the same run (ss_hot), hld and trk at least 76.6 mV inside 0.9 and 0.1 VDD while parked,
-and the first track phase after each wake at least 0.9996 of a running one.
+59.0 ns at most after the reset release or pd falling, bias_en at least 51.0 ns ahead of
+clk_en, the first held sample after ready within 0.62 mV of the same input phase held 64
+samples away in the same run (ss_hot), hld and trk at least 12.3 mV inside 0.9 and 0.1 VDD
+while parked (ss_hot), and the first track phase after each wake at least 0.997 of a
+running one.
 
 The project's own rows hold at every corner, on the leaf schematics: clock gaps of at
 least 60 ps, and 57 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
@@ -333,9 +337,13 @@ sweeps. The model agrees with the transistors at 242.1875 MHz, and at 23.4375 MH
 about 10 dB above them, a miss that the same document explains.
 
 On the schematic a channel_nyq run at tt took 1.6 core-minutes, and halving its maximum
-step to 2.5 ps moved SFDR by 0.05 dB. On the extracted core, whose 550 devices are the
-single fingers of the drawn units, a channel_nyq or channel_low run takes about 8 to 10
-core-minutes.
+step to 2.5 ps moved SFDR by 0.05 dB. Magic writes each finger of the drawn units as a
+transistor of its own, 550 of them, and a channel run on that netlist takes 8 to 14
+core-minutes. The benches therefore simulate the extraction with each set of equal
+parallel fingers merged into one device with m (`make extracted`, haylock/parallel.py),
+which keeps every capacitance and takes 1.8 core-minutes a run (doc/failures.rst, "Extracted
+core too slow for CI", with the comparison). th_core's own configuration keeps Magic's
+netlist as it is.
 
 ## Running
 
@@ -356,15 +364,15 @@ The power-down controller's logic bench and its OpenROAD flow, with their figure
 
 Outside CI: `make layout` draws th_core into build/layout, `make doc/th_core_layout.png`
 remakes the layout picture, `make crossings` runs each block's shortest bench at the
-corner crossings (doc/crossings.rst), and `make sweeps` runs the model bench at tt and the
-model's SFDR and SNDR sweeps over frequency and amplitude (doc/model_sweeps.rst).
+corner crossings (doc/crossings.rst), `make sweeps` runs the model bench at tt and the
+model's SFDR and SNDR sweeps over frequency and amplitude (doc/model_sweeps.rst), `make
+sweeps-follower` runs the three followers' HD3 against frequency at the four corners,
+`make schematic-pngs` draws the follower and switch schematics for the datasheet, and
+`make track-response` plots the track-mode response from the last signoff run.
 
-A whole `.ci/run` on a fresh clone took 42 minutes of wall time on this project's 8-core
-machine with nothing else running (timed with /usr/bin/time), over the 30 minutes aimed
-at. The 17 runs of the channel decks on the extracted core (four corners of channel_nyq,
-its eight mismatch samples, channel_low, four of powerdown) take 8 to 10 core-minutes
-each. The model bench adds about 3.8 core-minutes at each corner (make sweeps, timed
-with /usr/bin/time at tt), most of it its own channel run.
+A whole `.ci/run` on a fresh clone took 15 minutes of wall time on this project's 8-core
+machine with nothing else running (timed with /usr/bin/time), within the 30 minutes aimed
+at. The sweeps, the crossings and the wake bench stay outside CI as make targets.
 
 The build needs xschem, ngspice 45 with d_cosim, Magic, netgen, KLayout, Icarus Verilog, Yosys with
 read_slang, OpenROAD and its flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
@@ -377,6 +385,7 @@ their measured figures; `signoff run` prints them.
 
 ## Documents
 
+- doc/datasheet.rst: the channel's datasheet, every figure with its source and run.
 - doc/design_review.rst: the findings of the plan's review and of the clock generator's,
   their fixes and the runs that cover them.
 - doc/failures.rst: each design failure met so far, with its cause and fix.
