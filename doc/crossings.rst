@@ -78,7 +78,7 @@ follower at its final sizes (six Mi units and the bias diodes at 0.85 of a unit)
    * - clock generator stress margin (clkgen)
      - at least 0 mV
      - -14.6 mV
-     - -9.8 mV
+     - -9.5 mV
      - -27.1 mV
      - -12.4 mV
    * - switch stress margin (bootswitch)
@@ -145,11 +145,19 @@ of its limit at ff_cold_hv. The clock gap rows at
 fast transistors, 1.26 V and -40 C are kept in the sign-off configuration
 (clock_gap_fall_fast_cold and clock_gap_rise_fast_cold).
 
+The clkgen rows above come from a second run after the clock generator's pd_n pull-down
+(Mpdn) was widened from 2 to 12 um for the power-down controller. Its gaps, switch
+opening and stress are the same as before to the digit shown, except the stress margin at
+ff_hot_lv, which moved from -9.8 to -9.5 mV. The channel's bias wake-up (wake bench) takes
+22.7 ns at ss_cold_bcs, against 24.6 ns at ss_hot, which sets the controller's wait
+(README).
+
 Drawn core and channel
 ----------------------
 
 core_bw runs th_core alone and track_bw the whole channel, both on the extracted core
-with the n-well estimate beside it.
+with the n-well estimate beside it (Magic's netlist, before the benches moved to the merged
+one).
 
 .. list-table::
    :header-rows: 1
