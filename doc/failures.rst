@@ -369,3 +369,12 @@ mid-rail passes at ss_cold and ss_hot, 0.75 ns does not. The SDC also loads each
 with the kit cell that stands beside the controller (10.6 fF for an sg13g2_inv_4) and a
 few um of wire, because the wire to the channel comes after that cell. The flow then
 gives +0.013 ns of setup slack at the slow corner.
+
+Bias wake-up faster than planned
+--------------------------------
+The plan expected the bias lines to take 45 to 55 ns at tt to recover from power-down,
+because they carry the gates of every Mi and Mk unit. The wake bench on the whole
+channel (extracted core, wire estimates, clock parked) brings vbp, vbn and both outputs
+within 1 mV of their final values in 20.7 ns at tt and 24.6 ns at ss_hot, the slowest of
+the corners and crossings run. The controller's wait of 25 cycles is twice the latter. The
+plan's figure would have cost the wake-up about 50 ns more.
