@@ -27,6 +27,17 @@ def point(text):
     return float(frequency), float(sfdr)
 
 
+def save(figure, axes, xlabel, ylabel, title, path):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m haylock.plots")
     parser.add_argument("csv")
@@ -47,14 +58,8 @@ def main(argv=None):
     if arguments.transistor:
         axes.plot([f for f, _ in arguments.transistor], [s for _, s in arguments.transistor], "k^", markersize=8,
                   label=f"SFDR, {arguments.transistor_label}")
-    axes.set_xlabel("input frequency, MHz")
-    axes.set_ylabel("dB")
-    axes.set_title("0 dBFS (0.5 Vpp differential), tt", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(arguments.frequency_png)
-    plt.close(figure)
+    save(figure, axes, "input frequency, MHz", "dB", "0 dBFS (0.5 Vpp differential), tt",
+         arguments.frequency_png)
 
     # against amplitude, one line per frequency
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
@@ -63,14 +68,8 @@ def main(argv=None):
         chosen = [row for row in sweep if row["frequency_mhz"] == frequency]
         axes.plot([float(row["amplitude_dbfs"]) for row in chosen], [float(row["sndr_db"]) for row in chosen], "o-",
                   label=f"SNDR, {float(frequency):.1f} MHz")
-    axes.set_xlabel("input amplitude, dBFS of 0.5 Vpp differential")
-    axes.set_ylabel("SNDR, dB")
-    axes.set_title("model, tt", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(arguments.amplitude_png)
-    plt.close(figure)
+    save(figure, axes, "input amplitude, dBFS of 0.5 Vpp differential", "SNDR, dB", "model, tt",
+         arguments.amplitude_png)
 
 
 if __name__ == "__main__":

@@ -53,7 +53,9 @@ module pdctl #(
             endcase
         end
 
-    // run_rise is the clock's state decoded on the rising edge. clk_en copies it on the
+    // run_rise is the clock's state decoded on the rising edge. It always equals
+    // state == RUN, but as a register of its own it keeps ready, an AND with it, free of the
+    // glitch that the decode could give on the step from PARK to OFF. clk_en copies it on the
     // falling edge, so the clock generator is released and parked only in hold, and it
     // comes straight from a register because its pd_n must settle before the next rising edge.
     always_ff @(posedge clk or negedge rst_n)
