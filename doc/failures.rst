@@ -378,3 +378,21 @@ channel (extracted core, wire estimates, clock parked) brings vbp, vbn and both 
 within 1 mV of their final values in 20.7 ns at tt and 24.6 ns at ss_hot, the slowest of
 the corners and crossings run. The controller's wait of 25 cycles is twice the latter. The
 plan's figure would have cost the wake-up about 50 ns more.
+
+Behavioural model fits
+----------------------
+The first model solved each sample's sampling instant by Newton iteration and fitted the
+follower on each side from dc levels. At tt it gave 50.5 dBc against the transistors'
+66.8 dBc (model bench, extracted core). The iteration diverged near the signal's peaks,
+and the bias lines drift in common by 6.5 mV over the first 25 ns of a run, which spoiled
+the single-ended follower fit. The sampling instant and pedestal are now fitted together
+by Gauss-Newton on the differential held node, and the follower from the differential
+output. Fitted on one 309 MHz tone, the model then missed the transistors by 2.2 dB at tt
+and 2.96 dB at ss_cold. With a second tone at 191 MHz, either side of 242.1875 MHz, it is
+within 1.35 dB at every corner. The fit still leaves the model about 10 dB too good at
+23.4375 MHz (81.9 against 72.2 dBc at tt), because the follower's dc terms come from
+levels taken while the bias lines drift, and the tone-fitted pedestal makes up for it
+near 242 MHz only. Four fits aimed at the low frequency either met 23.4375 MHz and missed
+242.1875 MHz by 3.0 to 7.7 dB or the other way round, and were not kept. No row covers
+the low-frequency figure, and doc/model_sweeps.rst marks the low end of the sweep as
+optimistic.
