@@ -81,7 +81,7 @@ bot at track start} 860 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -420 0 0 {name=Mbg2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=3.04p ps=33.36u pd=16.76u}
-C {devices/lab_pin.sym} 1060 -420 0 0 {name=l12 lab=trkb}
+C {devices/lab_pin.sym} 1060 -420 0 0 {name=l12 lab=smp}
 C {devices/lab_pin.sym} 1100 -420 0 1 {name=l13 lab=vss}
 N 1100 -500 1100 -450 {lab=bot}
 N 1100 -390 1100 -345 {lab=b2}
@@ -184,9 +184,9 @@ N 120 0 570 0 {lab=vdd}
 N 570 0 1020 0 {lab=vdd}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l33 lab=vdd}
 T {bot ground switch drive} 40 -100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=Mxp l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 60 0 0 {name=Mxp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 80 60 0 0 {name=l34 lab=trk}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l35 lab=vdd}
 N 120 0 120 30 {lab=vdd}
@@ -208,14 +208,15 @@ N 570 150 570 210 {lab=x}
 N 120 150 570 150 {lab=x}
 N 570 150 650 150 {lab=x}
 C {devices/lab_pin.sym} 650 150 0 1 {name=l38 lab=x}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=Mx l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 240 0 0 {name=Mx l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=1.02p ps=13.36u pd=6.68u}
 C {devices/lab_pin.sym} 80 240 0 0 {name=l39 lab=g}
 C {devices/lab_pin.sym} 120 240 0 1 {name=l40 lab=vss}
 C {devices/lab_pin.sym} 120 270 0 1 {name=l41 lab=bot}
-T {senses g below
-bot plus Vt} 240 210 0 0 0.2 0.2 {}
+T {senses g below bot plus Vt;
+holds x low against Mxp
+until the switch is open} 240 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 240 0 0 {name=Mxk l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -257,15 +258,38 @@ N 1620 90 1620 150 {lab=g2}
 N 1620 150 1620 210 {lab=g2}
 N 1620 150 2050 150 {lab=g2}
 C {devices/lab_pin.sym} 1620 150 0 0 {name=l54 lab=g2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=Mgp l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 240 0 0 {name=Mgp l=0.13u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=3.04p ps=33.36u pd=16.76u}
-C {devices/lab_pin.sym} 1580 240 0 0 {name=l55 lab=trkb}
+as=5.44p ad=5.44p ps=33.36u pd=33.36u}
+C {devices/lab_pin.sym} 1580 240 0 0 {name=l55 lab=smp}
 C {devices/lab_pin.sym} 1620 240 0 1 {name=l56 lab=vss}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l57 lab=vss}
-T {pulls g below 50 mV as
-hld settles at ss_cold} 1540 300 0 0 0.2 0.2 {}
+T {the one fast edge: g falls
+in about 30 ps at every corner} 1540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2050 120 0 0 {name=Cgc model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2050 90 0 1 {name=l58 lab=trk}
 T {6 fF, cancels the Mgp
 kick on g at track start} 2150 110 0 0 0.2 0.2 {}
+T {sampling edge} 1560 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=Msp l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=1.7p ps=21.36u pd=10.68u}
+C {devices/lab_pin.sym} 1580 480 0 0 {name=l90 lab=trk}
+C {devices/lab_pin.sym} 1620 450 0 1 {name=l91 lab=vdd}
+C {devices/lab_pin.sym} 1620 480 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=Msn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l93 lab=trk}
+C {devices/lab_pin.sym} 1620 600 0 1 {name=l94 lab=vss}
+C {devices/lab_pin.sym} 1620 630 0 1 {name=l95 lab=vss}
+N 1620 510 1620 540 {lab=smp}
+N 1620 540 1620 570 {lab=smp}
+N 1620 540 1700 540 {lab=smp}
+C {devices/lab_pin.sym} 1700 540 0 1 {name=l96 lab=smp}
+T {rises fast from trk's soft fall:
+smp carries Mgp and Mbg2,
+about three times its input} 1720 450 0 0 0.2 0.2 {}
+T {weak, so smp falls softly
+at track start and g2 is
+not kicked below ground} 1720 590 0 0 0.2 0.2 {}

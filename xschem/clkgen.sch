@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Two levels from clk to every output. trk falls and trkb rises through one PMOS (Mxc) and
-one inverter or pass gate, with no feedback on that edge. hld rises only after trk has fallen,
-and trk rises only after hldb has risen, which makes the two gaps. Every stage drives about
-three times its own input, and no node is held by a device much smaller than the ones that
-switch into it. pd forces x high at once and hld high once trk is low.} 0 -560 0 0 0.25 0.25 {}
+T {Two levels from clk to trk and hld, with soft edges. The sampling edge is sharpened in
+each switch, from trk, so no net here needs a fast edge. hld rises only after trk has fallen
+and trk rises only after hldb has risen, which makes the two gaps. clk gates the bottom of
+each NMOS stack, so its 30 ps edge kicks the rail side and not the outputs. pd forces x high
+at once and hld high once trk is low} 0 -560 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 20 -460 0 0 {name=p1 lab=clk}
 C {devices/ipin.sym} 20 -60 0 0 {name=p2 lab=pd}
 C {devices/opin.sym} 1100 -90 0 0 {name=p3 lab=trk}
@@ -61,40 +61,34 @@ C {devices/lab_pin.sym} 120 -200 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 200 -70 0 1 {name=l3 lab=pd_n}
 T {x: trkb polarity} 380 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=Mxc l=0.13u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=Mxc l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=6.8p ps=43.4u pd=43.4u}
-T {sampling edge,
-x about 300 fF} 300 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -240 0 0 {name=Mxh l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
+T {soft x rise; the sharp
+edge is made in the switch} 300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -240 0 0 {name=Mxh l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+as=2.72p ad=1.36p ps=17.36u pd=8.68u}
 T {holds x in the gap
-against Mxc's edge} 590 -300 0 0 0.2 0.2 {}
+against clk's rising kick} 590 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -240 0 0 {name=Mxp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 T {pd only} 750 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 -60 0 0 {name=Mxhn l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 -60 0 0 {name=Mxhn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=4.08p ps=34.72u pd=26.04u}
-T {feedback on top; no wider,
-its channel kicks hldb} 600 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Mxcn l=0.13u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X
+as=3.4p ad=1.7p ps=21.36u pd=10.68u}
+T {soft x fall, so trk
+rises without a dip} 600 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=Mxpn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=6.8p ps=52.08u pd=43.4u}
-T {track start} 600 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=Mxpn l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
+T {pd in the middle} 600 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 180 0 0 {name=Mxcn l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.52p ad=8.16p ps=60.76u pd=52.08u}
-T {pd at the bottom, so its
-drain stays quiet} 600 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 90 0 0 {name=Mxk l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {tie xs2 high in pd, where
-clk still toggles; the cap
-takes Mxcn's gate kick} 720 100 0 0 0.2 0.2 {}
+as=2.72p ad=2.72p ps=17.36u pd=17.36u}
+T {clk at the bottom: its channel
+charge goes to the rail, not to x} 600 200 0 0 0.2 0.2 {}
 N 420 -320 420 -270 {lab=vdd}
 N 580 -320 580 -270 {lab=vdd}
 N 740 -320 740 -270 {lab=vdd}
@@ -109,38 +103,38 @@ N 580 -160 580 -90 {lab=x}
 N 580 -30 580 30 {lab=xs1}
 N 580 90 580 120 {lab=xs2}
 N 580 120 580 150 {lab=xs2}
-N 580 120 700 120 {lab=xs2}
-N 700 120 780 120 {lab=xs2}
-N 780 120 780 170 {lab=xs2}
-N 780 230 780 320 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 200 0 0 {name=Cxs model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 N 580 210 580 320 {lab=vss}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l4 lab=clk}
 C {devices/lab_pin.sym} 540 -240 0 0 {name=l5 lab=hldb}
 C {devices/lab_pin.sym} 700 -240 0 0 {name=l6 lab=pd_n}
 C {devices/lab_pin.sym} 540 -60 0 0 {name=l7 lab=hldb}
-C {devices/lab_pin.sym} 540 60 0 0 {name=l8 lab=clk}
-C {devices/lab_pin.sym} 540 180 0 0 {name=l9 lab=pd_n}
-C {devices/lab_pin.sym} 660 90 0 0 {name=l10 lab=pd_n}
-C {devices/lab_pin.sym} 700 60 0 1 {name=l11 lab=vdd}
+C {devices/lab_pin.sym} 540 60 0 0 {name=l8 lab=pd_n}
+C {devices/lab_pin.sym} 540 180 0 0 {name=l9 lab=clk}
 C {devices/lab_pin.sym} 420 -240 0 1 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 580 -240 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 740 -240 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 580 -60 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 580 60 0 1 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 580 180 0 1 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 700 90 0 1 {name=l18 lab=vdd}
 T {trkb and trk} 800 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -60 0 0 {name=Mtbp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 260 0 0 {name=Mtbk l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=4.08p ps=17.36u pd=26.04u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -60 0 0 {name=Mtbn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.04p ad=1.02p ps=13.36u pd=6.68u}
+C {devices/lab_pin.sym} 860 260 0 0 {name=l10 lab=trk}
+C {devices/lab_pin.sym} 900 230 0 1 {name=l11 lab=trkb}
+C {devices/lab_pin.sym} 900 260 0 1 {name=l18 lab=vss}
+N 900 290 900 320 {lab=vss}
+T {holds trkb low in track
+against the Ck drag} 780 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -60 0 0 {name=Mtbp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.36p ps=17.36u pd=8.68u}
-T {pass gate, as slow as
-the trk inverter, so trk
-never falls after trkb
-rises} 760 150 0 0 0.2 0.2 {}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -60 0 0 {name=Mtbn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+T {small pass gate: trkb only
+kicks pg and grounds x, and
+a big one would load x} 760 150 0 0 0.2 0.2 {}
 N 840 -160 840 -90 {lab=x}
 N 840 -90 920 -90 {lab=x}
 N 840 -30 920 -30 {lab=trkb}
@@ -150,9 +144,9 @@ C {devices/lab_pin.sym} 800 -60 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 880 -60 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 840 -60 0 1 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 920 -60 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -240 0 0 {name=Mtkp l=0.13u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -240 0 0 {name=Mtkp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=5.44p ps=34.72u pd=34.72u}
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
 T {trk and Z's trk input,
 about 150 fF} 1060 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=Mtkn l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
@@ -169,37 +163,32 @@ N 1020 90 1020 320 {lab=vss}
 C {devices/lab_pin.sym} 1020 -240 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l24 lab=vss}
 T {hld: NOT (trk OR (clk AND pd_n))} 1260 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=Mzc l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=Mzc l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+as=3.4p ad=1.7p ps=21.36u pd=10.68u}
 T {clk on top, so zm never
 floats at VDD} 1180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=Mzp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=Mzp l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+as=3.4p ad=1.7p ps=21.36u pd=10.68u}
 T {holds hld in pd as
 Mzc does in hold} 1470 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -110 0 0 {name=Mzt l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -110 0 0 {name=Mzt l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=5.44p ps=43.4u pd=34.72u}
+as=3.57p ad=2.38p ps=23.04u pd=15.36u}
 T {hld waits for trk low;
-wide, keeps zm on hld} 1400 -140 0 0 0.2 0.2 {}
+narrow, so hld rises after g falls} 1400 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=Mztn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.7p ps=21.36u pd=10.68u}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 40 0 0 {name=Mzcn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=2.72p ps=26.04u pd=17.36u}
-T {hld falls first
-at track start} 1520 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 160 0 0 {name=Mzpn l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 40 0 0 {name=Mzpn l=0.13u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=4.08p ps=34.72u pd=26.04u}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 70 0 0 {name=Mzk l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {pd on top, clk at the
+bottom, as in x's stack} 1520 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 160 0 0 {name=Mzcn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-T {tie zn high in pd,
-with its cap} 1690 150 0 0 0.2 0.2 {}
+as=3.4p ad=1.7p ps=21.36u pd=10.68u}
 N 1320 -320 1320 -270 {lab=vdd}
 N 1460 -320 1460 -270 {lab=vdd}
 N 1320 -210 1320 -170 {lab=zm}
@@ -217,36 +206,28 @@ N 1620 -20 1740 -20 {lab=hld}
 N 1380 70 1380 320 {lab=vss}
 N 1500 70 1500 100 {lab=zn}
 N 1500 100 1500 130 {lab=zn}
-N 1500 100 1600 100 {lab=zn}
-N 1600 100 1660 100 {lab=zn}
-N 1660 100 1660 170 {lab=zn}
-N 1660 230 1660 320 {lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1660 200 0 0 {name=Czn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 N 1500 190 1500 320 {lab=vss}
 N 1340 -110 1340 40 {lab=trk}
 C {devices/lab_pin.sym} 1280 -240 0 0 {name=l25 lab=clk}
 C {devices/lab_pin.sym} 1420 -240 0 0 {name=l26 lab=pd_n}
 C {devices/lab_pin.sym} 1340 -20 0 0 {name=l27 lab=trk}
-C {devices/lab_pin.sym} 1460 40 0 0 {name=l28 lab=clk}
-C {devices/lab_pin.sym} 1460 160 0 0 {name=l29 lab=pd_n}
-C {devices/lab_pin.sym} 1560 70 0 0 {name=l30 lab=pd_n}
-C {devices/lab_pin.sym} 1600 40 0 1 {name=l31 lab=vdd}
+C {devices/lab_pin.sym} 1460 40 0 0 {name=l28 lab=pd_n}
+C {devices/lab_pin.sym} 1460 160 0 0 {name=l29 lab=clk}
 C {devices/lab_pin.sym} 1320 -240 0 1 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 1460 -240 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1380 -110 0 1 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 1380 40 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1500 40 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1500 160 0 1 {name=l37 lab=vss}
-C {devices/lab_pin.sym} 1600 70 0 1 {name=l38 lab=vdd}
 T {hldb} 1720 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=6.8p ps=52.08u pd=43.4u}
-T {strong: Mxhn's channel
-couples into hldb as x rises} 1800 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=Mhbn l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
+as=2.72p ad=2.72p ps=17.36u pd=17.36u}
+T {about fanout 4: hldb
+moves x, so its edges stay soft} 1800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=Mhbn l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+as=2.04p ad=1.02p ps=13.36u pd=6.68u}
 N 1740 -240 1740 -20 {lab=hld}
 N 1740 -20 1740 60 {lab=hld}
 N 1780 -320 1780 -270 {lab=vdd}
