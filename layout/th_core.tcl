@@ -30,7 +30,8 @@ set switch_core {
 set switch_ahead {
     mcc  n 1 4 0.13 cg vdd c2 vss
     mch  n 1 1 0.13 c2 hld vss vss
-    mgp  n 2 8 0.13 g2 trkb vss vss
+    mgp  n 3 8 0.13 g2 smp vss vss
+    msn  n 1 5 0.13 smp trk vss vss
     cgc  c 2.0 trk g2
     mpre n 1 4 0.13 vdd trk m vss
     mprc n 1 4 0.13 g vdd m vss
@@ -38,21 +39,22 @@ set switch_ahead {
 }
 set switch_low {
     mbin n 2 4 0.13 vin g bot vss
-    mx   n 1 2 0.13 x g bot vss
+    mx   n 2 3 0.13 x g bot vss
     mxk  n 1 2 0.13 x trk bot vss
     mbd  n 1 6 0.13 bot trk bot vss
-    mkb  n 1 2 0.13 k trk bot vss
-    mkc  n 1 2 0.13 pg vdd k vss
-    mbg2 n 2 8 0.13 bot trkb b2 vss
+    mkb  n 1 4 0.13 k trk bot vss
+    mkc  n 1 4 0.13 pg vdd k vss
+    mbg2 n 2 5 0.13 bot smp b2 vss
     mbg  n 2 8 0.13 b2 x vss vss
     mxn  n 1 4 0.13 vdd trkb x vss
 }
 set switch_high {
-    mpass p 2 4 0.13 g pg top top
+    mpass p 4 4 0.13 g pg top top
     mpp   p 1 2 0.13 pg g top top
     mcu   p 1 2 0.13 cg pg top top
     mc    p 4 5 0.13 top cg vdd top
-    mxp   p 1 3 0.13 x trk vdd vdd
+    mxp   p 1 4 0.13 x trk vdd vdd
+    msp   p 4 4 0.13 smp trk vdd vdd
     ck    c 7.3 trkb pg
 }
 
@@ -62,9 +64,9 @@ set cs_size 8.6
 set cs_pattern ABBA
 set switch_caps {
     cb  c 30.5 top bot
-    cbp c 8.1  bot vss
+    cbp c 13.0 bot vss
 }
-set block_trunks {hld g trk trkb x pg bot top}
+set block_trunks {hld g trk trkb smp x pg bot top}
 
 # Spacing rules used by hand. N-wells of different nets stand 1.9 um apart
 # (NW.b1), which also keeps their generated nBuLay apart (NBL.c, NBL.d).
@@ -86,7 +88,7 @@ set clocks {trk 2 trkb 3 hld 2}
 # nets, which move with them, so that both see the same small load. The clock
 # phases run on top, where the signal jumpers end below them.
 set track_order {
-    g_p pg_p top_p bot_p b2_p k_p x_p g2_p m_p cg_p c2_p
+    g_p pg_p top_p bot_p b2_p k_p x_p g2_p smp_p m_p cg_p c2_p
     {vinp vinn vss vbp d_p outp sp -vss sn outn d_n vbn vdd}
     trk trkb hld
 }

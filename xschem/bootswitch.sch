@@ -73,22 +73,22 @@ N 950 -500 1100 -500 {lab=bot}
 N 1100 -500 1300 -500 {lab=bot}
 N 1300 -500 1360 -500 {lab=bot}
 C {devices/lab_pin.sym} 950 -500 0 0 {name=l10 lab=bot}
-C {sg13g2_pr/cap_cmim.sym} 950 -440 0 0 {name=Cbp model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 950 -440 0 0 {name=Cbp model=cap_cmim w=13u l=13u m=1 spiceprefix=X}
 N 950 -500 950 -470 {lab=bot}
 C {devices/lab_pin.sym} 950 -410 0 1 {name=l11 lab=vss}
-T {100 fF, steadies
-bot at track start} 860 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -420 0 0 {name=Mbg2 l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+T {250 fF, steadies bot at track
+start and as g falls fast} 860 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -420 0 0 {name=Mbg2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+as=3.4p ad=1.7p ps=21.36u pd=10.68u}
 C {devices/lab_pin.sym} 1060 -420 0 0 {name=l12 lab=smp}
 C {devices/lab_pin.sym} 1100 -420 0 1 {name=l13 lab=vss}
 N 1100 -500 1100 -450 {lab=bot}
 N 1100 -390 1100 -345 {lab=b2}
 N 1100 -345 1100 -300 {lab=b2}
 C {devices/lab_pin.sym} 1100 -345 0 1 {name=l14 lab=b2}
-T {blocks bot leakage
-in track} 1150 -370 0 0 0.2 0.2 {}
+T {on smp, so bot is grounded
+only as g falls} 1150 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -270 0 0 {name=Mbg l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=5.44p ad=3.04p ps=33.36u pd=16.76u}
@@ -108,14 +108,14 @@ N 1300 -370 1360 -370 {lab=bot}
 N 1360 -370 1360 -500 {lab=bot}
 T {takes back the channel
 charge of Mbg2} 1310 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -650 0 0 {name=Mpass l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 -650 0 0 {name=Mpass l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {devices/lab_pin.sym} 1560 -650 0 0 {name=l20 lab=pg}
 N 1600 -650 1620 -650 {lab=top}
 N 1620 -650 1620 -680 {lab=top}
-T {charges g within 0.2 ns
-of track start} 1540 -760 0 0 0.2 0.2 {}
+T {16 um: g settles within
+the track phase at ss_cold} 1540 -760 0 0 0.2 0.2 {}
 N 1600 -620 1600 -560 {lab=g}
 N 1600 -560 1680 -560 {lab=g}
 N 1680 -560 1700 -560 {lab=g}
@@ -161,9 +161,9 @@ C {sg13g2_pr/cap_cmim.sym} 2520 -570 0 0 {name=Ck model=cap_cmim w=7.3u l=7.3u m
 C {devices/lab_pin.sym} 2520 -600 0 1 {name=l26 lab=trkb}
 T {80 fF kick, turns the pass
 device off before g falls} 2620 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -450 0 0 {name=Mkc l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -450 0 0 {name=Mkc l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 2180 -450 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 2220 -450 0 1 {name=l28 lab=vss}
 N 2220 -420 2220 -375 {lab=k}
@@ -171,14 +171,14 @@ N 2220 -375 2220 -330 {lab=k}
 C {devices/lab_pin.sym} 2220 -375 0 1 {name=l29 lab=k}
 T {cascode, pg rises
 above VDD} 2350 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -300 0 0 {name=Mk l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -300 0 0 {name=Mk l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 2180 -300 0 0 {name=l30 lab=trk}
 C {devices/lab_pin.sym} 2220 -300 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 2220 -270 0 1 {name=l32 lab=bot}
-T {holds pg at bot
-in track} 2350 -320 0 0 0.2 0.2 {}
+T {pulls pg to bot at track
+start, 4 um for ss_cold} 2350 -320 0 0 0.2 0.2 {}
 N 60 0 120 0 {lab=vdd}
 N 120 0 570 0 {lab=vdd}
 N 570 0 1020 0 {lab=vdd}
@@ -252,8 +252,8 @@ as=8.48p ad=6.08p ps=50.12u pd=33.52u}
 C {devices/lab_pin.sym} 1580 60 0 0 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 1620 60 0 1 {name=l52 lab=vss}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l53 lab=g}
-T {cascode, twice Mgp so g2
-stays up while g is high} 1380 -40 0 0 0.2 0.2 {}
+T {cascode at VDD, so Mgp never
+sees more than VDD - Vt} 1380 -40 0 0 0.2 0.2 {}
 N 1620 90 1620 150 {lab=g2}
 N 1620 150 1620 210 {lab=g2}
 N 1620 150 2050 150 {lab=g2}
@@ -271,15 +271,15 @@ C {devices/lab_pin.sym} 2050 90 0 1 {name=l58 lab=trk}
 T {6 fF, cancels the Mgp
 kick on g at track start} 2150 110 0 0 0.2 0.2 {}
 T {sampling edge} 1560 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=Msp l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 480 0 0 {name=Msp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.7p ps=21.36u pd=10.68u}
+as=4.08p ad=2.72p ps=26.04u pd=17.36u}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l90 lab=trk}
 C {devices/lab_pin.sym} 1620 450 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1620 480 0 1 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=Msn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=Msn l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=1.02p ps=6.68u pd=6.68u}
+as=1.7p ad=1.7p ps=10.68u pd=10.68u}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l93 lab=trk}
 C {devices/lab_pin.sym} 1620 600 0 1 {name=l94 lab=vss}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l95 lab=vss}
@@ -287,9 +287,9 @@ N 1620 510 1620 540 {lab=smp}
 N 1620 540 1620 570 {lab=smp}
 N 1620 540 1700 540 {lab=smp}
 C {devices/lab_pin.sym} 1700 540 0 1 {name=l96 lab=smp}
-T {rises fast from trk's soft fall:
-smp carries Mgp and Mbg2,
-about three times its input} 1720 450 0 0 0.2 0.2 {}
+T {rises fast from trk's soft fall;
+smp carries Mgp, Mbg2 and its
+wire, about twice its input} 1720 450 0 0 0.2 0.2 {}
 T {weak, so smp falls softly
-at track start and g2 is
-not kicked below ground} 1720 590 0 0 0.2 0.2 {}
+at track start, yet holds smp
+low as trk falls} 1720 590 0 0 0.2 0.2 {}

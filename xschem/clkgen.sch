@@ -61,16 +61,17 @@ C {devices/lab_pin.sym} 120 -200 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 120 60 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 200 -70 0 1 {name=l3 lab=pd_n}
 T {x: trkb polarity} 380 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=Mxc l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -240 0 0 {name=Mxc l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=2.72p ps=26.04u pd=17.36u}
-T {soft x rise; the sharp
-edge is made in the switch} 300 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 -240 0 0 {name=Mxh l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+as=5.44p ad=4.08p ps=34.72u pd=26.04u}
+T {x's rise sets the sampling
+instant; the sharp edge is
+made in the switch} 300 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -240 0 0 {name=Mxh l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.36p ps=17.36u pd=8.68u}
-T {holds x in the gap
-against clk's rising kick} 590 -300 0 0 0.2 0.2 {}
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+T {holds x in the gap against
+Mxc's kick as clk rises} 590 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 -240 0 0 {name=Mxp l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -149,9 +150,9 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=4.08p ad=4.08p ps=26.04u pd=26.04u}
 T {trk and Z's trk input,
 about 150 fF} 1060 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=Mtkn l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=Mtkn l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.57p ad=2.38p ps=23.04u pd=15.36u}
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
 T {sampling edge} 1040 80 0 0 0.2 0.2 {}
 N 980 -240 980 -160 {lab=x}
 N 980 -160 980 60 {lab=x}
@@ -163,21 +164,21 @@ N 1020 90 1020 320 {lab=vss}
 C {devices/lab_pin.sym} 1020 -240 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 1020 60 0 1 {name=l24 lab=vss}
 T {hld: NOT (trk OR (clk AND pd_n))} 1260 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=Mzc l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -240 0 0 {name=Mzc l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.7p ps=21.36u pd=10.68u}
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
 T {clk on top, so zm never
 floats at VDD} 1180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=Mzp l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -240 0 0 {name=Mzp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.4p ad=1.7p ps=21.36u pd=10.68u}
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
 T {holds hld in pd as
 Mzc does in hold} 1470 -290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -110 0 0 {name=Mzt l=0.13u w=14u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -110 0 0 {name=Mzt l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.57p ad=2.38p ps=23.04u pd=15.36u}
-T {hld waits for trk low;
-narrow, so hld rises after g falls} 1400 -140 0 0 0.2 0.2 {}
+as=6.8p ad=5.44p ps=43.4u pd=34.72u}
+T {hld waits for trk low; wide, so
+hld settles well before mid-hold} 1400 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 40 0 0 {name=Mztn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=3.4p ad=1.7p ps=21.36u pd=10.68u}
@@ -220,14 +221,42 @@ C {devices/lab_pin.sym} 1380 40 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1500 40 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 1500 160 0 1 {name=l37 lab=vss}
 T {hldb} 1720 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
+T {stack ties and loads} 0 420 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 60 520 0 0 {name=Cx model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 60 490 0 1 {name=l60 lab=x}
+C {devices/lab_pin.sym} 60 550 0 1 {name=l61 lab=vss}
+T {75 fF: x holds its level against
+the kicks of clk and hldb} 100 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 520 0 0 {name=Czm model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 490 0 1 {name=l62 lab=zm}
+C {devices/lab_pin.sym} 420 550 0 1 {name=l63 lab=vss}
+T {25 fF: zm floats high in track
+and clk's rise kicks it} 460 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=Mxt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=17.36u pd=17.36u}
-T {about fanout 4: hldb
-moves x, so its edges stay soft} 1800 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=Mhbn l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 780 520 0 0 {name=l64 lab=pd}
+C {devices/lab_pin.sym} 820 490 0 1 {name=l65 lab=xs2}
+C {devices/lab_pin.sym} 820 520 0 1 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 820 550 0 1 {name=l67 lab=vss}
+T {ties xs2 in pd, where clk
+still toggles below it} 840 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=Mzk l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=1.02p ps=13.36u pd=6.68u}
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1180 520 0 0 {name=l68 lab=pd}
+C {devices/lab_pin.sym} 1220 490 0 1 {name=l69 lab=zn}
+C {devices/lab_pin.sym} 1220 520 0 1 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 1220 550 0 1 {name=l71 lab=vss}
+T {ties zn in pd, as Mxt} 1240 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=4.08p ps=26.04u pd=26.04u}
+T {strong: x's edges couple
+into hldb through Mxh and Mxhn} 1800 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=Mhbn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=2.72p ad=1.36p ps=17.36u pd=8.68u}
 N 1740 -240 1740 -20 {lab=hld}
 N 1740 -20 1740 60 {lab=hld}
 N 1780 -320 1780 -270 {lab=vdd}
