@@ -52,8 +52,51 @@ rcasp outp_c cas 100k
 rcasn outn_c cas 100k
 ccas cas 0 20p
 
+* Enhanced and plain followers with an ideal current source in Mi's place, set in the
+* control block to the enhanced follower's own Mi current. An ideal source is allowed here
+* only as a bench-side reference for the comparison, and never stands in the IP.
+iref_i vdd iref_i 100u
+xbias_i iref_i pd vbp_i vbn_i vdd 0 bias
+xreplica replica vbp_i vdd mi_replica
+vreplica replica 0 0.45
+
+* enhanced, ideal source
+rseip srcp inp_ei 50
+rsein srcn inn_ei 50
+ieip vdd outp_ei 700u
+iein vdd outn_ei 700u
+xeip inp_ei outp_ei vbn_i vdd 0 follower_enhanced_sourceless
+xein inn_ei outn_ei vbn_i vdd 0 follower_enhanced_sourceless
+cleip outp_ei 0 170f
+clein outn_ei 0 170f
+
+* plain, ideal source
+rspip srcp inp_pi 50
+rspin srcn inn_pi 50
+ipip vdd outp_pi 700u
+ipin vdd outn_pi 700u
+xpip inp_pi outp_pi vdd 0 follower_plain_sourceless
+xpin inn_pi outn_pi vdd 0 follower_plain_sourceless
+clpip outp_pi 0 170f
+clpin outn_pi 0 170f
+
 .control
 set pairs = ( e p c )
+set ideal_pairs = ( ei pi )
+
+* Mi's current with its drain at the enhanced output's rest level, copied into the ideal sources
+op
+let rest = v(outp_e)
+alter vreplica dc = $&rest
+op
+let ideal_source_ua = 1e6 * abs(i(vreplica))
+let value = ideal_source_ua / 1e6
+set ideal_source = "$&value"
+alter ieip dc = $ideal_source
+alter iein dc = $ideal_source
+alter ipip dc = $ideal_source
+alter ipin dc = $ideal_source
+print ideal_source_ua
 
 * input capacitance, and d against the output
 save all
@@ -70,7 +113,7 @@ let d_lag_deg = -180 / pi * ph(ratio)
 print cin_e_ff cin_p_ff cin_c_ff d_ratio d_lag_deg
 
 * 242.1875 MHz: four periods settle, four recorded on a grid of 4096
-save outp_e outn_e outp_p outn_p outp_c outn_c srcp srcn xep.d
+save outp_e outn_e outp_p outn_p outp_c outn_c outp_ei outn_ei outp_pi outn_pi srcp srcn xep.d
 tran 4.032258p 33.032258n 16.516129n 4.032258p
 linearize
 let vsd_min = vecmin(v(outp_e) - v(xep.d))
@@ -93,6 +136,16 @@ foreach pair $pairs
   set hd3_$pair = "$&value"
 end
 print gain_high_e gain_high_p gain_high_c hd3_high_e_dbc hd3_high_p_dbc hd3_high_c_dbc
+foreach pair $ideal_pairs
+  let out = v(outp_$pair) - v(outn_$pair)
+  let h1 = sqrt(mean(weight*out*cos(phase))^2 + mean(weight*out*sin(phase))^2)
+  let h3 = sqrt(mean(weight*out*cos(3*phase))^2 + mean(weight*out*sin(3*phase))^2)
+  let hd3_{$pair}_dbc = 20 * log10(h3 / h1)
+end
+let hd3_enhanced_ideal_dbc = hd3_ei_dbc
+let hd3_plain_ideal_dbc = hd3_pi_dbc
+let hd3_ideal_advantage_db = hd3_plain_ideal_dbc - hd3_enhanced_ideal_dbc
+print hd3_enhanced_ideal_dbc hd3_plain_ideal_dbc hd3_ideal_advantage_db
 
 * 23.4375 MHz: 5 ns settle, one period recorded on a grid of 4096
 alter @vsinp[sin] = [ 0.2 0.125 23.4375meg ]

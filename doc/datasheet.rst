@@ -317,8 +317,23 @@ The enhanced follower has 3.4 to 3.7% more gain than the better of the other two
 33 to 36 fF less input capacitance at every corner. Its HD3 beats the cascoded follower's
 everywhere but trails the plain one's by 0.4 to 3.4 dB at 242.1875 MHz, most at the slow
 corners, where Mi works near its knee and the enhanced follower's higher gain takes it
-further in. That row stays open (design failure notes, three attempts). HD3 against
-frequency for the three, from `make sweeps-follower` (leaf schematics, doc/follower_sweep.csv):
+further in. That row stays open (design failure notes, three attempts).
+
+In this design the technique gives 3.4 to 3.7% more gain and about a third of the input
+capacitance. Its linearity shows only with an ideal current source. The same bench runs the
+enhanced and the plain follower once more with an ideal current source in Mi's place, at
+the enhanced follower's own Mi current, as a reference on the bench that never stands in the
+channel. At 242.1875 MHz the enhanced follower then reads -95.7, -121.0, -90.9 and
+-83.4 dBc against the plain one's -88.2, -90.6, -89.3 and -84.3 dBc at tt, ss_cold, ss_hot
+and ff_hot. It wins by 7.4, 30.4 and 1.6 dB at the first three and trails by 1.0 dB at
+ff_hot. With the kit PMOS as the source its HD3 does not win, because at 1.14 V Mi has only
+about 0.2 V of Vsd at the top of the range and its output conductance there sets both
+followers' HD3. The ideal-source figures come from `signoff sim signoff/haylock.toml
+follower_compare --corner CORNER` at the four corners, on the leaf schematics. The
+-121.0 dBc at ss_cold is a null where terms cancel, and a time step four times finer moves
+it by 0.8 dB.
+
+HD3 against frequency for the three, from `make sweeps-follower` (leaf schematics, doc/follower_sweep.csv):
 
 .. image:: follower_hd3.png
 

@@ -311,7 +311,7 @@ slow corner: 0.30 ns of clock tree and clock inverter and 0.33 ns in the registe
 | model | command: block simulations of the extracted core, the model fitted to them, and the channel at 242.1875 MHz | model and transistor SFDR and their difference, Ron, Vgs, Cs, sampling instant, pedestal, follower gain, kT/C and follower noise |
 | clkgen | the clock generator driving both switches, their sampling loads and 45 fF of wire a phase | gaps, sampling delay, edges, power, pd state, stress of every device |
 | follower | bias cell and both followers | gain, distortion, headroom, Mn's current, each device's output capacitance, Mp's gate capacitance, noise, wake-up |
-| follower_compare | enhanced, plain and cascoded followers, each pair on its own bias cell | gain, HD3 at 23.4375 and 242.1875 MHz, input capacitance, step residue, d's tracking |
+| follower_compare | enhanced, plain and cascoded followers, each pair on its own bias cell, and the enhanced and plain ones again with an ideal current source in Mi's place (a bench-side reference) | gain, HD3 at 23.4375 and 242.1875 MHz, input capacitance, step residue, d's tracking, HD3 at 242.1875 MHz with the ideal source |
 | logic | the power-down controller against its reference model, and its reset test, in Icarus | failures, unknown_outputs |
 | flow | the power-down controller through the OpenROAD flow | setup_slack_ns, hold_slack_ns at each corner and worst, route_violations |
 
