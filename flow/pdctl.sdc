@@ -26,6 +26,8 @@ set_false_path -hold -from [get_ports {pd rst_n}]
 # mid-rail 0.65 ns after the falling edge (0.60 ns delay and a 100 ps ramp), and parks badly at
 # 0.70 ns, so clk_en gets 0.65 ns after the falling edge.
 set_output_delay 0.35 -clock clk [get_ports clk_en]
-# ready is read with the held sample, 0.95 ns after the falling edge
-set_output_delay 0.05 -clock clk [get_ports ready]
+# ready is read with the held sample 0.95 ns after the falling edge, 0.05 ns before the next
+# rising edge. The receiver is taken to be a kit flip-flop (sg13g2_dfrbpq_1), which needs about
+# 0.2 ns of setup at the slow Liberty corner, so ready must settle 0.75 ns after the falling edge.
+set_output_delay 0.25 -clock clk [get_ports ready]
 set_output_delay 0.0 -clock clk [get_ports bias_en]

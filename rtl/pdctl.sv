@@ -2,7 +2,7 @@
 // pd is synchronised to clk. Going down, the clock generator is parked first and the bias
 // is cut half a cycle later; coming up, the bias is turned on and WAKE_CYCLES cycles are counted
 // for its lines to settle before the clock is released, and ready follows one whole cycle later.
-// rst_n must be held low until the supply is valid, and every unused state returns to OFF.
+// rst_n must be held low until the supply is valid, and it clears every register.
 
 module pdctl #(
     // twice the slowest bias wake-up of the channel, 24.6 ns at ss_hot
@@ -28,7 +28,6 @@ module pdctl #(
     state_t state;
     logic [1:0] pd_sync;
     logic [COUNT_BITS-1:0] count;
-    logic run_rise, settled;
 
     // pd synchroniser, reset to the power-down value
     always_ff @(posedge clk or negedge rst_n)
@@ -53,26 +52,18 @@ module pdctl #(
             endcase
         end
 
-    // run_rise is the clock's state decoded on the rising edge. It always equals
-    // state == RUN, but as a register of its own it keeps ready, an AND with it, free of the
-    // glitch that the decode could give on the step from PARK to OFF. clk_en copies it on the
-    // falling edge, so the clock generator is released and parked only in hold, and it
-    // comes straight from a register because its pd_n must settle before the next rising edge.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) run_rise <= 1'b0;
-        else        run_rise <= (state == WAKE && !pd_sync[1] && count == COUNT_BITS'(WAKE_CYCLES - 1))
-                                || (state == RUN && !pd_sync[1]);
-
+    // clk_en and ready move on the falling edge, so the clock generator is released and parked
+    // only in hold. Each comes straight from a register: clkgen's pd_n must settle before the
+    // next rising edge, and the sub-ADC reads ready with the held sample 0.95 ns after the
+    // falling edge. ready waits for one whole cycle of running clock.
     always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) clk_en <= 1'b0;
-        else        clk_en <= run_rise;
-
-    // ready after one whole cycle of running clock
-    always_ff @(negedge clk or negedge rst_n)
-        if (!rst_n) settled <= 1'b0;
-        else        settled <= clk_en;
-
-    assign ready = settled & run_rise;
+        if (!rst_n) begin
+            clk_en <= 1'b0;
+            ready  <= 1'b0;
+        end else begin
+            clk_en <= state == RUN;
+            ready  <= clk_en && state == RUN;
+        end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) bias_en <= 1'b0;

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module pdctl_check #(
-    parameter int WAKE = 0  // 0 keeps the RTL's own WAKE_CYCLES
+    parameter int WAKE = 0  // 0 checks the RTL's default against the model's own wait
 ) (
     input logic clk,
     input logic rst_n,
@@ -17,18 +17,23 @@ module pdctl_check #(
     int   mismatches = 0;
     int   unknowns = 0;
 
+    // The wait is never read from the controller: the model keeps its own, or the sweep
+    // passes one value to both
     if (WAKE == 0) begin : own
         pdctl dut (.clk, .rst_n, .pd, .clk_en, .bias_en, .ready);
-        assign wake_cycles = dut.WAKE_CYCLES;
+        pdctl_reference model (
+            .clk, .rst_n, .pd,
+            .clk_en(model_clk_en), .bias_en(model_bias_en), .ready(model_ready)
+        );
+        assign wake_cycles = model.WAKE_CYCLES;
     end else begin : set
         pdctl #(.WAKE_CYCLES(WAKE)) dut (.clk, .rst_n, .pd, .clk_en, .bias_en, .ready);
-        assign wake_cycles = dut.WAKE_CYCLES;
+        pdctl_reference #(.WAKE_CYCLES(WAKE)) model (
+            .clk, .rst_n, .pd,
+            .clk_en(model_clk_en), .bias_en(model_bias_en), .ready(model_ready)
+        );
+        assign wake_cycles = model.WAKE_CYCLES;
     end
-
-    pdctl_reference model (
-        .clk, .rst_n, .pd, .wake_cycles,
-        .clk_en(model_clk_en), .bias_en(model_bias_en), .ready(model_ready)
-    );
 
     task automatic compare(input string name, input logic actual, input logic expected);
         if ($isunknown(actual)) unknowns++;

@@ -2,15 +2,18 @@
 
 `timescale 1ns / 1ps
 //
-// Written from the controller's planned behaviour, not from its RTL. The wait is a run-time
-// input, so one model serves every WAKE_CYCLES. Blocking assignments are fine here because
-// the testbench never moves pd or rst_n within 0.1 ns of a clock edge.
+// Written from the controller's planned behaviour, not from its RTL. Its wait is typed in
+// here, so a wrong default in the RTL shows as mismatches; the bench's sweep of other waits
+// passes the same value to the model and the controller. Blocking assignments are fine here
+// because the testbench never moves pd or rst_n within 0.1 ns of a clock edge.
 
-module pdctl_reference (
+module pdctl_reference #(
+    // twice the channel's slowest bias wake-up (24.62 ns at ss_hot) in whole 2 ns cycles
+    parameter int WAKE_CYCLES = 25
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic pd,
-    input  int   wake_cycles,
     output logic clk_en,
     output logic bias_en,
     output logic ready
@@ -22,7 +25,7 @@ module pdctl_reference (
     logic  pd_first, pd_second;
     int    waited;
 
-    // Rising edge: synchroniser, mode, bias, and ready dropped on leaving RUN
+    // Rising edge: synchroniser, mode and bias
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             pd_first  = 1'b1;
@@ -44,7 +47,7 @@ module pdctl_reference (
                         mode = OFF;
                     else begin
                         waited = waited + 1;
-                        if (waited >= wake_cycles) mode = RUN;
+                        if (waited >= WAKE_CYCLES) mode = RUN;
                     end
                 RUN:
                     if (pd_second) mode = PARK;
@@ -55,10 +58,10 @@ module pdctl_reference (
             pd_first  = pd;
 
             bias_en = (mode != OFF);
-            if (mode != RUN) ready = 1'b0;
         end
 
     // Falling edge: the clock is released or parked, and ready follows one whole cycle of it
+    // and drops with it
     always @(negedge clk)
         if (rst_n) begin
             ready  = (mode == RUN) && clk_en;

@@ -20,7 +20,8 @@ module pdctl_tb;
 
     always #1 clk = ~clk;
 
-    // The RTL's own wait, and waits on each side of a counter width step
+    // The RTL's default against the model's own wait, and waits on each side of a counter
+    // width step passed to both
     pdctl_check #(.WAKE(0))  own_wait (.*);
     pdctl_check #(.WAKE(2))  wait_2   (.*);
     pdctl_check #(.WAKE(15)) wait_15  (.*);
@@ -73,11 +74,11 @@ module pdctl_tb;
         #20;
         while (!done) begin
             wait_to(pick(20, 120));
-            for (int half = 0; half < 400 && own_wait.model.mode != target; half++) begin
+            for (int half = 0; half < 400 && own_wait.own.model.mode != target; half++) begin
                 @(clk);
                 #0.3;
             end
-            if (own_wait.model.mode == target && !done) begin
+            if (own_wait.own.model.mode == target && !done) begin
                 #(0.5 * pick(0, 100) / 100.0);
                 rst_n = 1'b0;
                 resets[target]++;
@@ -91,9 +92,9 @@ module pdctl_tb;
 
     // Wakes that reached ready, and wakes cut short by pd
     always @(posedge own_wait.ready) wakes++;
-    always @(own_wait.model.mode)
-        if (own_wait.model.mode == own_wait.model.OFF && own_wait.model.waited > 0
-            && own_wait.model.waited < own_wait.wake_cycles) aborts++;
+    always @(own_wait.own.model.mode)
+        if (own_wait.own.model.mode == own_wait.own.model.OFF && own_wait.own.model.waited > 0
+            && own_wait.own.model.waited < own_wait.wake_cycles) aborts++;
 
     initial begin
         wait (done);
