@@ -1,5 +1,5 @@
-# Slack of the routed pdctl at the slow and fast corners, from the flow's database and extraction,
-# against the committed SDC
+# Slack, electrical, endpoint and antenna figures of the routed pdctl at the slow and fast
+# corners, from the flow's database and extraction, against the committed SDC
 
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB)
@@ -37,3 +37,25 @@ puts [format "hold_slack_ns = %.3f" [tcl::mathfunc::min {*}$hold]]
 # Liberty's slew and capacitance limits
 puts "max_slew_violations = [sta::max_slew_violation_count]"
 puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
+
+# Endpoints with no timing check, as check_setup counts them. It reports only when there are
+# some, so its verdict and its text must agree before a count is taken.
+sta::redirect_string_begin
+set none_found [check_setup -verbose -unconstrained_endpoints]
+set unconstrained_text [sta::redirect_string_end]
+puts -nonewline $unconstrained_text
+if {$none_found == 1 && [string trim $unconstrained_text] eq ""} {
+    set unconstrained 0
+} elseif {$none_found == 0
+          && [regexp {There (?:is|are) (\d+) unconstrained endpoints?\.} $unconstrained_text -> unconstrained]} {
+} else {
+    error "check_setup gave no readable count of unconstrained endpoints"
+}
+puts "unconstrained_endpoints = $unconstrained"
+
+# Antenna rules on the routed wires
+set antenna [check_antennas]
+if {![string is integer -strict $antenna]} {
+    error "check_antennas gave no count: $antenna"
+}
+puts "antenna_violations = $antenna"
