@@ -106,20 +106,33 @@ channel: netlists layout extracted controller
 	echo "missed at tt:"; grep -h '^row .*, missed ' $(CHANNEL_BENCHES:%=build/channel/%.log) || echo "  none"; \
 	exit $$status
 
-# Each block's shortest bench at the corner crossings, outside CI: the benches side by
-# side, the corners of each one after another, a log and the figures each in build/crossings
-CROSSING_BENCHES := clkgen bootswitch follower core_bw track_bw
+# Each block's shortest bench, and channel_nyq on the extracted core, at the corner crossings,
+# outside CI: the benches side by side, the corners of each one after another, and a log, an
+# exit status and the run folder each in build/crossings. signoff sim exits 1 for a missed row
+# too, so a run fails where it exits non-zero with no row or a row that was not judged, and
+# where its log has no figures.
+CROSSING_BENCHES := clkgen bootswitch follower core_bw track_bw channel_nyq
 CROSSINGS := ff_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 
 crossings: netlists layout extracted
-	@mkdir -p build/crossings
+	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 		( for corner in $(CROSSINGS); do \
-			signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-			rm -rf build/crossings/$$bench.$$corner; \
-			cp -r build/signoff/crossings.sim.$$bench/spec build/crossings/$$bench.$$corner; \
+			run=build/crossings/$$bench.$$corner; \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > $$run.log 2>&1; \
+			echo $$? > $$run.status; \
+			cp -r build/signoff/crossings.sim.$$bench/spec $$run 2>/dev/null || true; \
 		done ) & done; wait
-	@grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' build/crossings/*.log
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+		run=build/crossings/$$bench.$$corner; \
+		grep -h -e '^[a-z_]* [a-z_]*: ' -e '^row ' $$run.log; \
+		if ! grep -Eq "^$$bench $$corner: [a-z_][a-z0-9_]*=-?[0-9]" $$run.log; then \
+			echo "$$bench at $$corner: no figures, see $$run.log"; status=1; \
+		elif [ "$$(cat $$run.status)" != 0 ] && { ! grep -q '^row ' $$run.log || \
+				grep '^row ' $$run.log | grep -qv ', \(met\|missed\)[ :]'; }; then \
+			echo "$$bench at $$corner: signoff sim exited $$(cat $$run.status), see $$run.log"; status=1; \
+		fi; \
+	done; done; exit $$status
 
 # Power-down controller: the Icarus benches against the reference model, and the
 # OpenROAD flow into build/flow with its slack and route figures

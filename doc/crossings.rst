@@ -10,8 +10,12 @@ benches/crossings.toml beside the sign-off corners, and the runs are made by
 
    make crossings
 
-which runs ``signoff sim benches/crossings.toml BENCH --corner CORNER`` for each bench and
-corner and keeps each log and run folder in build/crossings.
+which runs ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`` for each
+bench and corner and keeps each log, exit status and run folder in build/crossings. The
+target fails where a run exits non-zero with a row that was not judged (a missed row also
+gives exit 1 and does not count), and where a log has no figures. channel_nyq joins the
+benches there, on the extracted core. Its figures at the crossings are not recorded here
+yet, because it has not been run at them.
 
 .. list-table::
    :header-rows: 1
