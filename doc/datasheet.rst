@@ -350,15 +350,18 @@ at ground through a cascoded pull-down, and in track its top plate drives the ga
 Power-down and wake-up
 ----------------------
 
-pd is synchronised to clk. When pd rises, ready falls at once, the clock generator is
-parked in hold on the next falling edge, and the bias is cut half a cycle later. When pd
-falls, the bias is turned on, the controller waits 25 cycles (twice the channel's slowest
-bias wake-up, 24.6 ns at ss_hot), releases the clock on a falling edge, and raises ready
-one cycle later, on the falling edge that ends the first whole track phase. From pd
-falling or the reset release, ready is high within 59.0 ns at every corner, and the first
-sample taken with ready high is within 0.62 mV of the same input phase held in a long run
-(powerdown bench, extracted core). The other benches stand for the controller awake,
-with ready high and pd low.
+pd is synchronised to clk. When pd rises, ready falls and the clock generator is parked
+in hold together, on the falling edge after the synchronised pd reaches the state, and the
+bias is cut half a cycle later. When pd falls, the bias is turned on, the controller waits
+25 cycles (twice the channel's slowest bias wake-up, 24.6 ns at ss_hot), releases the clock
+on a falling edge, and raises ready one cycle later, on the falling edge that ends the first
+whole track phase. From pd falling or the reset release, ready is high within 59.0 ns at
+every corner, and the first sample taken with ready high is within 0.62 mV of the same
+input phase held in a long run (powerdown bench, extracted core). The other benches stand
+for the controller awake, with ready high and pd low. ready comes from a falling-edge
+register, and the flow holds it to 0.75 ns after that edge (0.65 ns at the slow Liberty
+corner), so a receiver that reads it with the held sample 0.95 ns after the edge has
+0.2 ns for its setup.
 
 Open rows
 ---------

@@ -202,11 +202,13 @@ column and the netlist (schematic or extracted core) it ran on.
      - The controller gets a reset input, or pd must be high until the supply is valid,
        and unused states return to power-down.
      - pdctl has an asynchronous reset, rst_n, on every register, which must be held low
-       until the supply is valid, and its unused state encodings return to OFF. The
-       powerdown bench (extracted core, four corners) powers up in reset with pd high,
+       until the supply is valid. The return of unused states is not built: the RTL's
+       state uses all four codes of its two bits, a wake count past the wait (never
+       reached from reset) only lengthens the wait, and no test drives an upset register.
+       The powerdown bench (extracted core, four corners) powers up in reset with pd high,
        lowers pd during reset and releases rst_n. The controller's outputs stay low in
        reset, bias_en rises first, clk_en 51.0 ns later and ready one cycle after that,
-       58.8 ns at most after the release (row powerdown_ready).
+       59.0 ns at most after the release (row powerdown_ready, CI run of 24d0dd0).
    * - D1
      - clkgen's own pd_n falls through a 2 um device into about 150 fF and takes 0.6 to
        0.7 ns. With clk_en registered on the falling clock edge (kit flip-flop and inverter
@@ -223,9 +225,10 @@ column and the netlist (schematic or extracted core) it ran on.
      - powerdown bench (extracted core), controller outputs 0.6 ns after their edge with a
        100 ps ramp, sg13g2_inv_4 on each pd pin: park margin 50.1, 12.3 and 90.0 mV and
        first track phase 0.998, 0.997 and 1.000 of a running one at ss_cold, ss_hot and
-       ff_hot, and no stress beyond the running clock's. With 0.7 ns the park fails at
-       ss_cold (-57 mV), which sets the flow's bound on clk_en (0.65 ns after the falling
-       edge at mid-rail).
+       ff_hot, and no stress beyond the running clock's. With clk_en crossing mid-rail
+       0.70 ns after the edge the park margin is -35.7 mV at ss_hot, and with 0.75 ns
+       -56.4 mV at ss_cold (copies of the bench with the logic model's delay raised),
+       which sets the flow's bound on clk_en at 0.65 ns after the falling edge.
    * - D2
      - A synchroniser that clears to 0 with the other registers starts a wake when rst_n
        is released with pd high: bias_en pulses high for two cycles.
@@ -263,5 +266,5 @@ column and the netlist (schematic or extracted core) it ran on.
      - clk_en comes straight from one falling-edge register (with D1's final fix), and the
        SDC loads each output with the kit cell beside the controller, as the powerdown
        bench places it.
-     - `signoff sim signoff/haylock.toml flow`: setup slack +0.013 ns at the slow corner
-       and +0.376 ns at the fast one, hold slack +0.124 ns, no route violation.
+     - `signoff sim signoff/haylock.toml flow`: setup slack +0.008 ns at the slow corner
+       and +0.374 ns at the fast one, hold slack +0.124 ns, no route violation.

@@ -365,10 +365,29 @@ still misses by 0.10 ns (register and AND gate alone), so no tree can close the 
 this corner. The fix came from both sides. The clock generator's pd_n now settles within
 a clock phase (the entry above), so clk_en comes from one falling-edge register with no
 gate after it, and the powerdown bench sets its bound: 0.65 ns after the falling edge at
-mid-rail passes at ss_cold and ss_hot, 0.75 ns does not. The SDC also loads each output
+mid-rail passes at every corner, 0.70 ns misses the park at ss_hot (-35.7 mV) and 0.75 ns
+at ss_cold (-56.4 mV). The SDC also loads each output
 with the kit cell that stands beside the controller (10.6 fF for an sg13g2_inv_4) and a
 few um of wire, because the wire to the channel comes after that cell. The flow then
 gives +0.013 ns of setup slack at the slow corner.
+
+ready left the receiver no setup time
+-------------------------------------
+ready was the AND of the falling-edge register that followed clk_en and the rising-edge
+register that held the state, and the SDC asked only that it settle by the sub-ADC point,
+0.95 ns after the falling edge. At the slow Liberty corner it reached the port 0.79 ns
+after that edge (flow), which leaves 0.16 ns where a kit flip-flop reading it needs about
+0.2 ns of setup. ready now comes from its own falling-edge register and reaches the port
+0.65 ns after the edge, and the SDC holds it to 0.75 ns. It falls with clk_en, half a cycle
+later than before, and reads the same at every sub-ADC point.
+
+Logic bench blind to a wrong wait
+---------------------------------
+The logic bench's reference model took its wait from the controller's own WAKE_CYCLES, so
+the own-wait instance compared the RTL with itself on that point. With WAKE_CYCLES set to
+24 in a copy, the bench counted no mismatch. The model now keeps its own wait of 25
+cycles, and the same copy gives 2601 mismatches. It stays as the planted fault
+wake_cycles_rounded_down.
 
 Bias wake-up faster than planned
 --------------------------------

@@ -22,9 +22,9 @@ set_false_path -hold -from [get_ports {pd rst_n}]
 
 # Output delays are what each receiver needs before the next clock edge.
 # clk_en rises and falls from a falling-edge register, and clkgen's pd_n must settle before
-# the next rising edge. The powerdown bench passes at ss_cold and ss_hot with clk_en crossing
-# mid-rail 0.65 ns after the falling edge (0.60 ns delay and a 100 ps ramp), and parks badly at
-# 0.70 ns, so clk_en gets 0.65 ns after the falling edge.
+# the next rising edge. The powerdown bench parks and releases cleanly at every corner with
+# clk_en crossing mid-rail 0.65 ns after the falling edge (0.60 ns delay and a 100 ps ramp),
+# and misses the park at ss_hot with 0.70 ns, so clk_en gets 0.65 ns after the falling edge.
 set_output_delay 0.35 -clock clk [get_ports clk_en]
 # ready is read with the held sample 0.95 ns after the falling edge, 0.05 ns before the next
 # rising edge. The receiver is taken to be a kit flip-flop (sg13g2_dfrbpq_1), which needs about

@@ -144,7 +144,7 @@ in signoff/pending.
 | clk | in | 500 MS/s sample clock; high tracks, the falling edge samples |
 | rst_n | in | reset of the power-down controller, active low, asynchronous; must be held low until the supply is valid |
 | pd | in | power-down request, active high, asynchronous; goes through the power-down controller |
-| ready | out | high while the channel samples; rises at most 58.8 ns after pd falls or rst_n is released (powerdown bench) |
+| ready | out | high while the channel samples; rises at most 59.0 ns after pd falls or rst_n is released (powerdown bench) |
 | iref | in | 100 uA reference current, sunk into the bias cell |
 | outp, outn | out | held differential output |
 | vdd, vss | supply | 1.14 to 1.26 V, -40 to 85 C |
@@ -176,21 +176,36 @@ rtl/pdctl.sv sequences power-down and wake-up for the clock generator and the bi
 through the two power-down lines of the analog channel: pd_clk on the clock generator and
 pd_bias on the bias cell, each driven by a kit inverter (sg13g2_inv_4) beside the
 controller, because those pins are active high. pd goes through a two-flop synchroniser on
-the rising clock edge. When pd rises, ready falls at once, clk_en falls on the next falling
-edge, so the clock generator parks in hold, and bias_en falls half a cycle later. When pd
-falls, bias_en rises and the controller waits WAKE_CYCLES cycles for the bias lines to
-settle. clk_en then rises on a falling edge, so the first track phase is a whole one, and
+the rising clock edge. When pd rises, the state leaves RUN on a rising edge, and clk_en and
+ready fall together on the next falling edge, so the clock generator parks in hold. bias_en
+falls half a cycle later. When pd falls, bias_en rises and the controller waits WAKE_CYCLES
+cycles for the bias lines to settle. clk_en then rises on a falling edge, so the first track phase is a whole one, and
 ready rises one cycle later, on the falling edge that ends that phase. A pd pulse during
 the wait sends the controller back to power-down, and the wait starts again from zero.
 
 The clock generator's own pd_n must settle within the hold phase in which clk_en moves,
 before the next rising edge. clk_en therefore comes straight from a falling-edge register,
 and clkgen's pd_n pull-down is 12 um wide. The flow holds clk_en to 0.65 ns after the
-falling edge, which the powerdown bench shows to be enough at ss_cold and ss_hot.
+falling edge. With clk_en crossing mid-rail at 0.65 ns the powerdown bench parks and
+releases cleanly at every corner (CI run of 24d0dd0, extracted core). In copies of the bench
+with the logic model's output delay raised by 50 and 100 ps, the park margin reads -35.7 mV
+at ss_hot for 0.70 ns and -56.4 mV at ss_cold for 0.75 ns (extracted core).
+
+ready comes from a falling-edge register of its own, loaded with clk_en AND (state is RUN),
+so it rises one cycle after clk_en and falls with it. The sub-ADC reads it with the held
+sample 0.95 ns after the falling edge, which is 0.05 ns before the next rising edge. We take
+the receiver to be a kit flip-flop (sg13g2_dfrbpq_1), which needs about 0.2 ns of setup at
+the slow Liberty corner, so the flow holds ready to 0.75 ns after the falling edge. Taken as
+the AND of a falling-edge and a rising-edge register, as it first was, ready reached the
+port 0.79 ns after the falling edge at that corner and left the receiver no setup time.
 
 rst_n clears every register asynchronously and must be held low until the supply is
-valid. The synchroniser resets to the power-down value, so a release with pd high starts
-nothing, and every unused state returns to power-down.
+valid, because the controller has no other way into a known state. The synchroniser resets
+to the power-down value, so a release with pd high starts nothing. The RTL's state uses all
+four codes of its two bits, so it has no unused state, and a wake count above
+WAKE_CYCLES - 1, which nothing from reset reaches, only counts on through its wrap and
+lengthens that wait. Nothing more is claimed or tested for a register upset (the flow's
+synthesis also recodes the state one-hot).
 
 | port | direction | function |
 |---|---|---|
@@ -202,14 +217,17 @@ nothing, and every unused state returns to power-down.
 | ready | out | high while the held samples are valid |
 
 The latencies below count from the first rising clock edge after pd changes, so up to one
-more cycle must be added when counting from pd itself.
+more cycle must be added when counting from pd itself. The powerdown bench reads ready at
+most 59.0 ns after the reset release or pd falling (CI run of 24d0dd0, ss_hot, extracted
+core): the 57 ns below, the 1.2 ns from its reset release to the next rising edge, and
+about 0.8 ns of logic delay and output buffer.
 
 | event | cycles | at WAKE_CYCLES = 25 |
 |---|---|---|
 | pd falls, bias_en rises | 2 | 4 ns |
 | pd falls, clk_en rises | WAKE_CYCLES + 2.5 | 55 ns |
 | pd falls, ready rises | WAKE_CYCLES + 3.5 | 57 ns |
-| pd rises, ready falls | 2 | 4 ns |
+| pd rises, ready falls | 2.5 | 5 ns |
 | pd rises, clk_en falls | 2.5 | 5 ns |
 | pd rises, bias_en falls | 3 | 6 ns |
 
@@ -254,14 +272,21 @@ tests/logic. The first drives the controller beside a cycle-level reference mode
 from the controller's intended behaviour, and compares clk_en, bias_en and ready 0.3 ns
 after every clock edge. The stimulus (seed 7211) toggles pd 4000 times, at 0.1 to 0.9 ns
 into either clock phase, after anything from a fraction of a cycle to 200 cycles, and
-pulses rst_n in each state of the model in turn. The same stimulus runs the RTL's own
-WAKE_CYCLES and waits of 2, 15, 16, 31 and 32 cycles, on either side of each counter
-width step. The second is the reset test: six sequences in which rst_n starts high and
-falls after time zero, is released in either clock phase with pd high or low, and pulses
+pulses rst_n in each state of the model in turn. The model keeps its own wait of 25 cycles,
+typed into it, so the first instance checks the RTL's default WAKE_CYCLES against it. The
+same stimulus then runs waits of 2, 15, 16, 31 and 32 cycles, on either side of each counter
+width step, each passed to both the controller and the model. The second is the reset
+test: six sequences in which rst_n starts high and falls after time zero, is released in either clock phase with pd high or low, and pulses
 again while the clock runs. Every output is sampled every 0.1 ns from the fall of rst_n,
 and each sample that is not 0 or 1 counts as unknown. With pd held high through the
 release every output must stay low. `signoff sim signoff/haylock.toml logic` gives
 failures = 0 and unknown_outputs = 0.
+
+Two planted faults run the logic bench on a patched copy of the RTL. wake_counter_short
+cuts the wake counter by one bit, and wake_cycles_rounded_down sets WAKE_CYCLES to 24.
+`signoff sim signoff/haylock.toml logic` on a copy with each patch applied gives failures =
+131735 and 2601. With the model taking its wait from the RTL, as it did before, the second
+fault gave no mismatch.
 
 ### Flow
 
@@ -269,16 +294,19 @@ failures = 0 and unknown_outputs = 0.
 ($FLOW_HOME, platform ihp-sg13g2) by flow/run, with flow/config.mk and flow/pdctl.sdc,
 into build/flow. It repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners together, with a 5% derate early and late, and reads the slack at each
-corner again from the routed database and its extraction (flow/report.tcl). A run takes
-about 2 minutes on two cores.
+corner again from the routed database and its extraction (flow/report.tcl). The same
+script counts pins over Liberty's slew and capacitance limits, endpoints that no constraint
+reaches (check_setup) and antenna violations on the routed wires (check_antennas), and
+flow/run fails when any of these lines is missing. A run takes about 1 minute on two
+cores.
 
 The output delays are what each receiver needs before the next clock edge. Every output
 carries 15 fF, the kit cell beside the controller and a few um of wire.
 
 | output | must settle | reason |
 |---|---|---|
-| clk_en | within 0.65 ns of the falling edge | clkgen's pd_n must settle before the next rising edge; the powerdown bench parks and releases cleanly at ss_cold and ss_hot with this, and not with 0.75 ns |
-| ready | 0.95 ns after the falling edge | it is read with the held sample |
+| clk_en | within 0.65 ns of the falling edge | clkgen's pd_n must settle before the next rising edge; the powerdown bench parks and releases cleanly at every corner with this, and misses the park at ss_hot with 0.70 ns |
+| ready | within 0.75 ns of the falling edge | it is read with the held sample 0.95 ns after the falling edge, by a receiver that needs about 0.2 ns of setup |
 | bias_en | within the cycle | the bias lines take tens of ns anyway |
 
 pd and rst_n are asynchronous, so they get a 1 ns bound to every register instead of a
@@ -286,12 +314,21 @@ clock relation.
 
 | figure | limit | slow corner | fast corner | status |
 |---|---|---|---|---|
-| setup slack after routing | at least 0 ns | 0.013 ns | 0.376 ns | met |
-| hold slack after routing | at least 0 ns | 0.295 ns | 0.124 ns | met |
-| detailed-route violations | 0 | 0 | | met |
+| setup slack after routing | at least 0 ns | 0.008 ns | 0.374 ns | met |
+| hold slack after routing | at least 0 ns | 0.296 ns | 0.124 ns | met |
 
-These come from `signoff sim signoff/haylock.toml flow`. The setup path is clk_en at the
-slow corner: 0.30 ns of clock tree and clock inverter and 0.33 ns in the register.
+| count in the routed design, both corners loaded | limit | value | status |
+|---|---|---|---|
+| pins over Liberty's slew limit | 0 | 0 | met |
+| pins over Liberty's capacitance limit | 0 | 0 | met |
+| unconstrained endpoints (check_setup) | 0 | 0 | met |
+| antenna violations (check_antennas) | 0 | 0 | met |
+| detailed-route violations | 0 | 0 | met |
+
+These come from `signoff sim signoff/haylock.toml flow` on the controller with ready from
+its own register. The setup path is clk_en at the slow corner: 0.31 ns of clock tree and
+clock inverter and 0.33 ns in the register. ready reaches the port 0.65 ns after the
+falling edge there, 0.10 ns inside its bound.
 
 ## Benches
 
@@ -313,7 +350,7 @@ slow corner: 0.30 ns of clock tree and clock inverter and 0.33 ns in the registe
 | follower | bias cell and both followers | gain, distortion, headroom, Mn's current, each device's output capacitance, Mp's gate capacitance, noise, wake-up |
 | follower_compare | enhanced, plain and cascoded followers, each pair on its own bias cell, and the enhanced and plain ones again with an ideal current source in Mi's place (a bench-side reference) | gain, HD3 at 23.4375 and 242.1875 MHz, input capacitance, step residue, d's tracking, HD3 at 242.1875 MHz with the ideal source |
 | logic | the power-down controller against its reference model, and its reset test, in Icarus | failures, unknown_outputs |
-| flow | the power-down controller through the OpenROAD flow | setup_slack_ns, hold_slack_ns at each corner and worst, route_violations |
+| flow | the power-down controller through the OpenROAD flow | setup_slack_ns, hold_slack_ns at each corner and worst, max_slew_violations, max_capacitance_violations, unconstrained_endpoints, antenna_violations, route_violations |
 
 The channel benches, core_bw and model run on the extracted core under `signoff run`. The block
 benches run on their leaf schematics. Every bench feeds its signals through 50 ohm and the
