@@ -9,8 +9,9 @@ built on, apart from its design, by working its cases by hand and by ngspice run
 copy rebuilt from its written structure (C1 to C5). The power-down controller's planned
 structure was reviewed the same way before its RTL was written, with an Icarus sketch of the
 state machine and ngspice runs of the clock generator driven from a kit flip-flop and
-inverter (D1 to D4). The table keeps each
-finding, the fix taken, and the bench or run that shows it, with the run named in the last
+inverter (D1 to D4). R14 to R18 came from a review of the finished channel: the
+extracted core at every corner, its waveforms, the project's own model, and probes on
+copies of the clock generator and the follower. The table keeps each finding, the fix taken, and the bench or run that shows it, with the run named in the last
 column and the netlist (schematic or extracted core) it ran on.
 
 .. list-table::
@@ -151,6 +152,86 @@ column and the netlist (schematic or extracted core) it ran on.
        and ff_hot with the follower current that the drawn core needs), schematic. d
        follows the output at 0.79 to 0.81 with 4.5 to 5.8 degrees of lag. channel_nyq row
        function: met on the extracted core.
+   * - R14
+     - On the extracted channel at every corner the sampling instant follows the input
+       level, with a curvature of 90 to 109 ps/V² (the model's aperture term), and that term
+       alone limits HD3 at 242.1875 MHz to about -64 to -65 dBc. trkb comes from x through
+       a pass gate and rises over about 250 ps, so g falls slowly and the instant at which
+       the switch opens moves with the input through its body effect.
+     - high
+     - The clock path is rebuilt around one fast turn-off edge: g falls in about 50 ps or
+       less, driven at a fanout near 3 by a stage whose own input edge is soft, and every
+       other clock edge is soft. The bootswitch's loop devices do not depend on trk's fast
+       edge. The model bench measures the error budget.
+     - model bench at every corner on the extracted core: the aperture curvature and each
+       term's share of HD3 at 242.1875 MHz. channel_nyq sfdr_dbc and the stress rows.
+       Figures: final CI run.
+   * - R15
+     - At ss_cold on the extracted channel the clock generator's devices pass the stress
+       limit: Mtkn and Mztn by 26.5 mV (trk overshoots at the sampling edge), Mzt by
+       24.8 mV, Mxhn by 22.6 mV (xs1 dips 77 mV below ground as clk falls), and Mxc, Mxh,
+       Mxp and Mtbn by 12.7 mV (x dips 61 mV below ground). The x and xs1 kicks come
+       straight from the 30 ps bench clock through Mxc and Mxcn.
+     - high
+     - As R14. A stack node that a fast gate couples into gets a capacitor or a
+       precharge, and the first stage behind the bench clock keeps the kick on its output
+       under budget by its load. The sampling delay this adds is paid for with follower
+       speed and with the wire that R17 removes.
+     - channel_nyq and powerdown stress rows (every device and the core) at every corner,
+       the clkgen bench at the crossings, and the clock gap rows at ff, -40 C and 1.26 V.
+       Figures: final CI run.
+   * - R16
+     - No sizing of Mi, Mp, Mn, Mk or the follower current, about 70 of them at four
+       corners with the same Mi and Mp in all three followers, makes the enhanced
+       follower's HD3 at 242.1875 MHz win at every corner. Mi four times wider wins at the
+       slow corners but loses 3 to 10 dB at tt and ff_hot, and in the channel takes hold
+       settling from 0.09 to 2.14 mV through its drain capacitance on out (schematic).
+     - medium
+     - None for the row. At 1.14 V the PMOS current source, near 0.2 V of Vsd at the top
+       of the range, sets both followers' HD3, and a source with low output conductance
+       there that adds no capacitance on out would be needed. The row stays open with this
+       analysis, and the datasheet states what the technique gives in this design.
+     - follower_compare at every corner (`signoff sim signoff/haylock.toml
+       follower_compare --corner CORNER`, schematic): row follower_hd3_advantage open at
+       -0.4, -3.3, -3.4 and -2.1 dB at tt, ss_cold, ss_hot and ff_hot. With an ideal
+       current source in Mi's place, printed beside them as a bench-side reference, the
+       enhanced follower reads -95.7, -121.0, -90.9 and -83.4 dBc against the plain
+       one's -88.2, -90.6, -89.3 and -84.3 dBc, ahead at the first three corners and
+       1.0 dB behind at ff_hot.
+   * - R17
+     - The drawn core's wire is large: out 94 to 98 fF, d 126 to 128 fF, sp and sn 74 to
+       76 fF, trk 61 fF, on a 34,082 um2 core whose devices sit as islands joined by
+       full-width trunks. Hold settling at ss_hot went from 0.29 mV (schematic) to
+       0.80 mV (extracted), and the worst SFDR from 64.7 to 63.3 dBc.
+     - medium
+     - A compact redraw with a wire budget per net (out and d 40 fF, sp and sn 30 fF, trk
+       and trkb 30 fF) in about half the area. This is a later drawing step.
+     - The extracted wire table in the README against these budgets, and channel_nyq
+       hold_settle_mv on the extracted core: open, the core is not redrawn yet.
+   * - R18
+     - Read in the controller, the flow and the model: the logic bench's reference took
+       its wait from the RTL, so a wrong WAKE_CYCLES passed it; the flow printed slew and
+       capacitance violations that no row judged, and counted neither antenna violations
+       nor unconstrained endpoints; ready's output constraint left the receiver no setup
+       time at the sub-ADC point; `make crossings` dropped signoff's exit status; the
+       model reads about 10 dB optimistic at 23.4375 MHz with no row on it; and the
+       documents disagreed on ready's latency, the clk_en bound, when ready falls, and
+       unused states.
+     - medium
+     - The reference model keeps its own wait of 25 cycles, and the planted fault
+       wake_cycles_rounded_down sets WAKE_CYCLES to 24. Rows logic_max_slew,
+       logic_max_capacitance, logic_unconstrained and logic_antenna judge counts that
+       flow/run must print. ready comes from its own falling-edge register, bounded to
+       0.75 ns after the falling edge for 0.2 ns of receiver setup. `make crossings`
+       keeps each run's exit status and runs channel_nyq. The claim that unused states
+       return to OFF is dropped (README, power-down controller).
+     - Logic bench (`signoff sim signoff/haylock.toml logic`): failures = 0 on the RTL,
+       2601 on a copy with wake_cycles_rounded_down applied, where the old bench counted
+       none. Flow (`signoff sim signoff/haylock.toml flow`): all four counts 0, setup
+       slack +0.008 ns, ready 0.10 ns inside its bound. `make crossings` on follower at
+       ff_hot_lv passes, fails on a copy whose follower deck names a missing cell, and
+       passes on a copy where a row is missed. The model's part is not covered here.
+       Figures for it: final CI run.
    * - C1
      - In power-down the 1 um ties held the clk stack nodes of x and z at VDD while the
        clk NMOS gates rose, so at every clk rise in power-down the stack node reached VDD +
