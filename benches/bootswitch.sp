@@ -1,20 +1,24 @@
 bootswitch block bench
 .include ../build/netlist/bootswitch.spice
+.include ../build/netlist/clkgen.spice
 
-* supply and clock phases, 2 ns cycle, 60 ps gaps, 40 ps edges
-* trk falls through 50% at 1.02 ns (sampling edge), hld rises at 1.08 ns
+* The clock generator makes the phases, from the 30 ps bench clock through 50 ohm, with the
+* other side's switch and load on them and the channel's wire on each phase. The falling
+* clock edges are at 1.515 ns + k 2 ns, and the switch opens 150 to 250 ps later.
 vdd vdd 0 {vdd}
-vtrk trk_src 0 pulse(0 {vdd} 0.06n 40p 40p 0.9n 2n)
-vtrkb trkb_src 0 pulse({vdd} 0 0.06n 40p 40p 0.9n 2n)
-vhld hld_src 0 pulse({vdd} 0 0 40p 40p 1.02n 2n)
-vhldb hldb_src 0 pulse(0 {vdd} 0 40p 40p 1.02n 2n)
-rtrk trk_src trk 100
-rtrkb trkb_src trkb 100
-rhld hld_src hld 100
-rhldb hldb_src hldb 100
+vclk clk_src 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
+rclk clk_src clk 50
+vpd pd 0 0
+xclkgen clk pd trk trkb hld hldb vdd 0 clkgen
+cwtrk trk 0 85f
+cwtrkb trkb 0 70f
+cwhld hld 0 60f
+cwhldb hldb 0 25f
 
-* input through 50 ohm, tone peak on the sampling edge
-vsig sig 0 sin(0.2 0.125 250meg 0 0 -1.8)
+* input through 50 ohm, tone peak where the switch opens, 1.72 ns, and the other side opposite
+vsig sig 0 sin(0.2 0.125 250meg 0 0 -64.8)
+vsigo sigo 0 sin(0.2 -0.125 250meg 0 0 -64.8)
+rsigo sigo vino 50
 rsig sig vin 50
 
 * sampling node load: Cs, the buffer's input and the half-size charge dummy
@@ -27,9 +31,11 @@ xdummy vs dummy_gate vs 0 sg13_lv_nmos w=20u l=0.15u ng=4 m=1 as=5.3p ad=3.8p ps
 * switch under test with the sampling node load
 x vin vs trk trkb hld hldb vdd 0 bootswitch
 xload vs hld sampling_load
+xo vino vso trk trkb hld hldb vdd 0 bootswitch
+xloado vso hld sampling_load
 
-* Ron test current, second track phase, dc runs only
-iron 0 vs pulse(0 0 2.55n 20p 20p 0.3n 100n)
+* Ron test current, late in the second track phase, dc runs only
+iron 0 vs pulse(0 0 3.15n 20p 20p 0.3n 100n)
 
 * copy parked in hold for the standing state
 vddp vddp 0 {vdd}
@@ -69,29 +75,29 @@ set vgsmin = 10
 set vgsmax = -10
 foreach run 1 2 3 4 5
   if $run = 1
-    alter @vsig[sin] = [ 0.2 0.125 250meg 0 0 -1.8 ]
-    alter @iron[pulse] = [ 0 0 2.55n 20p 20p 0.3n 100n ]
+    alter @vsig[sin] = [ 0.2 0.125 250meg 0 0 -64.8 ]
+    alter @iron[pulse] = [ 0 0 3.15n 20p 20p 0.3n 100n ]
     tran 1p 8n 0 1p
   end
   if $run = 2
-    alter @vsig[sin] = [ 0.2 0.1375 250meg 0 0 -1.8 ]
+    alter @vsig[sin] = [ 0.2 0.1375 250meg 0 0 -64.8 ]
     tran 1p 8n 0 1p
   end
   if $run = 3
     set label = "075"
     alter @vsig[sin] = [ 0.075 0 250meg 0 0 0 ]
-    alter @iron[pulse] = [ 0 200u 2.55n 20p 20p 0.3n 100n ]
-    tran 1p 6n 0 1p
+    alter @iron[pulse] = [ 0 200u 3.15n 20p 20p 0.3n 100n ]
+    tran 1p 6.6n 0 1p
   end
   if $run = 4
     set label = "200"
     alter @vsig[sin] = [ 0.2 0 250meg 0 0 0 ]
-    tran 1p 6n 0 1p
+    tran 1p 6.6n 0 1p
   end
   if $run = 5
     set label = "325"
     alter @vsig[sin] = [ 0.325 0 250meg 0 0 0 ]
-    tran 1p 6n 0 1p
+    tran 1p 6.6n 0 1p
   end
 
   * device stress, gate-source, gate-drain and drain-source of every device
@@ -106,11 +112,13 @@ foreach run 1 2 3 4 5
   let s_senseup = st3(v(x.x), v(trk), v(vdd))
   let s_senseupn = st3(v(vdd), v(trkb), v(x.x))
   let s_senseclr = st3(v(x.x), v(trk), v(x.bot))
-  let s_botgap = st3(v(x.bot), v(trkb), v(x.b2))
+  let s_botgap = st3(v(x.bot), v(x.smp), v(x.b2))
   let s_botdummy = st3(v(x.bot), v(trk), v(x.bot))
   let s_botdown = st3(v(x.b2), v(x.x), zero)
   let s_gatecas = st3(v(x.g), v(vdd), v(x.g2))
-  let s_gatedown = st3(v(x.g2), v(trkb), zero)
+  let s_gatedown = st3(v(x.g2), v(x.smp), zero)
+  let s_edgeup = st3(v(x.smp), v(trk), v(vdd))
+  let s_edgedown = st3(v(x.smp), v(trk), zero)
   let s_pre = st3(v(vdd), v(trk), v(x.m))
   let s_precas = st3(v(x.g), v(vdd), v(x.m))
   let s_charger = st3(v(x.top), v(x.cg), v(vdd))
@@ -119,7 +127,7 @@ foreach run 1 2 3 4 5
   let s_chargeron = st3(v(x.c2), v(hld), zero)
   let s_caps = mx(mx(vecmax(abs(v(x.top)-v(x.bot))), vecmax(abs(v(trkb)-v(x.pg)))), mx(vecmax(abs(v(x.bot))), vecmax(abs(v(trk)-v(x.g2)))))
   let w = $worst
-  foreach dev sw pass passoff kickcas kick botin sense senseup senseupn senseclr botgap botdummy botdown gatecas gatedown pre precas charger chargeroff chargercas chargeron caps
+  foreach dev sw pass passoff kickcas kick botin sense senseup senseupn senseclr botgap botdummy botdown gatecas gatedown edgeup edgedown pre precas charger chargeroff chargercas chargeron caps
     if s_$dev > w
       let w = s_$dev
       set worst_device = $dev
@@ -144,15 +152,15 @@ foreach run 1 2 3 4 5
 
   if $run > 2
     * largest gate voltage over the three hold phases, from the top of the hld edge
-    meas tran gh1 max v(x.g) from=1.1n to=2n
-    meas tran gh2 max v(x.g) from=3.1n to=4n
-    meas tran gh3 max v(x.g) from=5.1n to=6n
+    meas tran gh1 max v(x.g) from=2.05n to=2.45n
+    meas tran gh2 max v(x.g) from=4.05n to=4.45n
+    meas tran gh3 max v(x.g) from=6.05n to=6.45n
     let gh = mx(mx(gh1, gh2), mx(gh3, $ghold))
     set ghold = "$&gh"
 
     * switch drive late in the third track phase
     let drive = v(x.g)-v(vin)
-    meas tran vgs find drive at=4.98n
+    meas tran vgs find drive at=5.45n
     let lo = -mx(-vgs, -$vgsmin)
     let hi = mx(vgs, $vgsmax)
     set vgsmin = "$&lo"
@@ -160,22 +168,22 @@ foreach run 1 2 3 4 5
 
     * Ron from the 200 uA step on the sampling node
     let drop = v(vs)-v(vin)
-    meas tran dv0 find drop at=2.54n
-    meas tran dv1 find drop at=2.86n
+    meas tran dv0 find drop at=3.14n
+    meas tran dv1 find drop at=3.46n
     let ron = (dv1-dv0)/200u
     echo "ron_ohm_$label = $&ron"
 
     * sampling delay and pedestal on the third sampling edge
-    meas tran vin_edge find v(vin) at=5.0n
+    meas tran vin_edge find v(vin) at=5.5n
     let level = vin_edge + 0.5
     let half = $vdd_value/2
-    meas tran t_trk when v(trk)=$&half fall=1 td=4.9n
-    meas tran t_g when v(x.g)=$&level fall=1 td=4.9n
+    meas tran t_trk when v(trk)=$&half fall=1 td=5.4n
+    meas tran t_g when v(x.g)=$&level fall=1 td=5.4n
     let t_sample = (t_g - t_trk)*1e12
     echo "t_sample_ps_$label = $&t_sample"
     if $run = 4
-      meas tran vs_before find v(vs) at=5.0n
-      meas tran vs_after find v(vs) at=5.52n
+      meas tran vs_before find v(vs) at=5.5n
+      meas tran vs_after find v(vs) at=6.3n
       let pedestal = (vs_after - vs_before)*1e3
       echo "pedestal_mv = $&pedestal"
     end

@@ -41,8 +41,9 @@ xloadn vsn hld sampling_load
 
 .control
 define mx(a,b) (a+b+abs(a-b))/2
-define st3(d,g,s) mx(mx(vecmax(abs(g-s)),vecmax(abs(g-d))),vecmax(abs(d-s)))
 run
+set filetype=binary
+write stress.raw
 let supply = v(vdd)[0]
 let half = 0.5 * supply
 let low = 0.1 * supply
@@ -212,39 +213,6 @@ let overshoots[1] = overshoot_stack_mv
 let overshoots[2] = overshoot_port_mv
 let overshoot_mv = vecmax(overshoots)
 
-* device stress of every clkgen device over the whole record
-let zero = v(vdd) * 0
-let s_pdp = st3(v(xclkgen.pd_n), v(pd), v(vdd))
-let s_pdn = st3(v(xclkgen.pd_n), v(pd), zero)
-let s_xc = st3(v(xclkgen.x), v(clk), v(vdd))
-let s_xh = st3(v(xclkgen.x), v(hldb), v(vdd))
-let s_xp = st3(v(xclkgen.x), v(xclkgen.pd_n), v(vdd))
-let s_xhn = st3(v(xclkgen.x), v(hldb), v(xclkgen.xs1))
-let s_xcn = st3(v(xclkgen.xs1), v(clk), v(xclkgen.xs2))
-let s_xpn = st3(v(xclkgen.xs2), v(xclkgen.pd_n), zero)
-let s_xk = st3(v(xclkgen.xs2), v(xclkgen.pd_n), v(vdd))
-let s_tbp = st3(v(trkb), zero, v(xclkgen.x))
-let s_tbn = st3(v(xclkgen.x), v(vdd), v(trkb))
-let s_tkp = st3(v(trk), v(xclkgen.x), v(vdd))
-let s_tkn = st3(v(trk), v(xclkgen.x), zero)
-let s_zc = st3(v(xclkgen.zm), v(clk), v(vdd))
-let s_zp = st3(v(xclkgen.zm), v(xclkgen.pd_n), v(vdd))
-let s_zt = st3(v(hld), v(trk), v(xclkgen.zm))
-let s_ztn = st3(v(hld), v(trk), zero)
-let s_zcn = st3(v(hld), v(clk), v(xclkgen.zn))
-let s_zpn = st3(v(xclkgen.zn), v(xclkgen.pd_n), zero)
-let s_zk = st3(v(xclkgen.zn), v(xclkgen.pd_n), v(vdd))
-let s_hbp = st3(v(hldb), v(hld), v(vdd))
-let s_hbn = st3(v(hldb), v(hld), zero)
-let w = 0
-set worst_device = none
-foreach dev pdp pdn xc xh xp xhn xcn xpn xk tbp tbn tkp tkn zc zp zt ztn zcn zpn zk hbp hbn
-  if s_$dev > w
-    let w = s_$dev
-    set worst_device = $dev
-  end
-end
-let stress_margin_mv = (supply + 0.05 - w) * 1e3
 
 echo
 print sample_delay_ps
@@ -256,7 +224,5 @@ print power_uw
 print gap_pd_ps pd_trk_v pd_trkb_v pd_hld_v pd_hldb_v pd_current_na
 print wake_trk_v wake_hld_v
 print overshoot_gate_mv overshoot_stack_mv overshoot_port_mv overshoot_mv
-print stress_margin_mv
-echo "stress_worst_device = $worst_device"
 .endc
 .end

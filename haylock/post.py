@@ -53,16 +53,22 @@ def channel(arguments, folder, vdd):
         internals(folder, vdd, edges, arguments.stress)
 
 
-def margins(folder, vdd, start, instance):
-    """Stress margins from stress.raw after start: every device of the channel, then the core's alone."""
+def margins(folder, vdd, start, instances, core=None):
+    """Stress margins from stress.raw after start: every device below the instances, then,
+    with core, those below the first instance's core instance alone."""
     data = raw.read(os.path.join(folder, "stress.raw"))
     time = data["time"]
     record = time >= start
     netlist = "\n".join(open(os.path.join(folder, name)).read() for name in ("cells.spice", "run.sp"))
     voltages = {name: column[record] for name, column in data.items()}
-    every = stress.devices(netlist, instance)
-    core = [device for device in every if device.path.startswith(f"{instance}.xcore.")]
-    for suffix, group in (("", every), ("_core", core)):
+    every = [device for instance in instances for device in stress.devices(netlist, instance)]
+    groups = [("", every)]
+    if core:
+        prefix = f"{instances[0]}.{core}."
+        groups.append(("_core", [device for device in every if device.path.startswith(prefix)]))
+        if not groups[-1][1]:
+            raise stress.NetlistError(f"no MOS device below {prefix.rstrip('.')}")
+    for suffix, group in groups:
         found = stress.worst(group, voltages, time[record])
         print(f"stress_margin{suffix}_mv = {1e3 * (vdd + 0.05 - found.volts):.3f}")
         print(f"# worst device{suffix} {found.device}, {found.terminals}, {found.volts:.4f} V at {found.time * 1e9:.4f} ns",
@@ -81,7 +87,7 @@ def node(data, instance, cell, net):
 def internals(folder, vdd, edges, instance):
     """Device stress, the follower's swing against its rails, the switch's Vgs and the held node over the record."""
     start = edges[0]
-    data, record = margins(folder, vdd, start, instance)
+    data, record = margins(folder, vdd, start, [instance], "xcore")
     time = data["time"]
 
     # Mi's Vsd and Mk's Vds at their smallest; their Vdsat is the follower bench's
@@ -104,7 +110,7 @@ def internals(folder, vdd, edges, instance):
 
 
 def powerdown(arguments, folder, vdd):
-    margins(folder, vdd, arguments.start, arguments.instance)
+    margins(folder, vdd, arguments.start, arguments.instance, arguments.core)
 
 
 def response(arguments, folder, vdd):
@@ -132,7 +138,8 @@ def main(argv=None):
     held.add_argument("--data", default="channel.dat")
     held.add_argument("--stress", metavar="INSTANCE", help="also read stress.raw for device stress and the nets below it")
     down = commands.add_parser("stress", help="device stress margins over a whole run from stress.raw")
-    down.add_argument("--instance", required=True)
+    down.add_argument("--instance", required=True, nargs="+")
+    down.add_argument("--core", help="also the margin of the devices below this instance of the first one")
     down.add_argument("--start", type=float, default=0.0, help="seconds of start-up to leave out")
     tone = commands.add_parser("response", help="bandwidth and peaking, or feedthrough, from coherent tones")
     tone.add_argument("figure", choices=["bandwidth", "feedthrough"])
