@@ -1,4 +1,4 @@
-"""The model bench: block simulations, the model fitted to them, and the channel at 242.1875 MHz."""
+"""The model bench: block simulations, the model fitted to them, and the channel at 242.1875 and 23.4375 MHz."""
 
 import os
 import re
@@ -15,6 +15,7 @@ from haylock import fit, model, spectrum, waveform
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 FIN = 242.1875e6
+FIN_LOW = 23.4375e6
 
 # An ngspice line that voids a run
 FAILURE = re.compile(r"^\s*(error\b|.*simulation interrupted|.*timestep too small|.*singular matrix)", re.IGNORECASE)
@@ -31,9 +32,9 @@ def environment():
         raise BenchError(f"the bench must run under signoff: {error.args[0]} is not set") from None
 
 
-def deck(name, folder, settings, values=None):
+def deck(name, folder, settings, values=None, template=None):
     """The bench's deck in the run folder, with the corner's header and cells filled in."""
-    text = (DECKS / f"{name}.sp").read_text()
+    text = (DECKS / f"{template or name}.sp").read_text()
     fills = {"@HEADER@": settings["header"], "@NETLIST@": settings["netlist"], "@ROOT@": str(ROOT)}
     fills.update(values or {})
     for marker, value in fills.items():
@@ -80,10 +81,11 @@ def run(settings):
     vdd, temp_c = float(settings["vdd"]), float(settings["temp"])
     spiceinit(folder)
 
-    # the channel beside the sampling deck, then the two short ones
-    channel = deck("channel", folder, settings)
+    # both channel runs beside the sampling deck, then the two short ones
+    channels = {frequency: deck(name, folder, settings, {"@FIN@": f"{frequency:.7g}", "@DATA@": f"{name}.dat"}, "channel")
+                for name, frequency in (("channel", FIN), ("channel_low", FIN_LOW))}
     sampling = deck("sampling", folder, settings)
-    running = {channel: start(channel), sampling: start(sampling)}
+    running = {path: start(path) for path in (*channels.values(), sampling)}
     try:
         finish(sampling, running.pop(sampling), ["sampling.dat"])
         sampling_data = waveform.read(folder / "sampling.dat")
@@ -103,22 +105,25 @@ def run(settings):
         parameters = fit.parameters(sampling_data, waveform.read(folder / "switch.dat"), follower_noise,
                                     settings["corner"], temp_c, vdd)
         model.save(parameters, folder / "parameters.json")
-        model_dbc, _ = model.figures(parameters, FIN)
 
-        finish(channel, running.pop(channel), ["channel.dat"])
+        for path in channels.values():
+            finish(path, running.pop(path), [path.with_suffix(".dat").name])
     finally:
         for process, log in running.values():
             process.kill()
             log.close()
-    transistor_dbc = fit.sfdr_of_channel(waveform.read(folder / "channel.dat"), vdd, FIN)
-    report(parameters, model_dbc, transistor_dbc)
+    comparisons = {frequency: (model.figures(parameters, frequency)[0],
+                               fit.sfdr_of_channel(waveform.read(path.with_suffix(".dat")), vdd, frequency))
+                   for frequency, path in channels.items()}
+    report(parameters, comparisons[FIN], comparisons[FIN_LOW])
 
 
-def report(parameters, model_dbc, transistor_dbc):
+def report(parameters, nyquist, low):
     top = 0.125
-    print(f"sfdr_delta_db = {model.agreement(model_dbc, transistor_dbc):.3f}")
-    print(f"sfdr_model_dbc = {model_dbc:.3f}")
-    print(f"sfdr_transistor_dbc = {transistor_dbc:.3f}")
+    for suffix, (model_dbc, transistor_dbc) in (("", nyquist), ("_low", low)):
+        print(f"sfdr_delta{suffix}_db = {model.agreement(model_dbc, transistor_dbc):.3f}")
+        print(f"sfdr_model{suffix}_dbc = {model_dbc:.3f}")
+        print(f"sfdr_transistor{suffix}_dbc = {transistor_dbc:.3f}")
     print(f"ron_mid_ohm = {polynomial.polyval(0.0, parameters.ron_ohm):.3f}")
     print(f"ron_top_ohm = {polynomial.polyval(top, parameters.ron_ohm):.3f}")
     print(f"vgs_top_v = {polynomial.polyval(top, parameters.vgs_v):.4f}")

@@ -1,4 +1,4 @@
-Haylock model bench: the channel at 242.1875 MHz, 64 held samples
+Haylock model bench: the channel at one input frequency, 64 held samples
 
 .include @HEADER@
 .include @NETLIST@
@@ -14,8 +14,8 @@ vclk clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
 rclk clksrc clk 50
 
 * 0.5 Vpp differential at 0.2 V common mode, 50 ohm a side
-vsrcp srcp 0 sin(0.2 0.125 242.1875meg)
-vsrcn srcn 0 sin(0.2 -0.125 242.1875meg)
+vsrcp srcp 0 sin(0.2 0.125 @FIN@)
+vsrcn srcn 0 sin(0.2 -0.125 @FIN@)
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
@@ -31,6 +31,6 @@ save v(clk) v(outp) v(outn) v(srcp) v(srcn)
 tran 5p 150n 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat v(clk) v(outp) v(outn) v(srcp) v(srcn)
+wrdata @DATA@ v(clk) v(outp) v(outn) v(srcp) v(srcn)
 .endc
 .end
