@@ -7,12 +7,12 @@ from numpy.polynomial import polynomial
 
 from haylock import model, post, spectrum, waveform
 
-# The sampling deck's timing: seven dc levels sampled on edges 5.515 ns + k 4 ns, then
-# tones of 0.125 V a side at 309 MHz from 30.52 ns and at 191 MHz from 64.52 ns, each
+# The sampling deck's timing: seven dc levels sampled on edges 25.515 ns + k 4 ns, then
+# tones of 0.125 V a side at 309 MHz from 50.52 ns and at 191 MHz from 84.52 ns, each
 # sampled on sixteen edges from 3 ns after its start
-LEVEL_EDGES_S = 5.515e-9 + 4e-9 * np.arange(7)
-TONE_START_S = 30.52e-9
-TONES = ((309e6, 30.52e-9), (191e6, 64.52e-9))
+LEVEL_EDGES_S = 25.515e-9 + 4e-9 * np.arange(7)
+TONE_START_S = 50.52e-9
+TONES = ((309e6, 50.52e-9), (191e6, 84.52e-9))
 TONE_PEAK_V = 0.125
 TONE_EDGES_S = np.concatenate([start + 2.995e-9 + 2e-9 * np.arange(16) for _, start in TONES])
 EDGE_TOLERANCE_S = 50e-12

@@ -13,19 +13,22 @@ vpd pd 0 0
 vclk clksrc 0 pulse(0 {vdd} 0.5n 30p 30p 0.97n 2n)
 rclk clksrc clk 50
 
-* Seven dc levels a side, each stepped at the start of a track phase and sampled on its
-* second falling edge (5.515 ns + k 4 ns), ending at 0.2 V. A full-scale 309 MHz tone
-* rides on the last level from 30.52 ns, and a 191 MHz one from 64.52 ns, both at the
-* start of a track phase. Neither is coherent, so that the sixteen samples taken of each
-* fall on sixteen different phases, and they lie either side of 242.1875 MHz.
-vstairp stairp 0 pwl(0 0.075 6.52n 0.075 6.57n 0.116667 10.52n 0.116667 10.57n 0.158333
-+ 14.52n 0.158333 14.57n 0.241667 18.52n 0.241667 18.57n 0.283333 22.52n 0.283333 22.57n 0.325
-+ 26.52n 0.325 26.57n 0.2)
-vstairn stairn 0 pwl(0 0.325 6.52n 0.325 6.57n 0.283333 10.52n 0.283333 10.57n 0.241667
-+ 14.52n 0.241667 14.57n 0.158333 18.52n 0.158333 18.57n 0.116667 22.52n 0.116667 22.57n 0.075
-+ 26.52n 0.075 26.57n 0.2)
-btonep srcp stairp v = (time < 64.52n) ? 0.125*sin(2*pi*309meg*(time-30.52n))*(time > 30.52n) : 0.125*sin(2*pi*191meg*(time-64.52n))
-btonen srcn stairn v = (time < 64.52n) ? -0.125*sin(2*pi*309meg*(time-30.52n))*(time > 30.52n) : -0.125*sin(2*pi*191meg*(time-64.52n))
+* Seven dc levels a side, sampled on the falling edges at 25.515 ns + k 4 ns, ending at
+* 0.2 V. Each later level is stepped at the start of a track phase and sampled on its
+* second falling edge. The first is held from the start for 26 ns, because the bias
+* lines drift from the operating point for about 20 ns and would bend the follower's fit.
+* A full-scale 309 MHz tone rides on the last level from 50.52 ns, and a 191 MHz one from
+* 84.52 ns, both at the start of a track phase. Neither is coherent, so that the sixteen
+* samples taken of each fall on sixteen different phases, and they lie either side of
+* 242.1875 MHz.
+vstairp stairp 0 pwl(0 0.075 26.52n 0.075 26.57n 0.116667 30.52n 0.116667 30.57n 0.158333
++ 34.52n 0.158333 34.57n 0.241667 38.52n 0.241667 38.57n 0.283333 42.52n 0.283333 42.57n 0.325
++ 46.52n 0.325 46.57n 0.2)
+vstairn stairn 0 pwl(0 0.325 26.52n 0.325 26.57n 0.283333 30.52n 0.283333 30.57n 0.241667
++ 34.52n 0.241667 34.57n 0.158333 38.52n 0.158333 38.57n 0.116667 42.52n 0.116667 42.57n 0.075
++ 46.52n 0.075 46.57n 0.2)
+btonep srcp stairp v = (time < 84.52n) ? 0.125*sin(2*pi*309meg*(time-50.52n))*(time > 50.52n) : 0.125*sin(2*pi*191meg*(time-84.52n))
+btonen srcn stairn v = (time < 84.52n) ? -0.125*sin(2*pi*309meg*(time-50.52n))*(time > 50.52n) : -0.125*sin(2*pi*191meg*(time-84.52n))
 rsrcp srcp vinp 50
 rsrcn srcn vinn 50
 
@@ -38,7 +41,7 @@ cloadn outn 0 170f
 .control
 set num_threads=1
 save v(clk) v(srcp) v(srcn) v(vinp) v(vinn) v(outp) v(outn) v(xdut.trk) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xcore.xswp_g) v(xdut.xcore.xswn_g)
-tran 5p 98.6n 0 5p
+tran 5p 118.6n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata sampling.dat v(clk) v(srcp) v(srcn) v(vinp) v(vinn) v(outp) v(outn) v(xdut.trk) v(xdut.xcore.sp) v(xdut.xcore.sn) v(xdut.xcore.xswp_g) v(xdut.xcore.xswn_g)
