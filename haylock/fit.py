@@ -150,6 +150,37 @@ def tone_samples(data, vdd):
     return rows
 
 
+def centred(miss):
+    return miss - miss.mean()
+
+
+def gauss_newton(misses, start, steps, iterations=4):
+    """Terms that make the misses least in the squares, by Gauss-Newton with difference steps."""
+    terms = np.array(start, dtype=float)
+    for _ in range(iterations):
+        miss = misses(terms)
+        jacobian = np.column_stack([(misses(terms + step * unit) - miss) / step
+                                    for step, unit in zip(steps, np.eye(len(terms)))])
+        terms = terms - np.linalg.lstsq(jacobian, miss, rcond=None)[0]
+    return terms
+
+
+def harmonic_projector(edges):
+    """Matrix that removes each tone's offset and fundamental from its samples."""
+    blocks = []
+    for (frequency, start), chosen in zip(TONES, np.split(np.asarray(edges), len(TONES))):
+        phase = 2 * math.pi * frequency * (chosen - start)
+        basis, _ = np.linalg.qr(np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)]))
+        blocks.append(np.eye(len(chosen)) - basis @ basis.T)
+    size = sum(len(block) for block in blocks)
+    project = np.zeros((size, size))
+    first = 0
+    for block in blocks:
+        project[first:first + len(block), first:first + len(block)] = block
+        first += len(block)
+    return project
+
+
 def tone_source(sign):
     """One side of the deck's source after the dc levels: each tone from its start."""
     (first_hz, first_start), (second_hz, second_start) = TONES
@@ -185,9 +216,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     # because the charge that the switch leaves under a moving input differs from the dc
     # case. Gauss-Newton on the model's own differential held node at the sub-ADC instant
     # against the tones', where the sides' even errors cancel as they do in the output.
-    # The linear term and t0 take up the fundamental's error, so that t2 and the cubic
-    # term are left to the third harmonic. The instant's linear term cancels between the
-    # sides, so it stays at zero.
+    # The instant's linear term cancels between the sides, so it stays at zero.
     tones = [(edges, subadc, tone_source(sign))
              for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
 
@@ -203,15 +232,21 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
             found.append(model.hold(trial(terms), level) - subadc)
         return found[0] - found[1]
 
-    terms = np.array([0.15, 0.0, first.pedestal_v[1], first.pedestal_v[3]])
-    steps = np.array([1e-3, 1e-1, 1e-3, 1e-2])
-    for _ in range(4):
-        miss = misses(terms)
-        jacobian = np.column_stack([(misses(terms + np.eye(4)[k] * steps[k]) - miss) / steps[k] for k in range(4)])
-        terms = terms - np.linalg.lstsq(jacobian, miss - miss.mean(), rcond=None)[0]
-    miss = misses(terms)
-    if np.sqrt(np.mean((miss - miss.mean()) ** 2)) > 1e-3:
+    # all four on the whole miss first
+    terms = gauss_newton(lambda terms: centred(misses(terms)), [0.15, 0.0, first.pedestal_v[1], first.pedestal_v[3]],
+                         [1e-3, 1e-1, 1e-3, 1e-2])
+    if np.sqrt(np.mean(centred(misses(terms)) ** 2)) > 1e-3:
         raise FitError("the sampling instant's fit leaves more than 1 mV rms at the sub-ADC instant")
+
+    # The model's gain and delay can't follow the channel's own linear response at both
+    # tones, and that misfit is far larger than the harmonics. t2 and the cubic term are
+    # therefore fitted again to what is left once each tone's fundamental is removed.
+    project = harmonic_projector(tones[0][0])
+
+    def harmonic_misses(nonlinear):
+        return project @ misses([terms[0], nonlinear[0], terms[2], nonlinear[1]])
+
+    terms[1], terms[3] = gauss_newton(harmonic_misses, terms[[1, 3]], [1e-1, 1e-2])
     second = trial(terms)
     aperture, pedestal = second.aperture_s, second.pedestal_v
 
