@@ -212,18 +212,19 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     }
     first = model.from_dict(values)
 
-    # Sampling instant against the held level, with the pedestal's linear and cubic terms,
-    # because the charge that the switch leaves under a moving input differs from the dc
-    # case. Gauss-Newton on the model's own differential held node at the sub-ADC instant
-    # against the tones', where the sides' even errors cancel as they do in the output.
-    # The instant's linear term cancels between the sides, so it stays at zero.
+    # Sampling instant against the held level, with the pedestal's linear term, because the
+    # charge that the switch leaves under a moving input differs from the dc case.
+    # Gauss-Newton on the model's own differential held node at the sub-ADC instant against
+    # the tones', where the sides' even errors cancel as they do in the output. The
+    # instant's linear term cancels between the sides, so it stays at zero. The pedestal's
+    # cubic stays as the dc levels give it, because the tones' would hold at every frequency.
     tones = [(edges, subadc, tone_source(sign))
              for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
 
     def trial(terms):
-        p0, _, p2, _ = first.pedestal_v
+        p0, _, p2, p3 = first.pedestal_v
         return model.from_dict(dict(values, aperture_s=(terms[0] * 1e-9, 0.0, terms[1] * 1e-9),
-                                    pedestal_v=(p0, terms[2], p2, terms[3])))
+                                    pedestal_v=(p0, terms[2], p2, p3)))
 
     def misses(terms):
         found = []
@@ -232,21 +233,20 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
             found.append(model.hold(trial(terms), level) - subadc)
         return found[0] - found[1]
 
-    # all four on the whole miss first
-    terms = gauss_newton(lambda terms: centred(misses(terms)), [0.15, 0.0, first.pedestal_v[1], first.pedestal_v[3]],
-                         [1e-3, 1e-1, 1e-3, 1e-2])
+    # all three on the whole miss first
+    terms = gauss_newton(lambda terms: centred(misses(terms)), [0.15, 0.0, first.pedestal_v[1]], [1e-3, 1e-1, 1e-3])
     if np.sqrt(np.mean(centred(misses(terms)) ** 2)) > 1e-3:
         raise FitError("the sampling instant's fit leaves more than 1 mV rms at the sub-ADC instant")
 
     # The model's gain and delay can't follow the channel's own linear response at both
-    # tones, and that misfit is far larger than the harmonics. t2 and the cubic term are
-    # therefore fitted again to what is left once each tone's fundamental is removed.
+    # tones, and that misfit is far larger than the harmonics. t2 is therefore fitted again
+    # to what is left once each tone's fundamental is removed.
     project = harmonic_projector(tones[0][0])
 
     def harmonic_misses(nonlinear):
-        return project @ misses([terms[0], nonlinear[0], terms[2], nonlinear[1]])
+        return project @ misses([terms[0], nonlinear[0], terms[2]])
 
-    terms[1], terms[3] = gauss_newton(harmonic_misses, terms[[1, 3]], [1e-1, 1e-2])
+    terms[1:2] = gauss_newton(harmonic_misses, terms[1:2], [1e-1])
     second = trial(terms)
     aperture, pedestal = second.aperture_s, second.pedestal_v
 
