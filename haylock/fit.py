@@ -204,6 +204,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
         "vgs_v": polyfit(x, dc["vgs"], 2),
         "ron_ohm": ron_ohm,
         "aperture_s": (0.0,),
+        "aperture_slope_s2_per_v2": 0.0,
         "pedestal_v": polyfit(x, dc["mid_hold"] - dc["level"], 3),
         "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 2),
         "follower": follower_fit(dc),
@@ -224,7 +225,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     def trial(terms):
         p0, _, p2, p3 = first.pedestal_v
         return model.from_dict(dict(values, aperture_s=(terms[0] * 1e-9, 0.0, terms[1] * 1e-9),
-                                    pedestal_v=(p0, terms[2], p2, p3)))
+                                    aperture_slope_s2_per_v2=terms[3] * 1e-21, pedestal_v=(p0, terms[2], p2, p3)))
 
     def misses(terms):
         found = []
@@ -233,22 +234,26 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
             found.append(model.hold(trial(terms), level) - subadc)
         return found[0] - found[1]
 
-    # all three on the whole miss first
-    terms = gauss_newton(lambda terms: centred(misses(terms)), [0.15, 0.0, first.pedestal_v[1]], [1e-3, 1e-1, 1e-3])
+    # t0, t2 and the linear term on the whole miss first
+    terms = np.zeros(4)
+    terms[:3] = gauss_newton(lambda three: centred(misses([*three, 0.0])), [0.15, 0.0, first.pedestal_v[1]],
+                             [1e-3, 1e-1, 1e-3])
     if np.sqrt(np.mean(centred(misses(terms)) ** 2)) > 1e-3:
         raise FitError("the sampling instant's fit leaves more than 1 mV rms at the sub-ADC instant")
 
     # The model's gain and delay can't follow the channel's own linear response at both
     # tones, and that misfit is far larger than the harmonics. t2 is therefore fitted again
-    # to what is left once each tone's fundamental is removed.
+    # to what is left once each tone's fundamental is removed, together with the level
+    # times slope term, whose error grows as the square of the frequency and so can only
+    # come from the tones.
     project = harmonic_projector(tones[0][0])
 
     def harmonic_misses(nonlinear):
-        return project @ misses([terms[0], nonlinear[0], terms[2]])
+        return project @ misses([terms[0], nonlinear[0], terms[2], nonlinear[1]])
 
-    terms[1:2] = gauss_newton(harmonic_misses, terms[1:2], [1e-1])
+    terms[1], terms[3] = gauss_newton(harmonic_misses, terms[[1, 3]], [1e-1, 1.0])
     second = trial(terms)
-    aperture, pedestal = second.aperture_s, second.pedestal_v
+    aperture, aperture_slope, pedestal = second.aperture_s, second.aperture_slope_s2_per_v2, second.pedestal_v
 
     # Follower terms on the differential output against both sides' held nodes at the
     # sub-ADC instant, over the dc levels and the tones' samples, so that the bias lines'
@@ -268,8 +273,8 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     rows.append(np.column_stack([xp - xn, xp ** 3 - xn ** 3, sp - sn, xp ** 2 * sp - xn ** 2 * sn]))
     outputs.append(op - on - a2 * (xp ** 2 - xn ** 2))
     (a1, a3, r1, r2), *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(outputs), rcond=None)
-    return model.from_dict(dict(values, aperture_s=aperture, pedestal_v=pedestal, follower=(a0, float(a1), a2, float(a3)),
-                                residue=(float(r1) * 1e-9, float(r2) * 1e-9)))
+    return model.from_dict(dict(values, aperture_s=aperture, aperture_slope_s2_per_v2=aperture_slope, pedestal_v=pedestal,
+                                follower=(a0, float(a1), a2, float(a3)), residue=(float(r1) * 1e-9, float(r2) * 1e-9)))
 
 
 def sfdr_of_channel(data, vdd, frequency, samples=64):

@@ -33,7 +33,9 @@ class ParameterError(ValueError):
 @dataclass(frozen=True)
 class Parameters:
     """Model parameters at one corner. Polynomials are in x = v - 0.2 V, lowest order first.
-    ron_ohm is the switch's Ron at the boosted Vgs that vgs_v gives at each input level."""
+    ron_ohm is the switch's Ron at the boosted Vgs that vgs_v gives at each input level.
+    aperture_slope_s2_per_v2 moves the sampling instant by that much times x s, where s is
+    the sampling node's slope."""
 
     corner: str
     temp_c: float
@@ -43,6 +45,7 @@ class Parameters:
     vgs_v: tuple
     ron_ohm: tuple
     aperture_s: tuple
+    aperture_slope_s2_per_v2: float
     pedestal_v: tuple
     droop_v_per_s: tuple
     follower: tuple
@@ -160,11 +163,15 @@ def track(parameters, source, instants):
 # Sampling, hold and the follower
 
 def sample(parameters, source, edges):
-    """Held node at the switch's opening, its slope there, and the opening time after each edge.
-    The opening depends on the held level, so it is found by two passes."""
+    """Held node at the switch's opening and its slope there. The opening follows the
+    falling clock edge by t(x) + k x s, which depends on the held level x and the slope s,
+    so it is found by two passes."""
     level = source(edges)
+    slope = np.zeros_like(level)
     for _ in range(2):
-        opening = edges + polynomial.polyval(level - COMMON_MODE, parameters.aperture_s)
+        x = level - COMMON_MODE
+        opening = (edges + polynomial.polyval(x, parameters.aperture_s)
+                   + parameters.aperture_slope_s2_per_v2 * x * slope)
         level, slope = track(parameters, source, opening)
     return level, slope
 

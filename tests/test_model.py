@@ -17,7 +17,7 @@ def ideal(**changes):
     """A channel with a linear follower of unity gain and nothing else but what is changed."""
     values = {
         "corner": "tt", "temp_c": 27.0, "source_ohm": 50.0, "input_f": 0.3e-12, "sample_f": 1e-12,
-        "vgs_v": (1.0,), "ron_ohm": (10.0,), "aperture_s": (0.0,), "pedestal_v": (0.0,),
+        "vgs_v": (1.0,), "ron_ohm": (10.0,), "aperture_s": (0.0,), "aperture_slope_s2_per_v2": 0.0, "pedestal_v": (0.0,),
         "droop_v_per_s": (0.0,), "follower": (0.0, 1.0), "residue": (0.0, 0.0), "follower_noise_v": 0.0,
     }
     values.update(changes)
