@@ -255,26 +255,21 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     second = trial(terms)
     aperture, aperture_slope, pedestal = second.aperture_s, second.aperture_slope_s2_per_v2, second.pedestal_v
 
-    # Follower terms on the differential output against both sides' held nodes at the
-    # sub-ADC instant, over the dc levels and the tones' samples, so that the bias lines'
-    # common drift drops out. The residue's even terms cancel between the sides, and the
-    # sides' opposite levels hide a0 and a2, which come from the dc fit of each side.
-    a0, _, a2, _ = second.follower
-    count = len(dc["subadc"]) // 2
-    xp, xn = dc["subadc"][:count] - model.COMMON_MODE, dc["subadc"][count:] - model.COMMON_MODE
-    zero = np.zeros(count)
-    rows = [np.column_stack([xp - xn, xp ** 3 - xn ** 3, zero, zero])]
-    outputs = [dc["output"][:count] - dc["output"][count:] - a2 * (xp ** 2 - xn ** 2)]
-    sides = []
+    # The follower's static terms stay as the dc levels give them. Its residue is fitted to
+    # the tones' differential output against both sides' held nodes at the sub-ADC
+    # instant: r2 to the harmonics, as t2 was, then r1 to the whole miss. The residue's
+    # even terms cancel between the sides.
+    output_sides = []
     for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1)):
         level, slope = model.sample(second, tone_source(sign), edges)
-        sides.append((subadc - model.COMMON_MODE, slope * 1e-9, output))
-    (xp, sp, op), (xn, sn, on) = sides
-    rows.append(np.column_stack([xp - xn, xp ** 3 - xn ** 3, sp - sn, xp ** 2 * sp - xn ** 2 * sn]))
-    outputs.append(op - on - a2 * (xp ** 2 - xn ** 2))
-    (a1, a3, r1, r2), *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(outputs), rcond=None)
+        x = subadc - model.COMMON_MODE
+        output_sides.append((polynomial.polyval(x, second.follower) - output, slope * 1e-9, x * x * slope * 1e-9))
+    (static_p, slope_p, curved_p), (static_n, slope_n, curved_n) = output_sides
+    miss, slope, curved = static_p - static_n, slope_p - slope_n, curved_p - curved_n
+    (r2,), *_ = np.linalg.lstsq((project @ curved)[:, None], -(project @ miss), rcond=None)
+    (r1,), *_ = np.linalg.lstsq(centred(slope)[:, None], -centred(miss + r2 * curved), rcond=None)
     return model.from_dict(dict(values, aperture_s=aperture, aperture_slope_s2_per_v2=aperture_slope, pedestal_v=pedestal,
-                                follower=(a0, float(a1), a2, float(a3)), residue=(float(r1) * 1e-9, float(r2) * 1e-9)))
+                                residue=(float(r1) * 1e-9, float(r2) * 1e-9)))
 
 
 def sfdr_of_channel(data, vdd, frequency, samples=64):
