@@ -4,7 +4,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 from numpy.polynomial import polynomial
@@ -217,6 +217,49 @@ def figures(parameters, frequency, amplitude_vpp=FULL_SCALE_VPP, points=64, rate
     cycles = frequency * points / rate
     samples = held_samples(parameters, frequency, amplitude_vpp, points, rate, noise, seed)
     return spectrum.sfdr(samples, cycles).sfdr_dbc, spectrum.sndr(samples, cycles)
+
+
+# Error budget
+
+# Each error term and the parameters that carry it
+TERMS = {
+    "ron": ("ron_ohm",),
+    "aperture": ("aperture_s", "aperture_slope_s2_per_v2"),
+    "pedestal": ("pedestal_v",),
+    "droop": ("droop_v_per_s",),
+    "follower": ("follower", "residue"),
+}
+
+
+def linear(parameters):
+    """The same channel with every error term cut to its linear part: Ron and the sampling
+    instant constant, pedestal and droop linear in the level, the follower a gain and
+    offset, and the residue's r1 s alone."""
+    return replace(parameters, ron_ohm=parameters.ron_ohm[:1], aperture_s=parameters.aperture_s[:1],
+                   aperture_slope_s2_per_v2=0.0, pedestal_v=parameters.pedestal_v[:2],
+                   droop_v_per_s=parameters.droop_v_per_s[:2], follower=parameters.follower[:2],
+                   residue=(parameters.residue[0], 0.0))
+
+
+def alone(parameters, *terms):
+    """The channel with only the named error terms as fitted, and the others made linear."""
+    kept = {name: getattr(parameters, name) for term in terms for name in TERMS[term]}
+    return replace(linear(parameters), **kept)
+
+
+def hd3_dbc(parameters, frequency, points=64, rate=RATE):
+    """Third harmonic against the fundamental of a coherent noiseless record, in dB."""
+    samples = held_samples(parameters, frequency, FULL_SCALE_VPP, points, rate)
+    return spectrum.harmonic_dbc(samples, frequency * points / rate, 3)
+
+
+def budget(parameters, frequency, points=64):
+    """HD3 of each error term alone, of the switch and Cs (every term but the follower's)
+    and of the whole model, in dBc."""
+    shares = {term: hd3_dbc(alone(parameters, term), frequency, points) for term in TERMS}
+    shares["switch"] = hd3_dbc(alone(parameters, *(term for term in TERMS if term != "follower")), frequency, points)
+    shares["model"] = hd3_dbc(parameters, frequency, points)
+    return shares
 
 
 def agreement(model_dbc, transistor_dbc):

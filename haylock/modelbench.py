@@ -115,15 +115,22 @@ def run(settings):
     comparisons = {frequency: (model.figures(parameters, frequency)[0],
                                fit.sfdr_of_channel(waveform.read(path.with_suffix(".dat")), vdd, frequency))
                    for frequency, path in channels.items()}
-    report(parameters, comparisons[FIN], comparisons[FIN_LOW])
+    report(parameters, comparisons[FIN], comparisons[FIN_LOW], model.budget(parameters, FIN))
 
 
-def report(parameters, nyquist, low):
+def report(parameters, nyquist, low, budget):
     top = 0.125
     for suffix, (model_dbc, transistor_dbc) in (("", nyquist), ("_low", low)):
         print(f"sfdr_delta{suffix}_db = {model.agreement(model_dbc, transistor_dbc):.3f}")
         print(f"sfdr_model{suffix}_dbc = {model_dbc:.3f}")
         print(f"sfdr_transistor{suffix}_dbc = {transistor_dbc:.3f}")
+
+    # error budget at 242.1875 MHz, from the model
+    curvature = parameters.aperture_s[2] if len(parameters.aperture_s) > 2 else 0.0
+    print(f"aperture_curvature_ps_per_v2 = {curvature * 1e12:.2f}")
+    print(f"aperture_slope_ps_ns_per_v2 = {parameters.aperture_slope_s2_per_v2 * 1e21:.3f}")
+    for term, dbc in budget.items():
+        print(f"hd3_{term}_dbc = {dbc:.2f}")
     print(f"ron_mid_ohm = {polynomial.polyval(0.0, parameters.ron_ohm):.3f}")
     print(f"ron_top_ohm = {polynomial.polyval(top, parameters.ron_ohm):.3f}")
     print(f"vgs_top_v = {polynomial.polyval(top, parameters.vgs_v):.4f}")

@@ -69,6 +69,27 @@ def sfdr(samples, cycles):
                     float(amplitudes[fundamental]), float(others[spur]))
 
 
+def harmonic_dbc(samples, cycles, order):
+    """Level of one harmonic against the fundamental, in dB, from the bin that it folds to.
+    The record must be coherent, as for sfdr, and no other harmonic up to the ninth may
+    fold to the same bin."""
+    record = _as_record(samples)
+    result = sfdr(record, cycles)
+    points = len(record)
+    cycles = int(round(cycles))
+    if isinstance(order, bool) or not isinstance(order, int) or order < 2:
+        raise RecordError(f"harmonic order {order} is not a whole number of at least 2")
+    target = folded_bin(order * cycles, points)
+    shared = [other for other in range(2, 10) if other != order and folded_bin(other * cycles, points) == target]
+    if target in (0, result.fundamental_bin) or shared:
+        raise RecordError(f"harmonic {order} of {cycles} cycles in {points} samples shares its bin with another tone")
+    amplitudes = np.abs(np.fft.rfft(record - record.mean())) * 2 / points
+    amplitudes[points // 2] /= 2
+    if amplitudes[target] == 0:
+        return -math.inf
+    return 20 * math.log10(amplitudes[target] / result.amplitude)
+
+
 def sndr(samples, cycles):
     """Signal to noise and distortion of a coherent record, in dB: the fundamental's power
     over that of every other bin but DC."""

@@ -104,6 +104,70 @@ def test_later_opening_on_a_rising_input_holds_more():
     assert model.sample(late, source, edges)[0][0] > model.sample(early, source, edges)[0][0]
 
 
+# Error budget
+
+NYQUIST = 242.1875e6
+PEAK = 0.125
+
+
+def cubic_hd3_dbc(third, gain=1.0):
+    return 20 * math.log10(abs(third) * PEAK ** 2 / 4 / (gain + 0.75 * third * PEAK ** 2))
+
+
+def test_linear_channel_keeps_only_linear_parts():
+    parameters = ideal(ron_ohm=(20.0, 5.0, 3.0), aperture_s=(1e-10, 0.0, 1e-10), aperture_slope_s2_per_v2=1e-21,
+                       pedestal_v=(-0.01, 0.02, 0.1, 0.3), droop_v_per_s=(1e6, 2e5, 3e5, 4e5),
+                       follower=(0.7, 0.95, -0.3, 0.05), residue=(1e-12, 2e-10))
+    flat = model.linear(parameters)
+    assert flat.ron_ohm == (20.0,) and flat.aperture_s == (1e-10,) and flat.aperture_slope_s2_per_v2 == 0.0
+    assert flat.pedestal_v == (-0.01, 0.02) and flat.droop_v_per_s == (1e6, 2e5)
+    assert flat.follower == (0.7, 0.95) and flat.residue == (1e-12, 0.0)
+    assert model.alone(parameters, "pedestal").pedestal_v == parameters.pedestal_v
+    assert model.alone(parameters, "pedestal").follower == (0.7, 0.95)
+
+
+def test_budget_gives_each_term_its_own_hd3():
+    parameters = ideal(pedestal_v=(0.0, 0.0, 0.0, -0.1), follower=(0.0, 1.0, 0.0, -0.5))
+    shares = model.budget(parameters, NYQUIST)
+    assert set(shares) == {"ron", "aperture", "pedestal", "droop", "follower", "switch", "model"}
+    assert shares["pedestal"] == pytest.approx(cubic_hd3_dbc(-0.1), abs=0.2)
+    assert shares["follower"] == pytest.approx(cubic_hd3_dbc(-0.5), abs=0.2)
+    assert shares["switch"] == pytest.approx(shares["pedestal"], abs=0.01)
+    for term in ("ron", "aperture", "droop"):
+        assert shares[term] < -150
+    # both compress, so their harmonics add in phase
+    both = 20 * math.log10(10 ** (shares["pedestal"] / 20) + 10 ** (shares["follower"] / 20))
+    assert shares["model"] == pytest.approx(both, abs=0.3)
+
+
+def test_budget_of_the_sampling_instant_follows_its_curvature():
+    curvature = 100e-12
+    shares = model.budget(ideal(aperture_s=(0.0, 0.0, curvature)), NYQUIST)
+    expected = 20 * math.log10(PEAK ** 2 * 2 * math.pi * NYQUIST * curvature / 4)
+    assert shares["aperture"] == pytest.approx(expected, abs=0.3)
+    assert shares["follower"] < -150
+
+
+def test_level_times_slope_term_grows_with_frequency():
+    parameters = ideal(aperture_slope_s2_per_v2=-5e-20)
+    high = model.budget(parameters, NYQUIST)["aperture"]
+    low = model.budget(parameters, 23.4375e6)["aperture"]
+    # its third harmonic goes as the slope squared: 31/3 in frequency, about 40 dB
+    assert high - low == pytest.approx(40 * math.log10(31 / 3), abs=1.0)
+
+
+def test_report_prints_every_budget_figure(capsys):
+    parameters = ideal(pedestal_v=(0.0, 0.0, 0.0, -0.1), aperture_s=(1e-10, 0.0, 8e-11), follower=(0.7, 0.95, -0.2, -0.03))
+    modelbench.report(parameters, (66.0, 66.5), (72.0, 71.0), model.budget(parameters, NYQUIST))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("hd3_ron_dbc", "hd3_aperture_dbc", "hd3_pedestal_dbc", "hd3_droop_dbc", "hd3_follower_dbc",
+                 "sfdr_delta_db", "sfdr_delta_low_db", "aperture_curvature_ps_per_v2"):
+        assert float(printed[name]) == float(printed[name])
+    assert float(printed["aperture_curvature_ps_per_v2"]) == pytest.approx(80.0)
+    assert float(printed["sfdr_delta_db"]) == pytest.approx(0.5)
+    assert float(printed["sfdr_delta_low_db"]) == pytest.approx(1.0)
+
+
 # Agreement and sweeps
 
 @pytest.mark.parametrize("first, second", [(60.0, 63.5), (63.5, 60.0)])

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from haylock.spectrum import RecordError, folded_bin, sfdr, sndr
+from haylock.spectrum import RecordError, folded_bin, harmonic_dbc, sfdr, sndr
 
 POINTS = 64
 CYCLES = 31
@@ -96,3 +96,38 @@ def test_sndr_of_white_noise_is_its_power():
 def test_sndr_of_an_empty_or_non_coherent_record_fails(record, cycles):
     with pytest.raises(RecordError):
         sndr(record, cycles)
+
+
+# One harmonic's level
+
+def test_third_harmonic_reads_its_own_level_beside_a_larger_second():
+    record = tone(CYCLES, 0.25) + tone(2 * CYCLES, 0.25 * 10 ** (-50 / 20)) + tone(3 * CYCLES, 0.25e-3, 0.7) + 0.2
+    assert harmonic_dbc(record, CYCLES, 3) == pytest.approx(-60, abs=0.05)
+    assert harmonic_dbc(record, CYCLES, 2) == pytest.approx(-50, abs=0.05)
+
+
+def test_third_harmonic_of_a_low_tone():
+    record = tone(3) + tone(9, 2 * 10 ** (-70 / 20))
+    assert harmonic_dbc(record, 3, 3) == pytest.approx(-70 + 20 * math.log10(2), abs=0.05)
+
+
+def test_missing_harmonic_reads_far_down():
+    assert harmonic_dbc(tone(CYCLES) + tone(2 * CYCLES, 1e-3), CYCLES, 3) < -200
+
+
+def test_harmonic_sharing_its_bin_fails():
+    # one cycle in eight points: the third and the fifth harmonic both fold to bin 3
+    with pytest.raises(RecordError, match="shares its bin"):
+        harmonic_dbc(tone(1, points=8), 1, 3)
+
+
+@pytest.mark.parametrize("order", [1, 0, 2.5, True])
+def test_harmonic_order_must_be_a_whole_number_of_two_or_more(order):
+    with pytest.raises(RecordError, match="order"):
+        harmonic_dbc(tone(CYCLES), CYCLES, order)
+
+
+@pytest.mark.parametrize("record", [[], tone(31.4), [1.0, float("nan")] * 32])
+def test_harmonic_of_a_bad_record_fails(record):
+    with pytest.raises(RecordError):
+        harmonic_dbc(record, CYCLES, 3)
