@@ -206,7 +206,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
         "aperture_s": (0.0,),
         "aperture_slope_s2_per_v2": 0.0,
         "pedestal_v": polyfit(x, dc["mid_hold"] - dc["level"], 3),
-        "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 2),
+        "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 3),
         "follower": follower_fit(dc),
         "residue": (0.0, 0.0),
         "follower_noise_v": noise_v,
