@@ -252,6 +252,10 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
         return project @ misses([terms[0], nonlinear[0], terms[2], nonlinear[1]])
 
     terms[1], terms[3] = gauss_newton(harmonic_misses, terms[[1, 3]], [1e-1, 1.0])
+
+    # t0 and the linear term again on the whole miss, with those two held
+    terms[0], terms[2] = gauss_newton(lambda linear: centred(misses([linear[0], terms[1], linear[1], terms[3]])),
+                                      terms[[0, 2]], [1e-3, 1e-3])
     second = trial(terms)
     aperture, aperture_slope, pedestal = second.aperture_s, second.aperture_slope_s2_per_v2, second.pedestal_v
 
