@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from numpy.polynomial import polynomial
 
 from haylock import fit, model, modelbench, spectrum
 
@@ -224,6 +225,167 @@ def test_follower_fit_ignores_a_common_drift():
     a0, a1, a2, a3 = fit.follower_fit({"subadc": held, "output": output})
     assert a1 == pytest.approx(0.95, rel=1e-6)
     assert a3 == pytest.approx(0.04, rel=1e-3)
+
+
+# Fit recovery: the sampling deck's record made from known parameters
+
+VDD = 1.2
+STEP_S = 2.5e-12
+STAIR_LEVELS = (0.075, 0.116667, 0.158333, 0.241667, 0.283333, 0.325, 0.2)
+KNOWN = dict(
+    corner="tt", temp_c=27.0, source_ohm=50.0, input_f=0.4e-12, sample_f=0.6e-12,
+    vgs_v=(1.05, -0.09, 0.05), ron_ohm=(21.0, 9.0, 1.0, -0.6), aperture_s=(0.17e-9, 0.0, 80e-12),
+    aperture_slope_s2_per_v2=-2e-20, pedestal_v=(-0.006, -0.055, 0.022, -0.03),
+    droop_v_per_s=(7e5, -3e5, 4e5, -2e6), follower=(0.73, 0.965, -0.27, -0.04), residue=(-3e-12, -2e-11),
+    follower_noise_v=150e-6)
+
+
+def ramps(times, start_low, rises, falls, width):
+    """A 0 to VDD wave with linear edges of the given width, crossing VDD/2 at each rise and fall."""
+    corners = sorted([(time - width / 2, 0.0) for time in rises] + [(time + width / 2, VDD) for time in rises]
+                     + [(time - width / 2, VDD) for time in falls] + [(time + width / 2, 0.0) for time in falls])
+    return np.interp(times, [0.0] + [corner for corner, _ in corners],
+                     [0.0 if start_low else VDD] + [level for _, level in corners])
+
+
+def deck_source(sign):
+    """One side of the sampling deck's source: the stair of dc levels, then the tones."""
+    stair = [0.4 - level if sign < 0 else level for level in STAIR_LEVELS]
+    corners, values = [0.0], [stair[0]]
+    for k, level in enumerate(stair[1:]):
+        corners += [26.52e-9 + 4e-9 * k, 26.57e-9 + 4e-9 * k]
+        values += [stair[k], level]
+    tones = fit.tone_source(sign)
+
+    def source(time):
+        return np.where(time < fit.TONE_START_S, np.interp(time, corners, values), tones(time))
+    return source
+
+
+def synthetic_side(parameters, source, times, edges, track_starts):
+    """Input node, sampling node, gate and output of one side, integrated through the record.
+    The switch conducts from each track start until t - edge = t(x) + k x s, with x and s
+    taken at that very instant, then the held node takes its pedestal by mid-hold and
+    droops, and the output follows the follower's polynomial and residue."""
+    def rates(time, vin, vs, on):
+        if not on:
+            return (float(source(time)) - vin) / parameters.source_ohm / parameters.input_f, 0.0
+        return tuple(float(rate) for rate in model.track_derivatives(parameters, source, time, vin, vs))
+
+    def step(time, vin, vs, on, h):
+        k1 = rates(time, vin, vs, on)
+        k2 = rates(time + h / 2, vin + h / 2 * k1[0], vs + h / 2 * k1[1], on)
+        k3 = rates(time + h / 2, vin + h / 2 * k2[0], vs + h / 2 * k2[1], on)
+        k4 = rates(time + h, vin + h * k3[0], vs + h * k3[1], on)
+        return (vin + h / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0]),
+                vs + h / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1]))
+
+    def late(time, edge, vin, vs):
+        x = vs - model.COMMON_MODE
+        slope = rates(time, vin, vs, True)[1]
+        return time - edge - polynomial.polyval(x, parameters.aperture_s) - parameters.aperture_slope_s2_per_v2 * x * slope
+
+    columns = {name: np.zeros(len(times)) for name in ("input", "sample", "gate", "output")}
+    vin = vs = float(source(0.0))
+    on, held = True, None
+    cycle = 0
+    for i, time in enumerate(times):
+        if held is not None:
+            level, slope, opening, edge = held
+            x = level - model.COMMON_MODE
+            mid = edge + model.MID_HOLD_S
+            share = min(max((time - opening) / (mid - opening), 0.0), 1.0)
+            vs = (level + share * polynomial.polyval(x, parameters.pedestal_v)
+                  + max(time - mid, 0.0) * polynomial.polyval(x, parameters.droop_v_per_s))
+            held_x = vs - model.COMMON_MODE
+            output = model.follower(parameters, np.array([vs]), np.array([slope]))[0]
+        else:
+            held_x = vs - model.COMMON_MODE
+            output = polynomial.polyval(held_x, parameters.follower)
+        columns["input"][i], columns["sample"][i], columns["output"][i] = vin, vs, output
+        columns["gate"][i] = vin + polynomial.polyval(vin - model.COMMON_MODE, parameters.vgs_v) if on else 0.0
+        if i + 1 == len(times):
+            break
+        h = times[i + 1] - time
+        if cycle < len(track_starts) and not on and times[i + 1] >= track_starts[cycle]:
+            on, held = True, None
+        if on and cycle < len(edges) and times[i + 1] > edges[cycle]:
+            edge = edges[cycle]
+            after = step(time, vin, vs, on, h)
+            if late(times[i + 1], edge, *after) >= 0:
+                # the opening falls in this step: bisect for it
+                low, high = 0.0, h
+                for _ in range(40):
+                    middle = (low + high) / 2
+                    if late(time + middle, edge, *step(time, vin, vs, on, middle)) >= 0:
+                        high = middle
+                    else:
+                        low = middle
+                vin_open, vs_open = step(time, vin, vs, on, high)
+                slope = rates(time + high, vin_open, vs_open, True)[1]
+                held = (vs_open, slope, time + high, edge)
+                on = False
+                cycle += 1
+                vin, _ = step(time + high, vin_open, vs_open, False, h - high)
+                vs = vs_open
+                continue
+        vin, vs = step(time, vin, vs, on, h)
+    return columns
+
+
+@pytest.fixture(scope="module")
+def synthetic():
+    """The sampling deck's nets and the switch deck's table, from the known parameters."""
+    parameters = model.from_dict(KNOWN)
+    times = np.arange(0.0, 118.6e-9, STEP_S)
+    edges = 1.515e-9 + 2e-9 * np.arange(59)
+    data = {"time": times,
+            "v(clk)": ramps(times, True, edges - 1e-9, edges, 30e-12),
+            "v(xdut.trk)": ramps(times, True, edges - 0.9e-9, edges + 0.035e-9, 20e-12)}
+    for side, sign in (("p", 1), ("n", -1)):
+        source = deck_source(sign)
+        columns = synthetic_side(parameters, source, times, edges, edges - 0.9e-9)
+        data[f"v(src{side})"] = source(times)
+        data[f"v(vin{side})"] = columns["input"]
+        data[f"v(xdut.xcore.s{side})"] = columns["sample"]
+        data[f"v(xdut.xcore.xsw{side}_g)"] = columns["gate"]
+        data[f"v(out{side})"] = columns["output"]
+    level = np.arange(0.04, 0.3601, 0.01)
+    switch = {"v(s)": level, "ron": polynomial.polyval(level - model.COMMON_MODE, KNOWN["ron_ohm"])}
+    return data, switch
+
+
+def test_fit_gives_back_the_known_parameters(synthetic):
+    data, switch = synthetic
+    found = fit.parameters(data, switch, KNOWN["follower_noise_v"], "tt", 27.0, VDD)
+    assert found.sample_f == pytest.approx(KNOWN["sample_f"], rel=0.01)
+    assert found.input_f == pytest.approx(KNOWN["input_f"], rel=0.01)
+    assert found.vgs_v == pytest.approx(KNOWN["vgs_v"], abs=1e-6)
+    assert found.ron_ohm == pytest.approx(KNOWN["ron_ohm"], rel=1e-6)
+    assert found.droop_v_per_s == pytest.approx(KNOWN["droop_v_per_s"], rel=1e-3, abs=1e2)
+    assert found.follower == pytest.approx(KNOWN["follower"], rel=1e-4, abs=1e-6)
+    p0, p1, p2, p3 = found.pedestal_v
+    assert (p0, p2, p3) == pytest.approx(KNOWN["pedestal_v"][::2] + (KNOWN["pedestal_v"][3],), abs=1e-5)
+    assert p1 == pytest.approx(KNOWN["pedestal_v"][1], abs=2e-5)
+    t0, t1, t2 = found.aperture_s
+    assert t0 == pytest.approx(KNOWN["aperture_s"][0], abs=0.1e-12)
+    assert t1 == 0.0
+    assert t2 == pytest.approx(KNOWN["aperture_s"][2], rel=0.01)
+    assert found.aperture_slope_s2_per_v2 == pytest.approx(KNOWN["aperture_slope_s2_per_v2"], rel=0.02)
+    assert found.residue[1] == pytest.approx(KNOWN["residue"][1], rel=0.05)
+    assert found.residue[0] == pytest.approx(KNOWN["residue"][0], abs=0.3e-12)
+
+
+def test_projector_removes_each_tone_and_its_offset_only():
+    edges = fit.TONE_EDGES_S
+    phases = np.concatenate([2 * math.pi * frequency * (chosen - start)
+                             for (frequency, start), chosen in zip(fit.TONES, np.split(edges, 2))])
+    offsets = np.repeat([0.01, -0.02], 16)
+    third = 1e-4 * np.sin(3 * phases + 0.4)
+    project = fit.harmonic_projector(edges)
+    assert np.abs(project @ (0.125 * np.sin(phases + 1.0) + offsets)).max() < 1e-12
+    kept = project @ third
+    assert np.sqrt(np.mean(kept ** 2)) == pytest.approx(np.sqrt(np.mean(third ** 2)), rel=0.25)
 
 
 def test_missing_clock_edge_fails():
