@@ -256,11 +256,10 @@ Plots
 The model's 4096-point sweeps at tt (`make sweeps`, doc/model_sweeps.rst) give SFDR and
 SNDR against input frequency and amplitude. The model is fitted to block simulations of the
 extracted core at the same corner. SNDR is set by noise (kT/C and the follower's .noise
-estimate), 56.8 dB at low frequency and 56.2 dB at 242 MHz at full scale. The triangles
-are the transistor runs at tt (channel_low and channel_nyq on the extracted core). At
-23.4375 MHz the model reads far better than the transistors, because its follower terms
-are fitted where the tones of the model bench lie, near 242 MHz, so the low end of the
-SFDR curve is optimistic (doc/model_sweeps.rst gives the cause).
+estimate), 56.6 dB at low frequency and 56.3 dB at 242 MHz at full scale (`make sweeps`,
+commit 588255b). The triangles are the transistor runs at tt (channel_low and channel_nyq
+on the extracted core). The model bench holds the model within 3 dB of the transistors
+at both 23.4375 and 242.1875 MHz (doc/model_sweeps.rst).
 
 .. image:: model_sweep_frequency.png
 

@@ -388,11 +388,39 @@ and the bias lines drift in common by 6.5 mV over the first 25 ns of a run, whic
 the single-ended follower fit. The sampling instant and pedestal are now fitted together
 by Gauss-Newton on the differential held node, and the follower from the differential
 output. Fitted on one 309 MHz tone, the model then missed the transistors by 2.2 dB at tt
-and 2.96 dB at ss_cold. With a second tone at 191 MHz, either side of 242.1875 MHz, it is
-within 1.35 dB at every corner. The fit still leaves the model about 10 dB too good at
-23.4375 MHz (81.9 against 72.2 dBc at tt), because the follower's dc terms come from
-levels taken while the bias lines drift, and the tone-fitted pedestal makes up for it
-near 242 MHz only. Four fits aimed at the low frequency either met 23.4375 MHz and missed
-242.1875 MHz by 3.0 to 7.7 dB or the other way round, and were not kept. No row covers
-the low-frequency figure, and doc/model_sweeps.rst marks the low end of the sweep as
-optimistic.
+and 2.96 dB at ss_cold. With a second tone at 191 MHz, either side of 242.1875 MHz, it
+came within 1.35 dB at every corner.
+
+Behavioural model optimistic at 23.4375 MHz
+-------------------------------------------
+That fit left the model 10.05 dB too good at 23.4375 MHz at tt (82.25 against
+72.20 dBc), and 2.0 to 6.1 dB at the other corners (model bench, commit 817fbb6,
+extracted core). The dc levels were taken while the bias lines still drifted, which bent
+the follower's cubic at tt to a quarter of the channel's. The tones' fit also let the pedestal's
+cubic and the sampling instant's curvature take up the model's misfit of the
+fundamental, 0.28 mV rms at tt against a third harmonic near 0.13 mV, and that pedestal
+cubic, which holds at every frequency, made up for the follower's near 242 MHz only.
+Four fits made earlier without removing the fundamental met one frequency or the other,
+never both.
+
+Each of the following changed one thing and was run at every corner
+(doc/model_sweeps.rst gives every figure):
+
+1. The dc levels after the bias lines settle: the follower's cubic came right, and the
+   low-frequency miss fell only to 7.05 dB at tt.
+2. t2 and the pedestal's cubic refitted to the tones with each tone's offset and
+   fundamental removed: 3.15 dB at tt at 23.4375 MHz, the rest within 1.4 dB.
+3. The pedestal's cubic kept from the dc levels: within 0.7 dB at both frequencies and
+   every corner.
+4. A term k x s in the sampling instant, fitted with t2 to the harmonics, for the part of
+   the held node's error that grows as the square of the frequency: within 0.8 dB, with
+   the third harmonic's phase at 242.1875 MHz now that of the transistors.
+5. The follower's gain and cubic from the dc levels alone and its residue from the
+   harmonics: within 0.6 dB.
+
+With droop as a cubic and the linear terms refitted last, the model is within 0.54 dB at
+242.1875 MHz and 0.17 dB at 23.4375 MHz at every corner (model bench, commit 588255b).
+The committed fit keeps all five changes, with the pedestal's cubic from the dc levels as
+in 3, and the project's row model_agreement_low now holds the model to 3 dB at
+23.4375 MHz. The curvature of the sampling instant reads 70 to
+87 ps/V^2 with it, where the earlier fit gave 90 to 109 ps/V^2 on the same circuit.

@@ -10,9 +10,10 @@ Each side of the channel is modelled the same way. The source drives the input n
 through 50 ohm, and the switch's Ron, taken at the boosted Vgs that the channel gives at
 each input level, connects it to the sampling node. Both nodes are integrated through
 track (RK4 over the last nanosecond before the sampling instant). The switch opens a
-level-dependent time after the falling clock edge, the held node takes a pedestal that
-depends on its level and droops until the sub-ADC instant, and the follower maps it to
-the output with a cubic. The follower enters hold behind the sample, so a residue that
+time after the falling clock edge that depends on the held level x and on the sampling
+node's slope s there, t0 + t2 x^2 + k x s. The held node takes a pedestal that depends on
+its level and droops until the sub-ADC instant, and the follower maps it to the output
+with a cubic. The follower enters hold behind the sample, so a residue that
 grows with the slope at the sampling instant is left at the sub-ADC point. The held
 sample is the differential output 0.95 ns after the falling clock edge, as the channel
 benches read it. kT/C of the sampling node, through the follower's gain, and the
@@ -43,76 +44,176 @@ as schematics, fits the parameters, and writes them to parameters.json in its ru
      - sampling deck's tones in track: vin - vs = Ron Cs dvs/dt, then the source's
        current, each as a median over the steeper half of the tones
    * - sampling instant
-     - constant and quadratic term in the held level
-     - fitted with the pedestal's linear and cubic terms to the tones' differential held
-       node (Gauss-Newton); the linear term cancels between the sides
+     - t0, t2 and k in t0 + t2 x^2 + k x s
+     - Gauss-Newton on the tones' differential held node at the sub-ADC instant: t0, t2
+       and the pedestal's linear term on the whole miss, then t2 and k on what is left
+       once each tone's offset and fundamental are removed, then t0 and the linear term
+       again; the linear term in x cancels between the sides
    * - pedestal and droop
-     - cubic and quadratic in the held level
+     - cubics in the held level
      - dc levels, held node at mid-hold less the level, and its change to the sub-ADC
-       instant
+       instant; the pedestal's linear term comes from the tones
    * - follower
      - cubic of the held node, residue (r1 + r2 x^2) s
-     - a0 and a2 from each side at the dc levels, a1, a3, r1 and r2 from the differential
-       output over the dc levels and both tones
+     - a0 and a2 from each side at the dc levels, a1 and a3 from the differential output
+       there; r2 from the tones' differential output with each tone's fundamental
+       removed, then r1 from the whole
    * - follower noise
      - rms per side
      - noise deck, .noise of both followers on one bias cell, inputs held on Cs, 1 MHz
        to 5 GHz (an estimate: ngspice has no periodic noise)
 
 The sampling deck drives the channel with seven dc levels and then with full-scale tones
-at 309 MHz and 191 MHz, sixteen samples each. The tones lie either side of
-242.1875 MHz and are not coherent, so their samples fall on many phases. The tones'
-differential fits matter because the sides' even-order errors cancel in the output,
-and the bias lines drift in common over the first tens of nanoseconds, which only the
-differential output ignores. With a single 309 MHz tone the model differed from the
-transistors by 2.2 dB at tt and 3.0 dB at ss_cold, and with both tones by 1.4 dB at most.
+at 309 MHz and 191 MHz, sixteen samples each. The dc levels are sampled from 25.5 ns on,
+because the bias lines drift from the operating point for about the first 20 ns of a run.
+With both inputs held at 0.2 V the outputs moved by 12 mV from 5.5 ns to 20 ns and by
+less than 0.01 mV after 21.5 ns (a copy of the model bench's channel deck, run once at tt
+outside the benches). The tones lie either side of 242.1875 MHz and are not coherent, so
+their samples fall on many phases. Their differential fits matter because the sides'
+even-order errors cancel in the output. Every static term (pedestal, droop, the
+follower's cubic) comes from the dc levels, and the tones give only the terms that vanish
+at low frequency, so the model holds at both ends of the band.
+
+The model's gain and delay can't follow the channel's own linear response at both tones
+exactly. At tt that misfit is 0.28 mV rms of the differential held node, against a third
+harmonic of 0.13 mV in amplitude that t2 makes at 309 MHz. The harmonic terms (t2, k and r2) are
+therefore fitted to what is left once each tone's offset and fundamental are removed,
+where the fit leaves 9.5 uV rms at tt and 10.0 uV rms at ss_cold (computed from the
+sampling deck's data and the parameters of the runs below).
 
 At tt the fit gives Ron 21.1 ohm at mid-range and 22.2 ohm at the top, the switch's Vgs
 falling 23 mV across the range, Cs 606 fF, the sampling instant 166 ps after the
-falling clock edge, a pedestal of -6.0 mV at mid-range and a follower gain of 0.965.
+falling clock edge with a curvature of 71 ps/V^2, a pedestal of -6.0 mV at mid-range and
+a follower gain of 0.968 (model bench, tt, commit 588255b).
 
 Agreement with the transistors
 ------------------------------
 
-The same bench runs the channel at 242.1875 MHz on a 64-sample record in a run of its
-own, and prints the size of the SFDR difference. The model's
-SFDR is taken without noise, like the transistor run, whose devices are silent in
-transient. Figures from `signoff sim signoff/haylock.toml model --corner CORNER`, run
-once at each corner on the extracted core:
+The same bench runs the channel at 242.1875 MHz and at 23.4375 MHz, each on a 64-sample
+record in a run of its own, beside the sampling deck, and prints the size of the SFDR
+difference at each. The model's SFDR is taken without noise, like the transistor runs,
+whose devices are silent in transient. The specification's row holds the difference at
+242.1875 MHz within 3 dB at every corner, and the project's row model_agreement_low does
+the same at 23.4375 MHz. Figures from `signoff sim signoff/haylock.toml model --corner
+CORNER --samples 0` at commit 588255b, once at each corner, on the extracted core:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - model, dBc
-     - transistors, dBc
-     - difference, dB (at most 3)
+     - 242.1875 MHz, model / transistors, dBc
+     - difference, dB
+     - 23.4375 MHz, model / transistors, dBc
+     - difference, dB
    * - tt
-     - 66.15
-     - 66.84
-     - 0.69
+     - 66.95 / 66.87
+     - 0.08
+     - 72.21 / 72.20
+     - 0.01
    * - ss_cold
-     - 64.62
-     - 63.26
-     - 1.35
+     - 63.81 / 63.26
+     - 0.54
+     - 65.42 / 65.55
+     - 0.13
    * - ss_hot
-     - 63.49
-     - 64.19
-     - 0.69
+     - 64.51 / 64.19
+     - 0.33
+     - 66.46 / 66.64
+     - 0.17
    * - ff_hot
-     - 62.93
-     - 63.77
-     - 0.83
+     - 63.50 / 63.77
+     - 0.27
+     - 66.34 / 66.25
+     - 0.09
 
-A run takes about 3.8 core-minutes, most of it the channel run.
+A run takes about 3.2 core-minutes (190 to 198 s of CPU time, 72 to 76 s of wall time
+with the three long decks side by side), most of it the two channel runs.
+
+Error budget
+------------
+
+The bench also prints how the distortion at 242.1875 MHz divides between the error
+terms, from the model it has just fitted. For each term the model is run with that term
+as fitted and every other one cut to its linear part: Ron and the sampling instant
+constant, pedestal and droop linear in the level, the follower a gain with its r1 s
+residue. The third harmonic of that noiseless 64-sample record is the term's share. The
+switch's share keeps every term but the follower's. The shares are phasors, so they do
+not add in dB, and the whole model's HD3 is printed beside them. The sampling-instant
+curvature is t2, and k is the level times slope term, in ps for 1 V of level times
+1 V/ns of slope. Same runs as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - aperture_curvature_ps_per_v2
+     - 71.1
+     - 70.3
+     - 76.1
+     - 87.3
+   * - aperture_slope_ps_ns_per_v2
+     - -7.5
+     - -2.0
+     - -6.4
+     - -5.8
+   * - hd3_ron_dbc
+     - -109.3
+     - -93.6
+     - -95.2
+     - -112.5
+   * - hd3_aperture_dbc
+     - -67.4
+     - -67.7
+     - -66.9
+     - -65.7
+   * - hd3_pedestal_dbc
+     - -78.7
+     - -84.9
+     - -83.1
+     - -68.2
+   * - hd3_droop_dbc
+     - -114.0
+     - -101.1
+     - -102.3
+     - -98.2
+   * - hd3_follower_dbc
+     - -78.4
+     - -66.9
+     - -68.3
+     - -82.2
+   * - hd3_switch_dbc
+     - -67.6
+     - -68.1
+     - -67.4
+     - -64.1
+   * - hd3_model_dbc
+     - -67.0
+     - -63.8
+     - -64.5
+     - -63.5
+
+The sampling instant sets the switch's share at every corner. At the slow corners the
+follower's cubic is as large, and at ff_hot the pedestal's cubic comes close. The
+droop's cubic is within the scatter of the dc levels (about 4 uV rms of their droop
+against a cubic part under 1 uV), so its share only says that droop is far down.
+
+The curvature reads 70 to 87 ps/V^2 with this fit. The earlier fit gave 90 to 109 ps/V^2
+on the same circuit, because its terms also took up the misfit of the fundamental
+(Misses and limits, below).
 
 The planted fault boost_capacitor_quarter draws the boost capacitor at 15 by 15 um
 instead of 30.5 by 30.5 um, in the schematic and the layout. Its row is switch_vgs_top on
-the switch_drive bench, which takes seconds. In a copy with the patch applied and rebuilt,
-switch_drive read 0.711 VDD at tt against 0.887 VDD clean, and the model bench at tt
-gave Ron 31.2 ohm at mid-range and 36.6 ohm at the top (21.1 and 22.2 ohm clean) with the
-Vgs falling 83 mV across the range (23 mV clean). The transistors' SFDR at tt moved only
-from 66.84 to 67.06 dBc, and the model stayed within 2.2 dB of it.
+the switch_drive bench, which takes seconds. In a copy with the patch applied and rebuilt
+(`make netlists layout extracted`, commit 588255b), switch_drive read 0.711 VDD at tt
+against 0.887 VDD clean, and the model bench at tt gave Ron 31.2 ohm at mid-range and
+36.6 ohm at the top (21.1 and 22.2 ohm clean), with the Vgs falling 83 mV across the
+range (23 mV clean) and the Ron share of HD3 at -81.7 dBc (-109.3 dBc clean). The
+transistors' SFDR at tt moved from 66.87 to 67.08 dBc at 242.1875 MHz and from 72.20 to
+68.87 dBc at 23.4375 MHz, and the model stayed within 0.68 and 0.02 dB of them.
 
 Sweeps
 ------
@@ -120,7 +221,8 @@ Sweeps
 `make sweeps` runs the model bench at tt, then the model over 4096 coherent points
 (an odd number of cycles, so that every sample falls on a new phase) with noise, and
 writes doc/model_sweeps.csv and the two plots. Frequencies are the nearest coherent
-ones to the targets, and amplitudes are in dB of 0.5 Vpp differential.
+ones to the targets, and amplitudes are in dB of 0.5 Vpp differential. The figures below
+come from `make sweeps` at commit 588255b (model, tt).
 
 .. list-table:: Against frequency, 0 dBFS
    :header-rows: 1
@@ -129,29 +231,29 @@ ones to the targets, and amplitudes are in dB of 0.5 Vpp differential.
      - SFDR, dBc
      - SNDR, dB
    * - 9.89
-     - 80.6
-     - 56.8
+     - 73.1
+     - 56.7
    * - 23.32
-     - 80.6
-     - 56.8
-   * - 49.93
-     - 80.6
-     - 56.8
-   * - 99.98
-     - 72.4
+     - 72.3
      - 56.6
+   * - 49.93
+     - 73.0
+     - 56.7
+   * - 99.98
+     - 69.8
+     - 56.5
    * - 150.02
-     - 69.3
+     - 68.9
      - 56.5
    * - 200.07
-     - 67.4
+     - 67.5
      - 56.4
    * - 242.07
-     - 66.0
-     - 56.2
+     - 66.9
+     - 56.3
    * - 249.88
-     - 65.9
-     - 56.2
+     - 66.7
+     - 56.3
 
 .. list-table:: Against amplitude
    :header-rows: 1
@@ -184,23 +286,23 @@ ones to the targets, and amplitudes are in dB of 0.5 Vpp differential.
    * - -3
      - 77.6
      - 53.8
-     - 71.6
+     - 72.7
      - 53.7
    * - -1
-     - 79.6
-     - 55.8
-     - 67.9
+     - 74.3
+     - 55.7
+     - 68.8
      - 55.5
    * - +0
-     - 80.6
-     - 56.8
-     - 66.0
-     - 56.2
+     - 72.3
+     - 56.6
+     - 66.9
+     - 56.3
    * - +1
-     - 81.5
-     - 57.8
-     - 64.0
-     - 56.8
+     - 70.3
+     - 57.5
+     - 64.9
+     - 57.0
 
 .. image:: model_sweep_frequency.png
 
@@ -210,46 +312,93 @@ The transistor points on the frequency plot come from recorded runs at tt on the
 extracted core: channel_low at 23.4375 MHz (72.2 dBc) and channel_nyq at 242.1875 MHz
 (66.8 dBc), each by `signoff sim signoff/haylock.toml BENCH --corner tt` on this design.
 
+Below 100 MHz the distortion is nearly static. Without noise the model gives 72.3, 72.2
+and 71.9 dBc at 9.89, 23.32 and 49.93 MHz (same parameters, run by hand). With noise the
+9.89 and 49.93 MHz points read 0.8 and 1.1 dB higher, because the noise in the third
+harmonic's bin adds to it with another phase. On 4096 points the largest noise bin lies
+near 80 dB below the fundamental.
+
+With noise on, SNDR at full scale is near 56.7 dB and is set by noise: kT/C of 606 fF is
+82 uVrms a side and the follower's estimate 147 uVrms a side. Neither SNDR nor the sweeps
+have a row in the specification.
+
 Misses and limits
 -----------------
 
-At 23.4375 MHz the model gives 81.9 dBc on a 64-sample record against the
-transistors' 72.2 dBc (channel_low, tt), so it misses by about 10 dB there and the
-frequency sweep's low end is optimistic. The cause was traced with two extra channel runs
-at 23.4375 MHz and tt on the extracted core, outside the benches. Freezing the bias lines
-with 1 nF left the SFDR at 72.19 dBc, so the bias lines play no part. Saving the sampling
-nodes showed a held-node cubic equal to the dc levels' (-0.0073 against -0.0075 V/V^3,
-differential), while the follower's own quadratic and cubic terms, -0.018 and -0.032 a
-side, differ from the model's -0.27 and -0.008. The sampling deck takes its dc levels
-from 5.5 to 29.5 ns, while the bias lines still drift from the operating point, and in
-an order that follows time, so the drift corrupts those two terms. The tone-fitted
-pedestal cubic then makes up for the follower's, and at 242.1875 MHz the errors cancel.
+Up to commit 817fbb6 the model read 82.25 dBc at 23.4375 MHz against the transistors'
+72.20 dBc at tt, 10.05 dB optimistic, and 2.0 to 6.1 dB at the other corners, while it
+met 242.1875 MHz. Two causes added up. The dc levels were taken from 5.5 ns, while the
+bias lines still drifted, and in an order that follows time, so the follower's cubic came
+out at -0.008 a side against the -0.033 that the channel shows. The tones' fit then let
+the pedestal's cubic and the sampling instant's curvature take up the misfit of the
+fundamental, and a pedestal cubic far from the dc levels' (+0.006 against -0.027 at tt),
+which holds at every frequency, made up for the follower's near 242 MHz only. The channel's figures come from two runs
+of the model bench's channel deck at tt with the sampling nodes saved, outside the
+benches: fitted from the held nodes to the outputs, the follower's cubic is -0.032 and
+-0.033 a side at 23.4375 MHz and -0.034 and -0.036 at 242.1875 MHz.
 
-Four further fits were tried, each at tt and ss_cold against the same transistor runs,
-with the dc levels moved after 14.5 ns and put in an order apart from time, which gives
-the follower's terms as the channel shows them:
+Each try below changed one thing and was run with the model bench at every corner
+(`--samples 0`, extracted core). The differences are as the bench prints them, the
+model's SFDR less the transistors', in size:
 
-1. The pedestal's cubic kept from the dc levels, and a term that moves the sampling
-   instant with level times slope: 23.4375 MHz matches (72.19 against 72.25 dBc at tt),
-   but 242.1875 MHz misses by 3.0 dB at tt and 5.5 dB at ss_cold.
-2. As 1, with the cubic refitted to the tones and the dc levels together: 0.3 dB at tt
-   and 3.0 dB at ss_cold at 242.1875 MHz, and 65.9 dBc at 23.4375 MHz.
-3. The cubic from the tones alone, without the slope term: 1.6 dB at tt and ss_cold,
-   and 81.9 dBc again at 23.4375 MHz.
-4. As 1, with the follower's gain and residue fitted end to end against the model's own
-   held node and a third residue term in the level times the slope squared: 72.21 dBc
-   at 23.4375 MHz, but 3.5 dB at tt and 7.7 dB at ss_cold at 242.1875 MHz.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 24 24
 
-After the first fit the held node's third-harmonic error at the tones grows about as the
-square of frequency (0.14 mV at 309 MHz, 0.05 mV at 191 MHz, tt), in a phase that none
-of the model's terms takes. No fit met both frequencies, so the committed fit is the one
-above, which meets the specification's row at every corner.
+   * - commit
+     - change
+     - 242.1875 MHz, dB (tt, ss_cold, ss_hot, ff_hot)
+     - 23.4375 MHz, dB (tt, ss_cold, ss_hot, ff_hot)
+   * - 817fbb6
+     - none: dc levels from 5.5 ns, every tone term fitted to the whole miss
+     - 0.68, 1.35, 0.69, 0.82
+     - 10.05, 6.15, 5.32, 2.02
+   * - 9523ae8
+     - dc levels from 25.5 ns, once the bias lines have settled
+     - 1.44, 0.02, 0.60, 0.74
+     - 7.05, 3.29, 5.57, 2.20
+   * - 5202884
+     - t2 and the pedestal's cubic refitted to the tones' harmonics alone
+     - 0.16, 0.66, 0.55, 0.27
+     - 3.15, 0.29, 1.33, 1.08
+   * - 1fc5a81
+     - the pedestal's cubic kept from the dc levels, t2 alone from the harmonics
+     - 0.37, 0.66, 0.02, 0.58
+     - 0.19, 0.28, 0.22, 0.33
+   * - 4c3385e
+     - the level times slope term k in the sampling instant, fitted with t2
+     - 0.13, 0.77, 0.52, 0.24
+     - 0.21, 0.29, 0.23, 0.34
+   * - e5084b6
+     - the follower's a1 and a3 from the dc levels alone, r2 from the harmonics
+     - 0.09, 0.57, 0.35, 0.25
+     - 0.08, 0.02, 0.03, 0.31
+   * - 588255b
+     - droop as a cubic, and t0 and the pedestal's linear term refitted last
+     - 0.08, 0.54, 0.33, 0.27
+     - 0.01, 0.13, 0.17, 0.09
 
-With noise on, SNDR at full scale is near 56.8 dB and is set by noise: kT/C of 606 fF
-is 82 uVrms a side and the follower's estimate 147 uVrms a side. On 4096 points the noise
-floor puts the largest noise bin near 80.6 dB below the fundamental, so below 100 MHz
-the sweep's SFDR is that floor rather than a spur. Neither SNDR nor the sweeps have a
-row in the specification.
+The settled dc levels gave the follower's cubic as the channel shows it (-0.0326 at tt),
+but the tones' pedestal cubic still made up the difference (+0.006 against -0.028 from
+the new dc levels). With the fundamental removed, t2 at tt went from 90 to 71 ps/V^2 and the
+tones' pedestal cubic to -0.011, still short of the dc levels' -0.028. The tones see
+less compression than the dc levels, an in-phase third-order error of the held node
+that grows with frequency. Keeping the dc cubic met both frequencies, and k takes up
+that error at the tones. k moves the held node by k x s^2, so its third harmonic grows
+as the square of the frequency and is 40 dB lower at 23.4375 MHz than at 242.1875 MHz.
+With k, the held node's third harmonic at 242.1875 MHz and tt lies at 97 degrees against
+the transistors' 96 (106 without it). With the final fit the model's held node is within
+0.31 dB and 13 degrees of the transistors' in third harmonic at every corner and both
+frequencies (channel runs with the sampling nodes saved, as above, at each corner).
 
-The model is compared with the transistors at 242.1875 MHz only, and on SFDR only.
+Four earlier fits, made before the projection, each at tt and ss_cold with the dc levels
+moved after 14.5 ns and put in an order apart from time, did not meet both frequencies:
+the pedestal's cubic from the dc levels with the k term (0.06 dB at 23.4375 MHz, but 3.0
+and 5.5 dB at 242.1875 MHz), the same with the cubic refitted to tones and levels
+together (0.3 and 3.0 dB at 242.1875 MHz, 65.9 dBc at 23.4375 MHz), the cubic from the
+tones alone (81.9 dBc at 23.4375 MHz), and a third residue term with the follower
+fitted end to end (3.5 and 7.7 dB at 242.1875 MHz). The whole-miss fit of the tones,
+which they all shared, was the common fault.
+
+The model is compared with the transistors at 242.1875 and 23.4375 MHz, on SFDR only.
 Mismatch, jitter and the clock generator's supply noise are not modelled.

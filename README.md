@@ -308,7 +308,7 @@ slow corner: 0.30 ns of clock tree and clock inverter and 0.33 ns in the registe
 | core_bw | th_core alone with the bias cell, clock phases from sources through 50 ohm, parked in track | bw_ghz |
 | bootswitch | one switch with its load, clock phases from sources | stress, gate in hold, Vgs, Ron, pedestal, droop |
 | switch_drive | two switches with their loads at 0.075 and 0.325 V, clock phases from sources | Vgs at both ends of the range, its fall, Vgs at the top over VDD |
-| model | command: block simulations of the extracted core, the model fitted to them, and the channel at 242.1875 MHz | model and transistor SFDR and their difference, Ron, Vgs, Cs, sampling instant, pedestal, follower gain, kT/C and follower noise |
+| model | command: block simulations of the extracted core, the model fitted to them, and the channel at 242.1875 and 23.4375 MHz | model and transistor SFDR and their difference at both frequencies, the error budget at 242.1875 MHz (sampling-instant curvature, each error term's HD3 alone), Ron, Vgs, Cs, sampling instant, pedestal, follower gain, kT/C and follower noise |
 | clkgen | the clock generator driving both switches, their sampling loads and 45 fF of wire a phase | gaps, sampling delay, edges, power, pd state, stress of every device |
 | follower | bias cell and both followers | gain, distortion, headroom, Mn's current, each device's output capacitance, Mp's gate capacitance, noise, wake-up |
 | follower_compare | enhanced, plain and cascoded followers, each pair on its own bias cell | gain, HD3 at 23.4375 and 242.1875 MHz, input capacitance, step residue, d's tracking |
@@ -332,9 +332,18 @@ does the bench that fed it.
 The behavioural model (model.py, fitted by fit.py, run by modelbench.py) computes held
 samples from the switch's Ron against input at its boosted Vgs, the track RC, the
 sampling instant, pedestal, droop, the follower's cubic and slope residue, kT/C and the
-follower's noise. doc/model_sweeps.rst describes its terms, their fits and its 4096-point
-sweeps. The model agrees with the transistors at 242.1875 MHz, and at 23.4375 MHz it reads
-about 10 dB above them, a miss that the same document explains.
+follower's noise. doc/model_sweeps.rst describes its terms, their fits, its error budget
+and its 4096-point sweeps. The model bench compares the model with the transistors at
+242.1875 MHz (the specification's row) and at 23.4375 MHz (the project's row
+model_agreement_low). At commit 588255b it was within 0.54 dB at 242.1875 MHz and
+0.17 dB at 23.4375 MHz at every corner (`signoff sim`, extracted core), in about
+3.2 core-minutes a corner.
+
+channel_low also runs at every corner for the project's stretch row sfdr_low_corners,
+which is printed and gates nothing, because the specification sets SFDR at 23.4375 MHz
+at tt only. It read 72.23, 65.55, 66.64 and 66.25 dBc at tt, ss_cold, ss_hot and ff_hot
+(`signoff sim signoff/haylock.toml channel_low --corner CORNER`, commit 588255b,
+extracted core), against the specification's 62 dBc.
 
 On the schematic a channel_nyq run at tt took 1.6 core-minutes, and halving its maximum
 step to 2.5 ps moved SFDR by 0.05 dB. Magic writes each finger of the drawn units as a
