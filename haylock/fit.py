@@ -155,7 +155,7 @@ def centred(miss):
 
 
 def gauss_newton(misses, start, steps, iterations=4):
-    """Terms that make the misses least in the squares, by Gauss-Newton with difference steps."""
+    """Terms that minimise the sum of the squared misses, by Gauss-Newton with difference steps."""
     terms = np.array(start, dtype=float)
     for _ in range(iterations):
         miss = misses(terms)

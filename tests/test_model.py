@@ -240,12 +240,12 @@ KNOWN = dict(
     follower_noise_v=150e-6)
 
 
-def ramps(times, start_low, rises, falls, width):
-    """A 0 to VDD wave with linear edges of the given width, crossing VDD/2 at each rise and fall."""
+def ramps(times, rises, falls, width):
+    """A wave from 0 to VDD and back with linear edges of the given width, crossing VDD/2 at
+    each rise and fall."""
     corners = sorted([(time - width / 2, 0.0) for time in rises] + [(time + width / 2, VDD) for time in rises]
                      + [(time - width / 2, VDD) for time in falls] + [(time + width / 2, 0.0) for time in falls])
-    return np.interp(times, [0.0] + [corner for corner, _ in corners],
-                     [0.0 if start_low else VDD] + [level for _, level in corners])
+    return np.interp(times, [0.0] + [corner for corner, _ in corners], [0.0] + [level for _, level in corners])
 
 
 def deck_source(sign):
@@ -297,11 +297,9 @@ def synthetic_side(parameters, source, times, edges, track_starts):
             share = min(max((time - opening) / (mid - opening), 0.0), 1.0)
             vs = (level + share * polynomial.polyval(x, parameters.pedestal_v)
                   + max(time - mid, 0.0) * polynomial.polyval(x, parameters.droop_v_per_s))
-            held_x = vs - model.COMMON_MODE
             output = model.follower(parameters, np.array([vs]), np.array([slope]))[0]
         else:
-            held_x = vs - model.COMMON_MODE
-            output = polynomial.polyval(held_x, parameters.follower)
+            output = polynomial.polyval(vs - model.COMMON_MODE, parameters.follower)
         columns["input"][i], columns["sample"][i], columns["output"][i] = vin, vs, output
         columns["gate"][i] = vin + polynomial.polyval(vin - model.COMMON_MODE, parameters.vgs_v) if on else 0.0
         if i + 1 == len(times):
@@ -340,8 +338,8 @@ def synthetic():
     times = np.arange(0.0, 118.6e-9, STEP_S)
     edges = 1.515e-9 + 2e-9 * np.arange(59)
     data = {"time": times,
-            "v(clk)": ramps(times, True, edges - 1e-9, edges, 30e-12),
-            "v(xdut.trk)": ramps(times, True, edges - 0.9e-9, edges + 0.035e-9, 20e-12)}
+            "v(clk)": ramps(times, edges - 1e-9, edges, 30e-12),
+            "v(xdut.trk)": ramps(times, edges - 0.9e-9, edges + 0.035e-9, 20e-12)}
     for side, sign in (("p", 1), ("n", -1)):
         source = deck_source(sign)
         columns = synthetic_side(parameters, source, times, edges, edges - 0.9e-9)
@@ -356,23 +354,25 @@ def synthetic():
 
 
 def test_fit_gives_back_the_known_parameters(synthetic):
+    # pytest.approx allows 1e-12 absolute by default, more than these values, so abs=0
     data, switch = synthetic
     found = fit.parameters(data, switch, KNOWN["follower_noise_v"], "tt", 27.0, VDD)
-    assert found.sample_f == pytest.approx(KNOWN["sample_f"], rel=0.01)
-    assert found.input_f == pytest.approx(KNOWN["input_f"], rel=0.01)
+    assert found.sample_f == pytest.approx(KNOWN["sample_f"], rel=0.01, abs=0)
+    assert found.input_f == pytest.approx(KNOWN["input_f"], rel=0.01, abs=0)
     assert found.vgs_v == pytest.approx(KNOWN["vgs_v"], abs=1e-6)
     assert found.ron_ohm == pytest.approx(KNOWN["ron_ohm"], rel=1e-6)
     assert found.droop_v_per_s == pytest.approx(KNOWN["droop_v_per_s"], rel=1e-3, abs=1e2)
     assert found.follower == pytest.approx(KNOWN["follower"], rel=1e-4, abs=1e-6)
     p0, p1, p2, p3 = found.pedestal_v
-    assert (p0, p2, p3) == pytest.approx(KNOWN["pedestal_v"][::2] + (KNOWN["pedestal_v"][3],), abs=1e-5)
-    assert p1 == pytest.approx(KNOWN["pedestal_v"][1], abs=2e-5)
+    known_p0, known_p1, known_p2, known_p3 = KNOWN["pedestal_v"]
+    assert (p0, p2, p3) == pytest.approx((known_p0, known_p2, known_p3), abs=1e-5)
+    assert p1 == pytest.approx(known_p1, abs=2e-5)
     t0, t1, t2 = found.aperture_s
     assert t0 == pytest.approx(KNOWN["aperture_s"][0], abs=0.1e-12)
     assert t1 == 0.0
-    assert t2 == pytest.approx(KNOWN["aperture_s"][2], rel=0.01)
-    assert found.aperture_slope_s2_per_v2 == pytest.approx(KNOWN["aperture_slope_s2_per_v2"], rel=0.02)
-    assert found.residue[1] == pytest.approx(KNOWN["residue"][1], rel=0.05)
+    assert t2 == pytest.approx(KNOWN["aperture_s"][2], rel=0.01, abs=0)
+    assert found.aperture_slope_s2_per_v2 == pytest.approx(KNOWN["aperture_slope_s2_per_v2"], rel=0.02, abs=0)
+    assert found.residue[1] == pytest.approx(KNOWN["residue"][1], rel=0.05, abs=0)
     assert found.residue[0] == pytest.approx(KNOWN["residue"][0], abs=0.3e-12)
 
 
