@@ -198,8 +198,9 @@ curvature is t2, and k is the level times slope term, in ps for 1 V of level tim
 
 The sampling instant sets the switch's share at every corner. At the slow corners the
 follower's cubic is as large, and at ff_hot the pedestal's cubic comes close. The
-droop's cubic is within the scatter of the dc levels (about 4 uV rms of their droop
-against a cubic part under 1 uV), so its share only says that droop is far down.
+droop's cubic part, 0.9 to 5.8 uV at the ends of the range, is no larger than the
+scatter of the dc levels' droop about the fit (3.4 to 4.8 uV rms), so its share only says
+that droop is far down.
 
 The curvature reads 70 to 87 ps/V^2 with this fit. The earlier fit gave 90 to 109 ps/V^2
 on the same circuit, because its terms also took up the misfit of the fundamental
@@ -318,9 +319,9 @@ and 71.9 dBc at 9.89, 23.32 and 49.93 MHz (same parameters, run by hand). With n
 harmonic's bin adds to it with another phase. On 4096 points the largest noise bin lies
 near 80 dB below the fundamental.
 
-With noise on, SNDR at full scale is near 56.7 dB and is set by noise: kT/C of 606 fF is
-82 uVrms a side and the follower's estimate 147 uVrms a side. Neither SNDR nor the sweeps
-have a row in the specification.
+With noise on, SNDR at full scale is 56.65 dB below 50 MHz and 56.32 dB at 242 MHz, set
+by noise: kT/C of 606 fF is 82 uVrms a side and the follower's estimate 147 uVrms a side.
+Neither SNDR nor the sweeps have a row in the specification.
 
 Misses and limits
 -----------------
