@@ -393,15 +393,14 @@ came within 1.35 dB at every corner.
 
 Behavioural model optimistic at 23.4375 MHz
 -------------------------------------------
-That fit left the model 10.05 dB too good at 23.4375 MHz at tt (82.25 against
-72.20 dBc), and 2.0 to 6.1 dB at the other corners (model bench, commit 817fbb6,
-extracted core). The dc levels were taken while the bias lines still drifted, which bent
-the follower's cubic at tt to a quarter of the channel's. The tones' fit also let the pedestal's
-cubic and the sampling instant's curvature take up the model's misfit of the
-fundamental, 0.28 mV rms at tt against a third harmonic near 0.13 mV, and that pedestal
-cubic, which holds at every frequency, made up for the follower's near 242 MHz only.
-Four fits made earlier without removing the fundamental met one frequency or the other,
-never both.
+That fit left the model 10.05 dB too good at 23.4375 MHz at tt (82.25 against 72.20 dBc),
+and 2.0 to 6.1 dB at the other corners (model bench, commit 817fbb6, extracted core). The
+dc levels were taken while the bias lines still drifted, which bent the follower's cubic
+at tt to a quarter of the channel's. The tones' fit also let the pedestal's cubic and the
+sampling instant's curvature take up the model's misfit of the fundamental, 0.28 mV rms
+at tt against a third harmonic near 0.13 mV, and that pedestal cubic, which holds at
+every frequency, made up for the follower's near 242 MHz only. Four fits made earlier
+without removing the fundamental met one frequency or the other, never both.
 
 Each of the following changed one thing and was run at every corner
 (doc/model_sweeps.rst gives every figure):
@@ -414,13 +413,14 @@ Each of the following changed one thing and was run at every corner
    every corner.
 4. A term k x s in the sampling instant, fitted with t2 to the harmonics, for the part of
    the held node's error that grows as the square of the frequency: within 0.8 dB, with
-   the third harmonic's phase at 242.1875 MHz now that of the transistors.
+   the held node's third harmonic at 242.1875 MHz and tt at 97 degrees against the
+   transistors' 96 (106 without it).
 5. The follower's gain and cubic from the dc levels alone and its residue from the
    harmonics: within 0.6 dB.
 
 With droop as a cubic and the linear terms refitted last, the model is within 0.54 dB at
 242.1875 MHz and 0.17 dB at 23.4375 MHz at every corner (model bench, commit 588255b).
 The committed fit keeps all five changes, with the pedestal's cubic from the dc levels as
-in 3, and the project's row model_agreement_low now holds the model to 3 dB at
-23.4375 MHz. The curvature of the sampling instant reads 70 to
-87 ps/V^2 with it, where the earlier fit gave 90 to 109 ps/V^2 on the same circuit.
+in 3, and the project's row model_agreement_low now holds the model to 3 dB at 23.4375
+MHz. The curvature of the sampling instant reads 70 to 87 ps/V^2 with it, where the
+earlier fit gave 90 to 109 ps/V^2 on the same circuit.

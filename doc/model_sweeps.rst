@@ -76,10 +76,10 @@ at low frequency, so the model holds at both ends of the band.
 
 The model's gain and delay can't follow the channel's own linear response at both tones
 exactly. At tt that misfit is 0.28 mV rms of the differential held node, against a third
-harmonic of 0.13 mV in amplitude that t2 makes at 309 MHz. The harmonic terms (t2, k and r2) are
-therefore fitted to what is left once each tone's offset and fundamental are removed,
-where the fit leaves 9.5 uV rms at tt and 10.0 uV rms at ss_cold (computed from the
-sampling deck's data and the parameters of the runs below).
+harmonic of 0.13 mV in amplitude that t2 makes at 309 MHz. The harmonic terms (t2, k and
+r2) are therefore fitted to what is left once each tone's offset and fundamental are
+removed, where the fit leaves 9.5 uV rms at tt and 10.0 uV rms at ss_cold (computed from
+the sampling deck's data and the parameters of the runs below).
 
 At tt the fit gives Ron 21.1 ohm at mid-range and 22.2 ohm at the top, the switch's Vgs
 falling 23 mV across the range, Cs 606 fF, the sampling instant 166 ps after the
@@ -381,15 +381,15 @@ model's SFDR less the transistors', in size:
 
 The settled dc levels gave the follower's cubic as the channel shows it (-0.0326 at tt),
 but the tones' pedestal cubic still made up the difference (+0.006 against -0.028 from
-the new dc levels). With the fundamental removed, t2 at tt went from 90 to 71 ps/V^2 and the
-tones' pedestal cubic to -0.011, still short of the dc levels' -0.028. The tones see
-less compression than the dc levels, an in-phase third-order error of the held node
-that grows with frequency. Keeping the dc cubic met both frequencies, and k takes up
-that error at the tones. k moves the held node by k x s^2, so its third harmonic grows
-as the square of the frequency and is 40 dB lower at 23.4375 MHz than at 242.1875 MHz.
-With k, the held node's third harmonic at 242.1875 MHz and tt lies at 97 degrees against
-the transistors' 96 (106 without it). With the final fit the model's held node is within
-0.31 dB and 13 degrees of the transistors' in third harmonic at every corner and both
+the new dc levels). With the fundamental removed, t2 at tt went from 90 to 71 ps/V^2 and
+the tones' pedestal cubic to -0.011, still short of the dc levels' -0.028. The tones see
+less compression than the dc levels, an in-phase third-order error of the held node that
+grows with frequency. Keeping the dc cubic met both frequencies, and k takes up that
+error at the tones. k moves the held node by k x s^2, so its third harmonic grows as the
+square of the frequency and is 40 dB lower at 23.4375 MHz than at 242.1875 MHz. With k,
+the held node's third harmonic at 242.1875 MHz and tt lies at 97 degrees against the
+transistors' 96 (106 without it). With the final fit the model's held node is within 0.31
+dB and 13 degrees of the transistors' in third harmonic at every corner and both
 frequencies (channel runs with the sampling nodes saved, as above, at each corner).
 
 Four earlier fits, made before the projection, each at tt and ss_cold with the dc levels
