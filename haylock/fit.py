@@ -7,12 +7,12 @@ from numpy.polynomial import polynomial
 
 from haylock import model, post, spectrum, waveform
 
-# The sampling deck's timing: seven dc levels sampled on edges 5.515 ns + k 4 ns, then
-# tones of 0.125 V a side at 309 MHz from 30.52 ns and at 191 MHz from 64.52 ns, each
+# The sampling deck's timing: seven dc levels sampled on edges 25.515 ns + k 4 ns, then
+# tones of 0.125 V a side at 309 MHz from 50.52 ns and at 191 MHz from 84.52 ns, each
 # sampled on sixteen edges from 3 ns after its start
-LEVEL_EDGES_S = 5.515e-9 + 4e-9 * np.arange(7)
-TONE_START_S = 30.52e-9
-TONES = ((309e6, 30.52e-9), (191e6, 64.52e-9))
+LEVEL_EDGES_S = 25.515e-9 + 4e-9 * np.arange(7)
+TONE_START_S = 50.52e-9
+TONES = ((309e6, 50.52e-9), (191e6, 84.52e-9))
 TONE_PEAK_V = 0.125
 TONE_EDGES_S = np.concatenate([start + 2.995e-9 + 2e-9 * np.arange(16) for _, start in TONES])
 EDGE_TOLERANCE_S = 50e-12
@@ -150,6 +150,37 @@ def tone_samples(data, vdd):
     return rows
 
 
+def centred(miss):
+    return miss - miss.mean()
+
+
+def gauss_newton(misses, start, steps, iterations=4):
+    """Terms that minimise the sum of the squared misses, by Gauss-Newton with difference steps."""
+    terms = np.array(start, dtype=float)
+    for _ in range(iterations):
+        miss = misses(terms)
+        jacobian = np.column_stack([(misses(terms + step * unit) - miss) / step
+                                    for step, unit in zip(steps, np.eye(len(terms)))])
+        terms = terms - np.linalg.lstsq(jacobian, miss, rcond=None)[0]
+    return terms
+
+
+def harmonic_projector(edges):
+    """Matrix that removes each tone's offset and fundamental from its samples."""
+    blocks = []
+    for (frequency, start), chosen in zip(TONES, np.split(np.asarray(edges), len(TONES))):
+        phase = 2 * math.pi * frequency * (chosen - start)
+        basis, _ = np.linalg.qr(np.column_stack([np.ones_like(phase), np.sin(phase), np.cos(phase)]))
+        blocks.append(np.eye(len(chosen)) - basis @ basis.T)
+    size = sum(len(block) for block in blocks)
+    project = np.zeros((size, size))
+    first = 0
+    for block in blocks:
+        project[first:first + len(block), first:first + len(block)] = block
+        first += len(block)
+    return project
+
+
 def tone_source(sign):
     """One side of the deck's source after the dc levels: each tone from its start."""
     (first_hz, first_start), (second_hz, second_start) = TONES
@@ -173,28 +204,28 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
         "vgs_v": polyfit(x, dc["vgs"], 2),
         "ron_ohm": ron_ohm,
         "aperture_s": (0.0,),
+        "aperture_slope_s2_per_v2": 0.0,
         "pedestal_v": polyfit(x, dc["mid_hold"] - dc["level"], 3),
-        "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 2),
+        "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 3),
         "follower": follower_fit(dc),
         "residue": (0.0, 0.0),
         "follower_noise_v": noise_v,
     }
     first = model.from_dict(values)
 
-    # Sampling instant against the held level, with the pedestal's linear and cubic terms,
-    # because the charge that the switch leaves under a moving input differs from the dc
-    # case. Gauss-Newton on the model's own differential held node at the sub-ADC instant
-    # against the tones', where the sides' even errors cancel as they do in the output.
-    # The linear term and t0 take up the fundamental's error, so that t2 and the cubic
-    # term are left to the third harmonic. The instant's linear term cancels between the
-    # sides, so it stays at zero.
+    # Sampling instant against the held level, with the pedestal's linear term, because the
+    # charge that the switch leaves under a moving input differs from the dc case.
+    # Gauss-Newton on the model's own differential held node at the sub-ADC instant against
+    # the tones', where the sides' even errors cancel as they do in the output. The
+    # instant's linear term cancels between the sides, so it stays at zero. The pedestal's
+    # cubic stays as the dc levels give it, because the tones' would hold at every frequency.
     tones = [(edges, subadc, tone_source(sign))
              for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
 
     def trial(terms):
-        p0, _, p2, _ = first.pedestal_v
+        p0, _, p2, p3 = first.pedestal_v
         return model.from_dict(dict(values, aperture_s=(terms[0] * 1e-9, 0.0, terms[1] * 1e-9),
-                                    pedestal_v=(p0, terms[2], p2, terms[3])))
+                                    aperture_slope_s2_per_v2=terms[3] * 1e-21, pedestal_v=(p0, terms[2], p2, p3)))
 
     def misses(terms):
         found = []
@@ -203,37 +234,45 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
             found.append(model.hold(trial(terms), level) - subadc)
         return found[0] - found[1]
 
-    terms = np.array([0.15, 0.0, first.pedestal_v[1], first.pedestal_v[3]])
-    steps = np.array([1e-3, 1e-1, 1e-3, 1e-2])
-    for _ in range(4):
-        miss = misses(terms)
-        jacobian = np.column_stack([(misses(terms + np.eye(4)[k] * steps[k]) - miss) / steps[k] for k in range(4)])
-        terms = terms - np.linalg.lstsq(jacobian, miss - miss.mean(), rcond=None)[0]
-    miss = misses(terms)
-    if np.sqrt(np.mean((miss - miss.mean()) ** 2)) > 1e-3:
+    # t0, t2 and the linear term on the whole miss first
+    terms = np.zeros(4)
+    terms[:3] = gauss_newton(lambda three: centred(misses([*three, 0.0])), [0.15, 0.0, first.pedestal_v[1]],
+                             [1e-3, 1e-1, 1e-3])
+    if np.sqrt(np.mean(centred(misses(terms)) ** 2)) > 1e-3:
         raise FitError("the sampling instant's fit leaves more than 1 mV rms at the sub-ADC instant")
-    second = trial(terms)
-    aperture, pedestal = second.aperture_s, second.pedestal_v
 
-    # Follower terms on the differential output against both sides' held nodes at the
-    # sub-ADC instant, over the dc levels and the tones' samples, so that the bias lines'
-    # common drift drops out. The residue's even terms cancel between the sides, and the
-    # sides' opposite levels hide a0 and a2, which come from the dc fit of each side.
-    a0, _, a2, _ = second.follower
-    count = len(dc["subadc"]) // 2
-    xp, xn = dc["subadc"][:count] - model.COMMON_MODE, dc["subadc"][count:] - model.COMMON_MODE
-    zero = np.zeros(count)
-    rows = [np.column_stack([xp - xn, xp ** 3 - xn ** 3, zero, zero])]
-    outputs = [dc["output"][:count] - dc["output"][count:] - a2 * (xp ** 2 - xn ** 2)]
-    sides = []
+    # The model's gain and delay can't follow the channel's own linear response at both
+    # tones, and that misfit is far larger than the harmonics. t2 is therefore fitted again
+    # to what is left once each tone's fundamental is removed, together with the level
+    # times slope term, whose error grows as the square of the frequency and so can only
+    # come from the tones.
+    project = harmonic_projector(tones[0][0])
+
+    def harmonic_misses(nonlinear):
+        return project @ misses([terms[0], nonlinear[0], terms[2], nonlinear[1]])
+
+    terms[1], terms[3] = gauss_newton(harmonic_misses, terms[[1, 3]], [1e-1, 1.0])
+
+    # t0 and the linear term again on the whole miss, with those two held
+    terms[0], terms[2] = gauss_newton(lambda linear: centred(misses([linear[0], terms[1], linear[1], terms[3]])),
+                                      terms[[0, 2]], [1e-3, 1e-3])
+    second = trial(terms)
+    aperture, aperture_slope, pedestal = second.aperture_s, second.aperture_slope_s2_per_v2, second.pedestal_v
+
+    # The follower's static terms stay as the dc levels give them. Its residue is fitted to
+    # the tones' differential output against both sides' held nodes at the sub-ADC
+    # instant: r2 to the harmonics, as t2 was, then r1 to the whole miss. The residue's
+    # even terms cancel between the sides.
+    output_sides = []
     for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1)):
         level, slope = model.sample(second, tone_source(sign), edges)
-        sides.append((subadc - model.COMMON_MODE, slope * 1e-9, output))
-    (xp, sp, op), (xn, sn, on) = sides
-    rows.append(np.column_stack([xp - xn, xp ** 3 - xn ** 3, sp - sn, xp ** 2 * sp - xn ** 2 * sn]))
-    outputs.append(op - on - a2 * (xp ** 2 - xn ** 2))
-    (a1, a3, r1, r2), *_ = np.linalg.lstsq(np.concatenate(rows), np.concatenate(outputs), rcond=None)
-    return model.from_dict(dict(values, aperture_s=aperture, pedestal_v=pedestal, follower=(a0, float(a1), a2, float(a3)),
+        x = subadc - model.COMMON_MODE
+        output_sides.append((polynomial.polyval(x, second.follower) - output, slope * 1e-9, x * x * slope * 1e-9))
+    (static_p, slope_p, curved_p), (static_n, slope_n, curved_n) = output_sides
+    miss, slope, curved = static_p - static_n, slope_p - slope_n, curved_p - curved_n
+    (r2,), *_ = np.linalg.lstsq((project @ curved)[:, None], -(project @ miss), rcond=None)
+    (r1,), *_ = np.linalg.lstsq(centred(slope)[:, None], -centred(miss + r2 * curved), rcond=None)
+    return model.from_dict(dict(values, aperture_s=aperture, aperture_slope_s2_per_v2=aperture_slope, pedestal_v=pedestal,
                                 residue=(float(r1) * 1e-9, float(r2) * 1e-9)))
 
 
