@@ -232,28 +232,40 @@ C {devices/lab_pin.sym} 420 490 0 1 {name=l62 lab=zm}
 C {devices/lab_pin.sym} 420 550 0 1 {name=l63 lab=vss}
 T {25 fF: zm floats high in track
 and clk's rise kicks it} 460 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=Mxt l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 520 0 0 {name=Mxt l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 780 520 0 0 {name=l64 lab=pd}
 C {devices/lab_pin.sym} 820 490 0 1 {name=l65 lab=xs2}
 C {devices/lab_pin.sym} 820 520 0 1 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 820 550 0 1 {name=l67 lab=vss}
 T {ties xs2 in pd, where clk
-still toggles below it} 840 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=Mzk l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+still toggles below it; 4 um,
+so it holds from pd's own edge} 840 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=Mzk l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l68 lab=pd}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=l69 lab=zn}
 C {devices/lab_pin.sym} 1220 520 0 1 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 1220 550 0 1 {name=l71 lab=vss}
 T {ties zn in pd, as Mxt} 1240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 520 0 0 {name=Mxs l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.08p ad=4.08p ps=26.04u pd=26.04u}
-T {strong: x's edges couple
-into hldb through Mxh and Mxhn} 1800 -300 0 0 0.2 0.2 {}
+as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+C {devices/lab_pin.sym} 1580 520 0 0 {name=l72 lab=pd}
+C {devices/lab_pin.sym} 1620 490 0 1 {name=l73 lab=xs1}
+C {devices/lab_pin.sym} 1620 520 0 1 {name=l74 lab=vss}
+C {devices/lab_pin.sym} 1620 550 0 1 {name=l75 lab=vss}
+T {ties xs1 in pd: both its
+neighbours are off there and
+pd_n's fall kicks it} 1640 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=3.06p ps=26.72u pd=20.04u}
+T {x's rise kicks hldb through Mxh
+and Mxhn, and hldb's rise kicks
+x: 18 um balances the two} 1800 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1760 60 0 0 {name=Mhbn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.72p ad=1.36p ps=17.36u pd=8.68u}
