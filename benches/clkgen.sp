@@ -110,6 +110,13 @@ meas tran t_clk_fall when v(clk)=$&half fall=1 td=11.5n
 meas tran t_gp when gdrive_p=0.5 fall=1 td=11.5n
 meas tran t_gn when gdrive_n=0.5 fall=1 td=11.5n
 
+* fall of the switch gate, 90 to 10% of its level late in track
+let g_fall = 1
+meas tran g_top find v(xswp.g) at=11.9n
+let g_high = 0.9 * g_top
+let g_low = 0.1 * g_top
+meas tran g_fall trig v(xswp.g) val=$&g_high fall=1 td=11.9n targ v(xswp.g) val=$&g_low fall=1 td=11.9n
+
 * seven whole cycles with the clock running
 meas tran idd_run avg i(vdd) from=6n to=20n
 
@@ -129,6 +136,7 @@ meas tran wake_hld find v(hld) at=36.5n
 let ps = 1e12
 let delay_ps = delay * ps
 let sample_delay_ps = (mx(t_gp, t_gn) - t_clk_fall) * ps
+let g_fall_ps = g_fall * ps
 let gap_fall_ps = (t_hld_rise - t_trk_fall) * ps
 let gap_rise_ps = (t_trk_rise - t_hld_fall) * ps
 let hld_delay_ps = (t_hld_fall - t_clk_rise) * ps
@@ -215,7 +223,7 @@ let overshoot_mv = vecmax(overshoots)
 
 
 echo
-print sample_delay_ps
+print sample_delay_ps g_fall_ps
 print delay_ps gap_fall_ps gap_rise_ps hld_delay_ps
 print skew_trk_ps skew_trk_rise_ps skew_hld_ps skew_hld_rise_ps
 print edge_trk_fall_ps edge_trk_rise_ps edge_trkb_fall_ps edge_trkb_rise_ps

@@ -11,7 +11,10 @@ structure was reviewed the same way before its RTL was written, with an Icarus s
 state machine and ngspice runs of the clock generator driven from a kit flip-flop and
 inverter (D1 to D4). R14 to R18 came from a review of the finished channel: the
 extracted core at every corner, its waveforms, the project's own model, and probes on
-copies of the clock generator and the follower. The table keeps each finding, the fix taken, and the bench or run that shows it, with the run named in the last
+copies of the clock generator and the follower. The clock path rebuilt for R14 and R15 was reviewed twice
+by reviewers who had no part in it: its first cut (K1 to K8), by ngspice runs of the
+channel, the switch and clock benches and decks of their own, and its final sizes (K9 to
+K11, and K1 to K7 again) on the extracted channel at every corner and crossing. The table keeps each finding, the fix taken, and the bench or run that shows it, with the run named in the last
 column and the netlist (schematic or extracted core) it ran on.
 
 .. list-table::
@@ -232,6 +235,107 @@ column and the netlist (schematic or extracted core) it ran on.
        ff_hot_lv passes, fails on a copy whose follower deck names a missing cell, and
        passes on a copy where a row is missed. The model's part is not covered here.
        Figures for it: final CI run.
+   * - K1
+     - First cut of the rebuilt clock path: hold settling at ss_hot 1.42 mV on the
+       schematic (0.29 mV before), because hld's weakened pull-up left hld at 1.06 V at
+       mid-hold and both held nodes moved with it.
+     - high
+     - hld's pull-up back at 20, 20 and 32 um (design failure notes, "hld rose too slowly
+       for the hold window"), and the clock generator's sizes chosen for hold settling.
+     - channel_nyq row function at every corner on the extracted core: met, worst at
+       ss_hot (CI run, README). Second review: 0.915 mV at ss_hot, 0.09 to 0.46 mV at the
+       crossings, on the final sizes less the power-down ties.
+   * - K2
+     - The switch bench's source phases kept a 60 ps gap from trk to hld while the new
+       switch opens 60 to 80 ps after trk, so its gate-in-hold row read 0.2 to 0.96 V at
+       three corners, and its hand-written device list still named trkb on Mgp and Mbg2
+       and lacked Msp and Msn.
+     - high
+     - The switch bench is driven by the clock generator from the 30 ps bench clock, with
+       the other side's switch and the channel's wire on the phases. The device list
+       follows the switch.
+     - bootswitch bench, rows switch_gate_in_hold (met, at most 0.54 mV) and
+       switch_stress (open at ss_cold, where the leaf schematic has no wire on smp; see
+       signoff/pending and the design failure notes), every corner, CI run.
+   * - K3
+     - In power-down, with clk still running, the clk stack nodes zn and xs2 floated and
+       each falling clk edge kicked them 160 to 240 mV below ground (Mzpn 1.33 V at
+       ss_cold; powerdown_stress -144.8 mV on the schematic).
+     - high
+     - Ties gated by pd on xs2 and zn, first 1 um (still -52 to -82 mV, second review),
+       now 4 um, so they hold from pd's own edge.
+     - powerdown bench, rows powerdown_stress and powerdown_stress_core, every corner:
+       met (CI run). ff, -40 C, 1.26 V on the powerdown bench: +3.8 mV (trial run on the
+       final sizes, extracted core).
+   * - K4
+     - Device stress with the clock running missed at every corner and crossing on the
+       first cut: x 47 mV above VDD at the clk rise with Mxh at 8 um, smp 57 mV below
+       ground as trk falls.
+     - high
+     - x carries a 75 fF kit MIM, Mxh is 20 um, hldb's pull-up 18 um, Msn 5 um, and the
+       extracted core's 30 fF on smp takes the rest of smp's kick (design failure notes).
+     - channel_nyq rows stress and stress_core, every corner: met (CI run). At the four
+       crossings on the final sizes: least margin +0.3 mV at ss, -40 C with bcs passives
+       (channel_nyq, extracted core, run before the CI run).
+   * - K5
+     - Worst-corner SFDR on the first cut: 62.7 dBc at ss_cold on the schematic, the held
+       node's and the follower's third harmonics adding.
+     - medium
+     - The switch's turn-on widened (Mk, Mkc 4 um, pass device 16 um), so Vgs settles
+       within the track phase at ss_cold.
+     - channel_nyq sfdr_dbc at every corner (CI run): at least 67.7 dBc at ss_cold, so the
+       68 dBc target is missed there and at ss, -40 C with bcs passives (67.3 dBc).
+   * - K6
+     - At the top of the range the switch's x rises, and the bottom plate's ground path
+       starts to conduct, 19 to 47 ps before the switch has opened, while Mx (gate g)
+       still joins x to the bottom plate.
+     - low
+     - None. The early rise of x is what grounds the bottom plate fast enough for the top
+       plate to follow g (R1); with Mxp never on, Mbg2 reached 73 mV past the limit.
+     - Sampling-instant curvature stays within its 30 ps/V^2 budget at every corner but tt
+       (model bench aperture_curvature_ps_per_v2, CI run).
+   * - K7
+     - Before g falls, the bottom plate is pushed 16 to 51 mV above the input (36 to 76 mV
+       on the first cut), first by trkb's kick through Ck and now mostly by Mxp lifting x.
+     - low
+     - trkb now crosses mid-rail 47 to 99 ps after smp, which removed the race with Ck.
+       The remaining push is the same as K6's.
+     - As K6. No row fails.
+   * - K8
+     - The clock bench's own stress list named removed devices (Mxk, Mzk) and old stack
+       terminals and printed -163 mV on a device that no longer existed.
+     - low
+     - The clock bench reads device stress from the netlist, over the clock generator and
+       both switches (`haylock.post stress`).
+     - clkgen bench stress_margin_mv at every corner (CI run); no row yet, until the
+       clock generator is drawn.
+   * - K9
+     - xs1 sits between two devices that are both off in power-down, and pd_n's fall
+       kicked it 40 to 106 mV below ground (Mxhn 82 mV past the limit at ff, -40 C,
+       1.26 V).
+     - high
+     - A 4 um tie gated by pd on xs1, as on xs2 and zn. A 5 by 5 um MIM on xs1 as well
+       cost 0.1 mV of hold settling at ss_hot and was not kept.
+     - powerdown bench, row powerdown_stress: met at every corner (CI run) and at ff,
+       -40 C, 1.26 V (+3.8 mV, trial run on the final sizes).
+   * - K10
+     - On the extracted channel the switch's Vgs at the top of the range is 0.836 to 0.848
+       VDD at five corners and crossings, under the 0.85 VDD the boost capacitor is
+       sized for, while the switch_drive bench (schematic) reads at least 0.852.
+     - low
+     - None yet. Part of it is the boost capacitor not fully recharged at the end of
+       hold (top to bottom plate 0.974 VDD at ss_hot). No row judges the channel's
+       figure.
+     - channel_nyq switch_vgs_min and the switch_drive row switch_vgs_top (CI run).
+   * - K11
+     - hld crosses mid-rail only 5 to 22 ps after the switch opens, and at the bottom of
+       the range the charge dummy starts to conduct up to 9.8 ps before the switch opens
+       (ff_hot, extracted channel).
+     - low
+     - None. Delaying hld by 30 ps cut the curvature from 12.4 to 6.2 ps/V^2 in a block
+       probe but would cost hold settling at ss_hot, which has 0.07 mV of margin.
+     - channel_nyq hold_settle_mv and the model bench's pedestal terms (CI run). No row
+       fails.
    * - C1
      - In power-down the 1 um ties held the clk stack nodes of x and z at VDD while the
        clk NMOS gates rose, so at every clk rise in power-down the stack node reached VDD +

@@ -107,12 +107,33 @@ attempt must trade these together, likely with a faster follower.
    best for timing -24.4 mV. Neither was better on both, so the committed cell keeps the
    pass gate.
 
-The stress rows stay open. With the final follower and the drawn core the whole-channel
-margin is -26.5 mV at ss_cold on the extracted core (-31.2 mV on the schematic) and the
-core's -6.0 mV (channel_nyq). The worst devices are
-the trk inverter and the hld gate (Mtkn, Mztn, Mzt) and the hldb feedback device of x
-(Mxhn): at the sampling edge trk passes VDD by 60 to 73 mV and the stack node xs1 dips
-63 to 82 mV below ground. The power-down row has the same figure while the clock runs.
+After the third attempt the whole-channel margin was -26.5 mV at ss_cold on the extracted
+core (-31.2 mV on the schematic) and the core's -6.0 mV (channel_nyq). The worst devices
+were the trk inverter and the hld gate (Mtkn, Mztn, Mzt) and the hldb feedback device of
+x (Mxhn): at the sampling edge trk passed VDD by 60 to 73 mV and the stack node xs1
+dipped 63 to 82 mV below ground.
+
+4. The clock path rebuilt around one fast edge, the fall of g. Each switch now makes its
+   own sampling edge: a local inverter (Msp, Msn) turns trk's soft fall into smp, which
+   drives g's pull-down (Mgp) and the upper device of the bottom plate's ground path
+   (Mbg2). Every other clock edge is soft. In the clock generator clk gates the bottom
+   device of each NMOS stack, so its 30 ps edge kicks the rail side, x carries a 75 fF
+   kit MIM and zm a 25 fF one, x's gap holder and hldb's pull-up are sized against the
+   kicks that each takes from the other, and every stack node is tied in power-down. About
+   60 sizings were run on an exploration deck (clock generator, both switches and their
+   loads at five dc levels with slow ramps) and about 40 on channel_nyq with the drawn
+   core extracted. Both stress rows and both power-down rows are met at every corner
+   and at the four crossings (CI run, README), and g falls from 90 to 10% in 31 to 39 ps
+   (clkgen bench).
+
+The switch's own row on the bootswitch bench is still missed at ss_cold, by 12 mV: there
+the leaf schematic carries no wire on smp, and trk's fall pulls smp below ground before
+it rises. In the drawn core smp has 30 fF of wire, and the same device keeps 1.9 mV of
+margin at ss_cold in the channel. Msn at 6 and 7 um read -10.4 and -8.9 mV on the bench
+and Msp at 14 um -10.4 mV. A 4 by 4 um kit MIM on smp meets the bench (+0.6 mV) but opens
+the switch 13 ps later, which the hold settling row at ss_hot cannot pay for. At ff_hot the
+bench reads -0.6 mV on Mbg2, where the gate's fast fall takes the bottom plate below
+ground at the top of the range, 10% over (bootswitch bench, CI run).
 
 Hold settling at ss_hot
 -----------------------
@@ -443,3 +464,86 @@ The committed fit keeps all five changes, with the pedestal's cubic from the dc 
 in 3, and the project's row model_agreement_low now holds the model to 3 dB at 23.4375
 MHz. The curvature of the sampling instant reads 70 to 87 ps/V^2 with it, where the
 earlier fit gave 90 to 109 ps/V^2 on the same circuit.
+
+A sharp switch gate alone kept the third harmonic
+-------------------------------------------------
+The first cut of the rebuilt clock path gave g a 30 ps fall and a sampling-instant
+curvature under 20 ps/V^2 on the exploration deck, yet channel_nyq on the extracted core
+read 65.0 dBc at tt, below the old path's 66.9 dBc. The drawn core puts 30 fF of wire on
+smp and 22 fF on g, and the local inverter (Msp 10 um) then drove smp too slowly: on the
+exploration deck the wire alone took the curvature from 19 to 35 ps/V^2 and opened the
+switch 15 ps later. Msp is now 16 um and Mbg2, the other load on smp, 10 um instead of
+16 um. With those and the later changes below, SFDR at 242.1875 MHz on the extracted
+core is 71 to 77 dBc at tt, ss_hot and ff_hot and 67 to 68 dBc at ss_cold.
+
+hld rose too slowly for the hold window
+---------------------------------------
+The first cut also weakened hld's pull-up (Mzc and Mzp 10 um, Mzt 14 um) to keep the
+charge dummies off until the switch had opened. hld then reached 0.95 V only 500 ps after
+the falling clock edge at ss_hot, inside the hold-settling window, and the held node moved
+with it: hold settling was 2.70 mV at ss_hot (channel_nyq, extracted core, first cut)
+against 0.80 mV before. The pull-up is back at 20, 20 and 32 um, and hld now crosses
+mid-rail 5 to 22 ps after the switch opens (design review, K11).
+
+trkb from its own inverter was dragged below ground
+---------------------------------------------------
+Driving trkb from an inverter on trk took the pass gate's load off x and opened the
+switch 30 to 40 ps earlier, but trk's fast fall and the pass devices' gate kick through
+Ck (80 fF a side) pulled trkb 70 to 90 mV below ground at every corner (channel_nyq,
+extracted core, trial netlists with 3, 8 and 16 um pull-downs). trkb stays on a small
+pass gate from x, whose load damps the kick, with Mtbk holding it low in track.
+
+Switch turn-on too slow at ss_cold
+----------------------------------
+With the rebuilt clock path the switch's Vgs was still rising at the sampling edge at
+ss_cold: 0.71 to 0.84 V across the input range on the exploration deck, and 0.89 to
+0.96 V on the extracted channel. Ron then depended on the level, and SFDR at ss_cold
+swung from 62.8 to 81.0 dBc between sizings that differed only in the clock generator's
+track-start edges. The pass device's gate is pulled to the bottom plate through Mkc and
+Mk, which were 2 um each. Mk and Mkc are now 4 um and the pass device 16 um, and Vgs
+reaches 0.94 to 0.98 V at ss_cold before the edge (exploration deck).
+
+x's kicks after its load fell
+-----------------------------
+With less load on x, hldb's rise at track start kicked x 70 mV above VDD at ss_cold, and
+clk's rise through Mxc did the same at tt (exploration deck and channel_nyq). A wider
+gap holder (Mxh 20 um) moved the kick onto hldb, which x's own rise then pushed above
+VDD. x now carries a 75 fF kit MIM, and hldb's pull-up is 18 um: at 16 um hldb passed
+VDD by 50.3 mV at ff_hot, and at 20 um x passed it by 50.4 mV at ss, -40 C with bcs
+passives (channel_nyq, extracted core, trial netlists).
+
+Bottom plate below ground as g falls
+------------------------------------
+At ff_hot and the bottom of the range the fast fall of g pushed the boost capacitor's
+bottom plate 60 to 70 mV below ground through Mbin's and Mx's channel charge, while Mbg2
+still had its gate at VDD (channel_nyq, extracted core, -15.6 mV of stress). Cbp, the
+kit MIM that steadies the bottom plate, is now 13 by 13 um (250 fF) instead of 8.1 um.
+
+Follower current against Mi's headroom
+--------------------------------------
+The later sampling instant left hold settling at ss_hot at 0.93 mV. Raising the follower
+current by 18% through the bias diodes brought it to 0.86 mV, but Mi's headroom fell to 13
+to 15 mV and SFDR at ss_hot from 79 to 66 dBc (channel_nyq and follower bench, trial
+netlists). A 7% rise gave 0.87 mV and 66.4 dBc at ss_cold, and with one of its sizings
+(Mref 23.8 um) the channel's operating point did not converge at ss_cold. The bias cell
+is unchanged, and the clock generator's sizes were chosen for hold settling instead.
+
+Stack nodes floating in power-down
+----------------------------------
+Moving clk to the bottom of each NMOS stack left the nodes above it, and xs1 between two
+devices that are both off in power-down, without a path while clk still toggles. Each
+falling clk edge, and pd_n's own fall, kicked them 90 to 240 mV below ground, and the
+powerdown bench's stress row read -73 mV at ss_cold (design review, K3 and K9). xs1, xs2
+and zn are now tied to ground in power-down by 4 um NMOS devices gated by pd, which turn
+on ahead of pd_n's fall. A 5 by 5 um kit MIM on xs1 as well cost 0.1 mV of hold settling
+at ss_hot and was not kept.
+
+Switch bench phases behind the switch
+-------------------------------------
+The switch bench drove its phases from sources with a 60 ps gap between trk and hld,
+which the old switch met. The rebuilt switch opens 60 to 80 ps after trk, so the bench's
+hold window caught g still near 0.9 V and its gate-in-hold row read 0.2 to 0.96 V
+(design review, K2). Its hand-written device list also still named trkb on Mgp and Mbg2.
+The bench is now driven by the clock generator itself, from the 30 ps bench clock, with
+the other side's switch and the channel's wire on the phases, and its device list
+follows the switch.

@@ -33,58 +33,67 @@ The channel is signed off by `signoff run signoff/haylock.toml`, which simulates
 channel bench on the extracted th_core (C-only extraction of the Magic layout) with the
 clock generator and bias cell as schematics, at tt (1.20 V, 27 C), ss_cold (1.14 V,
 -40 C), ss_hot (1.14 V, 85 C) and ff_hot (1.26 V, 85 C). The extracted column comes from
-that run. The schematic column comes from `signoff sim signoff/haylock.toml BENCH
---schematic` on the same design, with no wire on th_core's nets. Each column gives the
-worst corner's figure, with the corner in parentheses. Rows marked open stand in
-signoff/pending.
+the CI run named at the end of this section. The schematic column comes from `signoff sim
+signoff/haylock.toml BENCH --schematic` on the same design, with no wire on th_core's
+nets. Each column gives the worst corner's figure, with the corner in parentheses. Rows
+marked open stand in signoff/pending.
 
 | figure | limit | schematic | extracted core | bench | status |
 |---|---|---|---|---|---|
-| SFDR at 23.4375 MHz, tt | at least 62 dBc | 76.8 dBc | 72.2 dBc | channel_low | met |
-| SFDR at 242.1875 MHz | at least 56 dBc | 64.7 dBc (ss_hot) | 63.3 dBc (ss_cold) | channel_nyq | met |
-| SFDR at 242.1875 MHz, stretch | at least 60 dBc | 64.7 dBc (ss_hot) | 63.3 dBc (ss_cold) | channel_nyq | met |
-| held-sample gain, 23.4375 MHz, tt | 0.8 to 1.0 | 0.898 | 0.913 | channel_low | met |
-| power, clock running, tt | at most 9 mW | 5.01 mW | 5.20 mW | channel_low | met |
-| hold settling, mid-hold to sub-ADC point | at most 1 mV | 0.29 mV (ss_hot) | 0.80 mV (ss_hot) | channel_nyq | met |
-| hold settling, 8 mismatch samples, tt | at most 1 mV | | 0.30 mV (worst sample) | channel_nyq | met |
-| track bandwidth, source to loaded output | at least 1.2 GHz | 1.69 GHz (ss_hot) | 1.48 GHz (ss_hot) | track_bw | met |
+| SFDR at 23.4375 MHz, tt | at least 62 dBc | 76.2 dBc | 72.6 dBc | channel_low | met |
+| SFDR at 242.1875 MHz | at least 56 dBc | 68.4 dBc (ss_cold) | 67.5 dBc (ss_cold) | channel_nyq | met |
+| SFDR at 242.1875 MHz, stretch | at least 60 dBc | 68.4 dBc (ss_cold) | 67.5 dBc (ss_cold) | channel_nyq | met |
+| held-sample gain, 23.4375 MHz, tt | 0.8 to 1.0 | 0.911 | 0.920 | channel_low | met |
+| power, clock running, tt | at most 9 mW | 5.25 mW | 5.48 mW | channel_low | met |
+| hold settling, mid-hold to sub-ADC point | at most 1 mV | 0.40 mV (ss_hot) | 0.93 mV (ss_hot) | channel_nyq | met |
+| hold settling, 8 mismatch samples, tt | at most 1 mV | | 0.31 mV (worst sample) | channel_nyq | met |
+| track bandwidth, source to loaded output | at least 1.2 GHz | 1.57 GHz (ss_hot) | 1.37 GHz (ss_hot) | track_bw | met |
 | track peaking | at most 1 dB | 0 dB | 0 dB | track_bw | met |
-| th_core bandwidth alone | at least 1.2 GHz | | 1.46 GHz (ss_hot) | core_bw | met |
-| hold feedthrough at 242.1875 MHz | at most -50 dB | -84.1 dB (ff_hot) | -72.9 dB (ff_hot) | feedthrough | met |
-| output noise, 1 MHz to 5 GHz, .noise estimate | at most 400 uVrms | | 210 uVrms (tt, 85 C) | noise | met |
-| offset sigma, 20 mismatch samples, stretch | at most 5 mV | | 2.70 mV | offset | met |
-| device stress margin, every device | at least 0 mV | -31.2 mV (ss_cold) | -26.5 mV (ss_cold) | channel_nyq | open |
-| device stress margin, switches, dummies, followers | at least 0 mV | -7.5 mV (ss_cold) | -6.0 mV (ss_cold) | channel_nyq | open |
-| device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | -27.1 mV (ss_cold) | powerdown | open |
-| device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | -6.5 mV (ss_cold) | powerdown | open |
-| model SFDR at 242.1875 MHz against the transistors | within 3 dB | | 1.35 dB (ss_cold) | model | met |
+| th_core bandwidth alone | at least 1.2 GHz | | 1.35 GHz (ss_hot) | core_bw | met |
+| hold feedthrough at 242.1875 MHz | at most -50 dB | -86.2 dB (ff_hot) | -73.2 dB (ff_hot) | feedthrough | met |
+| output noise, 1 MHz to 5 GHz, .noise estimate | at most 400 uVrms | | 209 uVrms (tt, 85 C) | noise | met |
+| offset sigma, 20 mismatch samples, stretch | at most 5 mV | | 1.63 mV | offset | met |
+| device stress margin, every device | at least 0 mV | -17.2 mV (ss_cold) | 2.1 mV (ss_cold) | channel_nyq | met |
+| device stress margin, switches, dummies, followers | at least 0 mV | -17.2 mV (ss_cold) | 2.1 mV (ss_cold) | channel_nyq | met |
+| device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | 2.3 mV (ss_cold) | powerdown | met |
+| device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | 2.5 mV (ss_cold) | powerdown | met |
+| model SFDR at 242.1875 MHz against the transistors | within 3 dB | | MODEL_DELTA | model | MODEL_STATUS |
+| model SFDR at 23.4375 MHz against the transistors | within 3 dB | | MODEL_LOW | model | met |
 
 The noise, offset, mismatch, power-down, th_core bandwidth and model rows were run on the
 extracted core only. On the extracted core the clock reaches the switch through more wire,
 so the switch opens later and its Vgs is lower, which is why hold settling and SFDR move
-between the two columns. The extracted column comes from the CI run of commit 24d0dd0, whose
-channel benches simulate the extraction with parallel fingers merged. That netlist draws
-each device's width and length mismatch once for all its fingers, as the schematic does,
-so the offset sigma is 2.70 mV against 0.85 mV on Magic's netlist, where every finger drew
-its own (doc/failures.rst).
+between the two columns. The schematic's stress figure is set by the switch's local
+inverter: without the 30 fF of wire that smp carries in the drawn core, trk's fall pulls
+smp below ground before it rises (design failure notes). The channel benches simulate the
+extraction with parallel fingers merged. That netlist draws each device's width and length
+mismatch once for all its fingers, as the schematic does, so the offset sigma reads higher
+than on Magic's netlist, where every finger draws its own (doc/failures.rst).
+
+SFDR at 242.1875 MHz is 71.2, 67.5, 76.0 and 74.7 dBc at tt, ss_cold, ss_hot and ff_hot on
+the extracted core, and at 23.4375 MHz 72.6, 66.0, 67.1 and 82.5 dBc (channel_low at every
+corner, a stretch row that gates nothing; the specification's row is at tt). The
+model bench measures the sampling instant's curvature at CURVATURES ps/V^2 and splits the third
+harmonic at 242.1875 MHz into its terms; the datasheet's error budget gives them.
 
 The power-down rows hold at every corner on the extracted core (powerdown bench): ready
 59.0 ns at most after the reset release or pd falling, bias_en at least 51.0 ns ahead of
-clk_en, the first held sample after ready within 0.62 mV of the same input phase held 64
-samples away in the same run (ss_hot), hld and trk at least 12.3 mV inside 0.9 and 0.1 VDD
-while parked (ss_hot), and the first track phase after each wake at least 0.997 of a
+clk_en, the first held sample after ready within 0.27 mV of the same input phase held 64
+samples away in the same run (ss_hot), hld and trk at least 94.8 mV inside 0.9 and 0.1 VDD
+while parked (ss_hot), and the first track phase after each wake at least 1.001 of a
 running one.
 
 The project's own rows hold at every corner, on the leaf schematics: clock gaps of at
-least 60 ps, and 57 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
+least 61.7 ps, and 57.8 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
 its bias, Mp's gate capacitance at most 144 fF, Mi and Mk headroom of at least 29 mV and
-30 mV over the input range (follower), the switch's own stress margin at least 1.7 mV and
-its gate in hold at most 44 mV (bootswitch), and the switch's Vgs late in track at the top
-of the range at least 0.871 VDD (switch_drive, ff_hot). On the extracted core the noise
-bench's Vgs error is at most 0.8 mV and its switch Vgs at least 1.04 V, and the switch Vgs
-at the sampling instant stays between 0.99 V (ss_hot) and 1.10 V (ff_hot), at least
-0.87 VDD.
-The crossings are in doc/crossings.rst.
+30 mV over the input range (follower), the switch's gate in hold at most 0.54 mV
+(bootswitch), and the switch's Vgs late in track at the top of the range at least 0.852
+VDD (switch_drive, ff_hot). The switch's own stress margin on its bench, with the leaf
+schematic, is -12.3 mV at ss_cold and -0.6 mV at ff_hot, and stands open in
+signoff/pending. On the extracted core the noise bench's Vgs error is at most 1.4 mV and its
+switch Vgs at least 1.03 V, and the switch Vgs at the sampling instant stays between
+0.956 V (ss_hot) and 1.082 V (ff_hot), at least 0.84 VDD. The crossings are in
+doc/crossings.rst.
 
 The follower comparison bench (follower_compare) runs the enhanced follower beside a
 plain and a cascoded PMOS follower at the same Mi, Mp, load and source. The enhanced one
@@ -96,13 +105,36 @@ whose row stays open:
 | gain, enhanced / plain / cascoded | 0.968 / 0.933 / 0.918 | 0.958 / 0.926 / 0.913 | 0.962 / 0.930 / 0.915 | 0.970 / 0.936 / 0.912 |
 | input capacitance, fF | 14.6 / 49.8 / 55.2 | 14.9 / 49.5 / 54.7 | 15.3 / 48.1 / 53.3 | 14.9 / 50.6 / 57.1 |
 | HD3, dBc | -78.3 / -78.7 / -67.9 | -65.4 / -68.7 / -64.8 | -66.6 / -70.0 / -63.8 | -79.5 / -81.6 / -57.9 |
+| HD3 with an ideal current source, enhanced / plain, dBc | -95.7 / -88.2 | -121.0 / -90.6 | -90.9 / -89.3 | -83.4 / -84.3 |
 
-The stress rows are open because the clock generator's edges kick its own nets and the
-switch's clock inputs 50 to 80 mV past the rails, and the kick follows the edge rate
-rather than the stage size. The power-down controller parks and releases the clock in
-hold and adds no stress of its own. The HD3 comparison is open because at the slow corners Mi
-works near its knee, and the enhanced follower's higher gain and output level take it
-further in. doc/failures.rst gives both, with the three attempts made on each.
+The HD3 comparison is open because at 1.14 V Mi works near its knee at the top of the
+range, and its output conductance sets both followers' HD3 (design review, R16).
+
+CI_RUN_SENTENCE
+
+## Clock path
+
+The switch opens on one fast edge, the fall of its gate g, and every other clock edge is
+kept soft, so that no device passes VDD + 50 mV. The clock generator makes trk, trkb,
+hld and hldb with 10 to 90% edges of 40 to 255 ps, trk's fall taking 44 to 78 ps. In each switch a local inverter (Msp 16 um, Msn
+5 um) turns trk's fall into smp, which turns on g's pull-down (Mgp under the cascode Mgc)
+and the upper device of the bottom plate's ground path (Mbg2). g falls from 90 to 10% in
+31 to 39 ps (clkgen bench), so the instant at which it passes the input plus Vt hardly moves with the
+input. The bottom plate is grounded once g has fallen, through Mbg, whose gate x rises
+when g drops below the bottom plate by one Vt, so the top plate follows g down. The
+charge dummies turn on with hld, which rises 58 to 111 ps after trk falls (clkgen bench),
+just after the switch opens.
+
+The falling clock edge reaches the sampling instant 155 ps later at tt, 204 ps at ss_cold,
+212 ps at ss_hot and 119 ps at ff_hot (clkgen bench, g through the input plus 0.5 V). In
+the clock generator clk gates the bottom device of each NMOS stack, so its 30 ps edge
+kicks the rail side, x carries a 75 fF kit MIM and zm a 25 fF one, and x's gap holder and
+hldb's pull-up are sized against the kicks that each takes from the other. In power-down,
+where clk still toggles, 4 um ties gated by pd hold every stack node at ground. The clock
+bench drives pd from a 30 ps source, faster than the kit inverter that drives it from the
+controller, and its stress figure over the clock generator and both switches (printed,
+no row) reads 20 to 54 mV past the limit at that pd edge; the powerdown bench, with the
+controller and the kit inverter, meets its rows.
 
 ## Layout
 
@@ -153,9 +185,9 @@ in signoff/pending.
 
 | cell | source | contents |
 |---|---|---|
-| clkgen | xschem/clkgen.sch | two levels of static gates from clk to every output: x = NAND(clk, hldb, pd_n) gives trkb and trk, hld = NOT(trk OR (clk AND pd_n)) gives hldb; pd parks it in hold |
+| clkgen | xschem/clkgen.sch | two levels of static gates with soft edges: x = NAND(clk, hldb, pd_n) gives trk through an inverter and trkb through a small pass gate, hld = NOT(trk OR (clk AND pd_n)) gives hldb; clk gates the bottom of each stack; pd parks it in hold and ties its stack nodes |
 | bias | xschem/bias.sch | cascoded mirror from iref to vbp and vbn, diodes at 0.85 of a follower unit; pd shuts it off |
-| bootswitch | xschem/bootswitch.sch | bootstrapped NMOS switch, 1.4 pF cap_cmim boost capacitor |
+| bootswitch | xschem/bootswitch.sch | bootstrapped NMOS switch, 1.4 pF cap_cmim boost capacitor; a local inverter turns trk's soft fall into smp, the one fast edge, which pulls the gate down |
 | follower | xschem/follower.sch | Mp with its n-well on its source, six Mi units, Mn, thirteen Mk units |
 | th_core | spice/th_core.spice, layout/th_core.tcl | both switches, cross-coupled feedthrough dummies, charge dummies, Cs, both followers |
 | haylock | spice/haylock.spice | clkgen, bias and th_core, with pd_clk and pd_bias as separate inputs |
@@ -343,10 +375,10 @@ falling edge there, 0.10 ns inside its bound.
 | powerdown | whole channel with the power-down controller in Icarus (d_cosim), from reset with pd high; pd falls, rises in mid-track at full-scale 242.1875 MHz input and falls in mid-hold | stress margins of every device and of the core, pd to ready, bias lead over the clock, first held sample after ready, park levels, first track phase |
 | wake | whole channel, clock parked, bias cut and turned back on (outside CI, benches/crossings.toml) | bias lines' and outputs' settling to 1 mV |
 | core_bw | th_core alone with the bias cell, clock phases from sources through 50 ohm, parked in track | bw_ghz |
-| bootswitch | one switch with its load, clock phases from sources | stress, gate in hold, Vgs, Ron, pedestal, droop |
+| bootswitch | both switches with their loads, driven by the clock generator from the bench clock, the tone's peak where the switch opens | stress, gate in hold, Vgs, Ron, pedestal, droop |
 | switch_drive | two switches with their loads at 0.075 and 0.325 V, clock phases from sources | Vgs at both ends of the range, its fall, Vgs at the top over VDD |
 | model | command: block simulations of the extracted core, the model fitted to them, and the channel at 242.1875 and 23.4375 MHz | model and transistor SFDR and their difference at both frequencies, the error budget at 242.1875 MHz (sampling-instant curvature, each error term's HD3 alone), Ron, Vgs, Cs, sampling instant, pedestal, follower gain, kT/C and follower noise |
-| clkgen | the clock generator driving both switches, their sampling loads and 45 fF of wire a phase | gaps, sampling delay, edges, power, pd state, stress of every device |
+| clkgen | the clock generator driving both switches, their sampling loads and 45 fF of wire a phase | gaps, sampling delay, edges, power, pd state, stress of every device of the clock generator and both switches, read from the netlist |
 | follower | bias cell and both followers | gain, distortion, headroom, Mn's current, each device's output capacitance, Mp's gate capacitance, noise, wake-up |
 | follower_compare | enhanced, plain and cascoded followers, each pair on its own bias cell, and the enhanced and plain ones again with an ideal current source in Mi's place (a bench-side reference) | gain, HD3 at 23.4375 and 242.1875 MHz, input capacitance, step residue, d's tracking, HD3 at 242.1875 MHz with the ideal source |
 | logic | the power-down controller against its reference model, and its reset test, in Icarus | failures, unknown_outputs |
