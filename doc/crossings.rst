@@ -14,8 +14,8 @@ which runs ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 
 bench and corner and keeps each log, exit status and run folder in build/crossings. The
 target fails where a run exits non-zero with a row that was not judged (a missed row also
 gives exit 1 and does not count), and where a log has no figures. channel_nyq joins the
-benches there, on the extracted core. Its figures at the crossings are not recorded here
-yet, because it has not been run at them.
+benches there, on the extracted core. The figures below come from one such run of the
+design as signed off, with the clock path rebuilt around one fast edge (exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +49,8 @@ yet, because it has not been run at them.
 Block benches
 -------------
 
-The clock generator, switch and follower benches run on their leaf schematics, with the
-follower at its final sizes (six Mi units and the bias diodes at 0.85 of a unit).
+The clock generator, switch and follower benches run on their leaf schematics. The switch
+bench is driven by the clock generator.
 
 .. list-table::
    :header-rows: 1
@@ -63,52 +63,58 @@ follower at its final sizes (six Mi units and the bias diodes at 0.85 of a unit)
      - ff_hot_wcs
    * - clock gap, trk falling to hld rising (clkgen)
      - at least 30 ps
-     - 56.7 ps
-     - 70.4 ps
-     - 104.3 ps
-     - 60.6 ps
+     - 57.8 ps
+     - 71.6 ps
+     - 106.6 ps
+     - 61.4 ps
    * - clock gap, hld falling to trk rising (clkgen)
      - at least 30 ps
-     - 87.0 ps
-     - 110.7 ps
-     - 152.3 ps
-     - 94.1 ps
+     - 168.0 ps
+     - 216.0 ps
+     - 292.0 ps
+     - 190.7 ps
    * - falling clock edge to the switch opening (clkgen)
      -
-     - 101 ps
-     - 118 ps
-     - 178 ps
-     - 104 ps
-   * - clock generator stress margin (clkgen)
-     - at least 0 mV
-     - -14.6 mV
-     - -9.5 mV
-     - -27.1 mV
-     - -12.4 mV
+     - 114 ps
+     - 137 ps
+     - 198 ps
+     - 123 ps
+   * - fall of the switch gate, 90 to 10% (clkgen)
+     -
+     - 26 ps
+     - 36 ps
+     - 32 ps
+     - 33 ps
+   * - stress margin of the clock generator and both switches, pd from a 30 ps source (clkgen)
+     -
+     - -25.7 mV
+     - -26.5 mV
+     - -53.9 mV
+     - -23.1 mV
    * - switch stress margin (bootswitch)
      - at least 0 mV
-     - 14.7 mV
-     - 17.3 mV
-     - 13.3 mV
-     - 15.1 mV
+     - 4.4 mV
+     - 9.1 mV
+     - -12.8 mV
+     - 4.1 mV
    * - switch gate in hold (bootswitch)
      - at most 50 mV
-     - 3.6 mV
-     - 15.7 mV
-     - 18.8 mV
-     - 8.3 mV
+     - 0.03 mV
+     - 0.08 mV
+     - 0.34 mV
+     - 0.05 mV
    * - switch Vgs at the top of the range (bootswitch)
      -
-     - 1.101 V
+     - 1.100 V
      - 0.992 V
-     - 1.004 V
-     - 1.121 V
+     - 0.995 V
+     - 1.115 V
    * - pedestal (bootswitch)
      -
-     - -12.0 mV
-     - -9.9 mV
-     - -8.9 mV
-     - -11.4 mV
+     - -15.9 mV
+     - -12.6 mV
+     - -7.3 mV
+     - -14.5 mV
    * - Mi headroom (follower)
      - at least 0 mV
      - 262 mV
@@ -140,28 +146,23 @@ follower at its final sizes (six Mi units and the bias diodes at 0.85 of a unit)
      - 0.78
      - 0.81
 
-Every block works at every crossing. The clock generator's stress margin is negative
-there as at the sign-off corners, with the same worst devices, so it adds no new case to
-the open stress rows. Mk's headroom is least at ff_hot_lv (23 mV), where the low supply
-and the fast NMOS put d lowest, and Mi's at ss_cold_bcs (29 mV), which is the same as
-ss_cold because the follower has no passives. Mp's gate capacitance comes within 1 fF
-of its limit at ff_cold_hv. The clock gap rows at
-fast transistors, 1.26 V and -40 C are kept in the sign-off configuration
+Every block works at every crossing. The switch's own stress margin is missed at
+ss_cold_bcs as at ss_cold, by the same device (Msp, smp below ground as trk falls), where
+the leaf schematic has none of the wire that smp carries in the drawn core; the row stands
+open in signoff/pending. The clock bench's stress figure comes from its pd edge, driven
+from a 30 ps source, at the ties of the clock generator's stack nodes (README, clock path);
+it has no row, and the powerdown bench meets its rows at the sign-off corners. Mk's
+headroom is least at ff_hot_lv (23 mV), where the low supply and the fast NMOS put d
+lowest, and Mi's at ss_cold_bcs (29 mV), the same as ss_cold, because the follower has no
+passives. Mp's gate capacitance comes within 1 fF of its limit at ff_cold_hv. The clock
+gap rows at fast transistors, 1.26 V and -40 C are kept in the sign-off configuration
 (clock_gap_fall_fast_cold and clock_gap_rise_fast_cold).
-
-The clkgen rows above come from a second run after the clock generator's pd_n pull-down
-(Mpdn) was widened from 2 to 12 um for the power-down controller. Its gaps, switch
-opening and stress are the same as before to the digit shown, except the stress margin at
-ff_hot_lv, which moved from -9.8 to -9.5 mV. The channel's bias wake-up (wake bench) takes
-22.7 ns at ss_cold_bcs, against 24.6 ns at ss_hot, which sets the controller's wait
-(README).
 
 Drawn core and channel
 ----------------------
 
-core_bw runs th_core alone and track_bw the whole channel, both on the extracted core
-with the n-well estimate beside it (Magic's netlist, before the benches moved to the merged
-one).
+core_bw runs th_core alone, and track_bw and channel_nyq the whole channel, on the
+extracted core with parallel fingers merged and the n-well estimate beside it.
 
 .. list-table::
    :header-rows: 1
@@ -174,21 +175,53 @@ one).
      - ff_hot_wcs
    * - th_core bandwidth (core_bw)
      - at least 1.2 GHz
-     - 1.82 GHz
-     - 1.59 GHz
-     - 1.79 GHz
-     - 1.53 GHz
+     - 1.69 GHz
+     - 1.48 GHz
+     - 1.65 GHz
+     - 1.41 GHz
    * - channel bandwidth (track_bw)
      - at least 1.2 GHz
-     - 1.87 GHz
-     - 1.61 GHz
-     - 1.78 GHz
-     - 1.55 GHz
+     - 1.72 GHz
+     - 1.49 GHz
+     - 1.66 GHz
+     - 1.43 GHz
    * - channel peaking (track_bw)
      - at most 1 dB
      - 0 dB
      - 0 dB
      - 0 dB
      - 0 dB
+   * - SFDR at 242.1875 MHz (channel_nyq)
+     - at least 56 dBc
+     - 73.6 dBc
+     - 72.6 dBc
+     - 67.3 dBc
+     - 74.2 dBc
+   * - hold settling (channel_nyq)
+     - at most 1 mV
+     - 0.09 mV
+     - 0.26 mV
+     - 0.47 mV
+     - 0.26 mV
+   * - stress margin, every device (channel_nyq)
+     - at least 0 mV
+     - 3.9 mV
+     - 8.4 mV
+     - 0.4 mV
+     - 4.1 mV
+   * - stress margin, switches, dummies, followers (channel_nyq)
+     - at least 0 mV
+     - 3.9 mV
+     - 9.7 mV
+     - 1.1 mV
+     - 5.3 mV
+   * - switch Vgs at the sampling instant (channel_nyq)
+     -
+     - 1.069 to 1.084 V
+     - 0.957 to 0.979 V
+     - 0.953 to 0.982 V
+     - 1.085 to 1.104 V
 
-Both bandwidths are lowest at ss_hot, a sign-off corner (README).
+The bandwidths are lowest at ss_hot, a sign-off corner (README). SFDR at ss_cold_bcs is
+below the 68 dBc that the clock path was rebuilt for, as at ss_cold, where the follower's
+third harmonic sets it (datasheet, error budget).

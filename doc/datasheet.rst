@@ -33,7 +33,7 @@ Block diagram
                       ── ready
 
 The switches, dummies, sampling capacitors and followers form th_core, which is drawn in
-Magic (34,082 um2) and extracted. The clock generator and the bias cell are schematics
+Magic (35,939 um2) and extracted. The clock generator and the bias cell are schematics
 with wire-load estimates, and the power-down controller is synthesisable SystemVerilog
 that goes through the kit's OpenROAD flow.
 
@@ -107,12 +107,10 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 24d0dd0 (`.ci/run` on a fresh clone,
-which runs `signoff run signoff/haylock.toml` and `signoff run signoff/th_core.toml`),
-unless the row says otherwise. The design has not changed since that commit. The channel benches simulate the
-extracted th_core (Magic's C-only extraction, parallel fingers merged, with a 40 fF
-estimate of each Mp n-well) with the clock generator and the bias cell as schematics.
-The worst corner's figure is given, with the corner.
+Every figure below comes from CI_RUN_REF, unless the row says otherwise. The channel
+benches simulate the extracted th_core (Magic's C-only extraction, parallel fingers merged,
+with a 40 fF estimate of each Mp n-well) with the clock generator and the bias cell as
+schematics. The worst corner's figure is given, with the corner.
 
 .. list-table::
    :header-rows: 1
@@ -125,17 +123,17 @@ The worst corner's figure is given, with the corner.
      - Source and bench
    * - SFDR at 23.4375 MHz, 64 held samples
      - at least 62 dBc
-     - 72.2 dBc
+     - 72.6 dBc
      - tt
      - extracted core, channel_low
    * - SFDR at 242.1875 MHz, 64 held samples
      - at least 56 dBc (60 stretch)
-     - 63.3 dBc
+     - 67.5 dBc
      - ss_cold
      - extracted core, channel_nyq
    * - track-mode -3 dB bandwidth, source to loaded output
      - at least 1.2 GHz
-     - 1.48 GHz
+     - 1.37 GHz
      - ss_hot
      - extracted core, track_bw
    * - track-mode peaking
@@ -145,62 +143,67 @@ The worst corner's figure is given, with the corner.
      - extracted core, track_bw
    * - hold-mode feedthrough at 242.1875 MHz
      - at most -50 dB
-     - -72.9 dB
+     - -73.2 dB
      - ff_hot
      - extracted core, feedthrough
    * - output noise, 1 MHz to 5 GHz, track mode
      - at most 400 uVrms
-     - 209.6 uVrms
+     - 209 uVrms
      - tt, 85 C
      - extracted core, noise (.noise estimate)
    * - power with the clock running
      - at most 9 mW
-     - 5.20 mW
+     - 5.48 mW
      - tt
      - extracted core, channel_low
    * - model SFDR at 242.1875 MHz against the transistors
      - within 3 dB
-     - 1.35 dB
-     - ss_cold
+     - MODEL_DELTA
+     - MODEL_CORNER
+     - model against extracted core, model
+   * - model SFDR at 23.4375 MHz against the transistors
+     - within 3 dB
+     - MODEL_LOW
+     - MODEL_LOW_CORNER
      - model against extracted core, model
    * - differential offset sigma, 20 mismatch samples
      - at most 5 mV (stretch)
-     - 2.70 mV
+     - 1.63 mV
      - tt
      - extracted core, offset
    * - held-sample gain at 23.4375 MHz
      - 0.8 to 1.0
-     - 0.913
+     - 0.920
      - tt
      - extracted core, channel_low
    * - hold settling, mid-hold to the sub-ADC point
      - at most 1 mV
-     - 0.80 mV
+     - 0.93 mV
      - ss_hot
      - extracted core, channel_nyq
    * - hold settling, 8 mismatch samples
      - at most 1 mV
-     - 0.30 mV
+     - 0.31 mV
      - tt
      - extracted core, channel_nyq
    * - device stress margin, every device
      - at least 0 mV
-     - -26.5 mV (unmet)
+     - 2.1 mV
      - ss_cold
      - extracted core, channel_nyq
    * - device stress margin, switches, dummies, followers
      - at least 0 mV
-     - -6.0 mV (unmet)
+     - 2.1 mV
      - ss_cold
      - extracted core, channel_nyq
    * - device stress margin through power-down and wake-up
      - at least 0 mV
-     - -27.1 mV (unmet)
+     - 2.3 mV
      - ss_cold
      - extracted core with the controller in Icarus, powerdown
    * - the same, switches, dummies, followers
      - at least 0 mV
-     - -6.5 mV (unmet)
+     - 2.5 mV
      - ss_cold
      - extracted core with the controller, powerdown
    * - pd falling or reset release to ready
@@ -210,7 +213,7 @@ The worst corner's figure is given, with the corner.
      - extracted core with the controller, powerdown
    * - first held sample after ready against a settled one
      - at most 1 mV
-     - 0.62 mV
+     - 0.27 mV
      - ss_hot
      - extracted core with the controller, powerdown
    * - controller against its reference model
@@ -225,7 +228,7 @@ The worst corner's figure is given, with the corner.
      - Icarus, logic
    * - controller setup slack after routing, 5% derate
      - at least 0 ns
-     - 0.013 ns
+     - 0.008 ns
      - slow Liberty
      - OpenROAD flow, flow
    * - controller hold slack after routing, 5% derate
@@ -233,22 +236,33 @@ The worst corner's figure is given, with the corner.
      - 0.124 ns
      - fast Liberty
      - OpenROAD flow, flow
-   * - detailed-route violations
+   * - detailed-route, slew, capacitance and antenna violations, unconstrained endpoints
      - 0
      - 0
      -
      - OpenROAD flow, flow
    * - th_core area
      -
-     - 34,082 um2
+     - 35,939 um2
      -
      - layout, DRC and LVS clean (th_core configuration)
 
-On the extracted core the switch's Vgs at the sampling instant stays between 0.99 V
-(ss_hot) and 1.10 V (ff_hot), at least 0.87 VDD, and the follower's current source and
-sink keep at least 198 mV and 195 mV of Vds over the record (channel_nyq). SFDR at
-242.1875 MHz is 66.9, 63.3, 64.2 and 63.8 dBc at tt, ss_cold, ss_hot and ff_hot, and
-bandwidth 1.66, 1.69, 1.48 and 1.63 GHz.
+On the extracted core the switch's Vgs at the sampling instant stays between 0.956 V
+(ss_hot) and 1.082 V (ff_hot), and the follower's current source and sink keep at least
+203 mV and 187 mV of Vds over the record (channel_nyq). SFDR at 242.1875 MHz is 71.2,
+67.5, 76.0 and 74.7 dBc at tt, ss_cold, ss_hot and ff_hot, and bandwidth 1.53, 1.56, 1.37
+and 1.52 GHz. SFDR at 23.4375 MHz is 72.6, 66.0, 67.1 and 82.5 dBc, where the
+specification sets the row at tt alone.
+
+Error budget
+------------
+
+The model bench splits the third harmonic at 242.1875 MHz into its terms: each term of the
+model alone, with the others made linear, on the parameters it fits to the extracted core
+at each corner (CI_RUN_REF). The plan's budget, made by hand before the design, asked for
+the switch and Cs below -70 dBc and the follower below -66 dBc at the worst corner.
+
+BUDGET_TABLE
 
 Plots
 -----
@@ -341,7 +355,13 @@ HD3 against frequency for the three, from `make sweeps-follower` (leaf schematic
 
 The bootstrapped switch keeps its Vgs near VDD across the input range with a 1.4 pF
 cap_cmim boost capacitor. In hold the capacitor is charged to VDD and the switch gate held
-at ground through a cascoded pull-down, and in track its top plate drives the gate:
+at ground through a cascoded pull-down, and in track its top plate drives the gate. The
+switch opens on one fast edge, the fall of its gate: a local inverter in each switch turns
+trk's soft fall into smp, which turns on the pull-down, and the gate falls from 90 to 10%
+in 31 to 39 ps (clkgen bench), so the instant at which it passes the input plus Vt hardly
+moves with the input. Every other clock edge is soft, 40 to 255 ps, and every device of
+the channel stays within VDD + 50 mV. The sampling instant comes 155, 204, 212 and 119 ps
+after the falling clock edge at tt, ss_cold, ss_hot and ff_hot (clkgen bench).
 
 .. image:: bootswitch_schematic.png
    :width: 100%
@@ -365,8 +385,8 @@ corner), so a receiver that reads it with the held sample 0.95 ns after the edge
 Open rows
 ---------
 
-These rows of the specification are not met. Each stays in signoff/pending with its best
-figure, and each has three recorded attempts in doc/failures.rst.
+These rows are not met. Each stays in signoff/pending with its best figure, and each has
+three recorded attempts in doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
@@ -375,16 +395,11 @@ figure, and each has three recorded attempts in doc/failures.rst.
    * - Row
      - Best figure
      - Cause
-   * - device stress margin, every device
-     - -26.5 mV at ss_cold
-     - The clock generator's edges kick its own nets and the switch's clock inputs past
-       the rails, and the kick follows the edge rate rather than the stage size.
-   * - device stress margin, switches, dummies and followers
-     - -6.0 mV at ss_cold
-     - trk passes ground at track start and reaches the switch's clock devices.
-   * - the same two through power-down
-     - -27.1 and -6.5 mV at ss_cold
-     - The same edges while the clock runs. The controller's park and release add none.
+OPEN_MODEL   * - the switch's own stress margin on its bench (the project's own row)
+     - -12.3 mV at ss_cold
+     - The leaf schematic has no wire on smp, and trk's fall pulls smp below ground
+       before it rises. In the drawn core, with 30 fF on smp, every device of the channel
+       is within its limit.
    * - enhanced follower's HD3 advantage (the project's own row)
      - -3.4 dB at ss_hot
      - Mi's output conductance near its knee at the slow corners.
