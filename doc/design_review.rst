@@ -167,8 +167,11 @@ column and the netlist (schematic or extracted core) it ran on.
        other clock edge is soft. The bootswitch's loop devices do not depend on trk's fast
        edge. The model bench measures the error budget.
      - model bench at every corner on the extracted core: the aperture curvature and each
-       term's share of HD3 at 242.1875 MHz. channel_nyq sfdr_dbc and the stress rows.
-       Figures: final CI run.
+       term's share of HD3 at 242.1875 MHz (datasheet, error budget). channel_nyq
+       sfdr_dbc, extracted core: 71.2, 67.5, 76.0 and 74.7 dBc at tt, ss_cold, ss_hot and
+       ff_hot, with the follower's third harmonic now the largest term at the slow
+       corners. The switch gate falls in 31 to 39 ps (clkgen bench g_fall_ps), and the
+       rebuilt path was reviewed twice (K1 to K11). CI run named in the README.
    * - R15
      - At ss_cold on the extracted channel the clock generator's devices pass the stress
        limit: Mtkn and Mztn by 26.5 mV (trk overshoots at the sampling edge), Mzt by
@@ -178,11 +181,15 @@ column and the netlist (schematic or extracted core) it ran on.
      - high
      - As R14. A stack node that a fast gate couples into gets a capacitor or a
        precharge, and the first stage behind the bench clock keeps the kick on its output
-       under budget by its load. The sampling delay this adds is paid for with follower
-       speed and with the wire that R17 removes.
-     - channel_nyq and powerdown stress rows (every device and the core) at every corner,
-       the clkgen bench at the crossings, and the clock gap rows at ff, -40 C and 1.26 V.
-       Figures: final CI run.
+       under budget by its load. The clock generator's stack nodes take the clk edge on
+       the rail side, x and zm carry kit MIMs, and the switch's turn-on is widened. The
+       follower current could not pay for the later sampling instant: Mi's headroom sets
+       it (design failure notes), so the sizes were chosen for hold settling.
+     - channel_nyq and powerdown stress rows (every device and core) at every corner:
+       met, least margin 2.1 mV (ss_cold, channel_nyq) and 2.3 mV (ss_cold, powerdown),
+       CI run named in the README. channel_nyq at the four crossings: least margin 0.4 mV
+       at ss, -40 C with bcs passives (doc/crossings.rst). Clock gap rows at ff, -40 C and
+       1.26 V: 57.8 and 168 ps. The switch's own bench row is open (K2, K4).
    * - R16
      - No sizing of Mi, Mp, Mn, Mk or the follower current, about 70 of them at four
        corners with the same Mi and Mp in all three followers, makes the enhanced
@@ -283,7 +290,7 @@ column and the netlist (schematic or extracted core) it ran on.
      - medium
      - The switch's turn-on widened (Mk, Mkc 4 um, pass device 16 um), so Vgs settles
        within the track phase at ss_cold.
-     - channel_nyq sfdr_dbc at every corner (CI run): at least 67.7 dBc at ss_cold, so the
+     - channel_nyq sfdr_dbc at every corner (CI run): at least 67.5 dBc at ss_cold, so the
        68 dBc target is missed there and at ss, -40 C with bcs passives (67.3 dBc).
    * - K6
      - At the top of the range the switch's x rises, and the bottom plate's ground path

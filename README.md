@@ -148,21 +148,26 @@ common centroid (P N N P | N P P N) with the boost capacitors outside them, the 
 bootswitch drawn as one block beside it, Mn in four units a side (ABBA), Mp in two
 cross-coupled rows, each group in its own n-well tied to its output, and Mi in two
 cross-coupled rows of three. Supply, sampling, output and d trunks run on the centre line,
-and the clock tracks cross it once, so both switches see the same length. The core is
-34,082 um2. DRC (the kit's KLayout deck) and LVS (Magic and netgen) are clean in
+and the clock tracks cross it once, so both switches see the same length. Each switch
+block carries its own sampling-edge inverter beside its gate pull-down, so smp stays inside
+the block. The core is 35,939 um2. DRC (the kit's KLayout deck) and LVS (Magic and netgen) are clean in
 `signoff run signoff/th_core.toml`, which ends in SIGNOFF PASS.
+
+The table sums every extracted capacitor on each net, to ground and to other nets (the
+merged extraction of the signed-off layout).
 
 | net | extracted wire, fF |
 |---|---|
-| sampling node sp / sn | 73.7 / 76.0 |
-| output outp / outn | 93.7 / 97.7 |
-| follower drain node d, p / n | 125.5 / 128.3 |
-| switch gate g | 22.1 |
-| boost capacitor top / bottom plate | 32.0 / 42.8 |
-| trk / trkb / hld | 60.9 / 55.5 / 32.2 |
+| sampling node sp / sn | 74.5 / 76.8 |
+| output outp / outn | 94.3 / 98.3 |
+| follower drain node d, p / n | 126.1 / 128.9 |
+| switch gate g | 23.5 |
+| sampling edge smp, p / n | 31.1 / 30.6 |
+| boost capacitor top / bottom plate | 33.0 / 44.5 |
+| trk / trkb / hld | 76.0 / 45.7 / 33.5 |
 
 The schematic's 2 fF estimate of each main switch's and feedthrough dummy's drain-source
-fringe compares with 4.31 and 4.30 fF across the main switches and 4.18 and 4.17 fF
+fringe compares with 4.33 and 4.32 fF across the main switches and 4.19 and 4.19 fF
 across the feedthrough dummies in the extracted netlist. Magic's extraction gives an
 n-well no capacitance, so a 40 fF estimate of each Mp well stands beside the extracted
 core on each output (spice/haylock.spice and the core_bw bench), listed as a tool item
