@@ -154,7 +154,7 @@ the block. The core is 35,939 um2. DRC (the kit's KLayout deck) and LVS (Magic a
 `signoff run signoff/th_core.toml`, which ends in SIGNOFF PASS.
 
 The table sums every extracted capacitor on each net, to ground and to other nets (the
-merged extraction of the signed-off layout).
+Magic extraction of the signed-off layout, build/extracted/th_core.spice).
 
 | net | extracted wire, fF |
 |---|---|
