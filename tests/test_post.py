@@ -81,3 +81,61 @@ def test_channel_post_fails_on_a_missing_vector(tmp_path):
     done = run_post(tmp_path, "channel", "--fin", str(FIN))
     assert done.returncode != 0
     assert "no vector" in done.stderr
+
+
+def write_raw(path, columns):
+    """A binary raw file as ngspice writes it, time first."""
+    names = list(columns)
+    points = len(columns["time"])
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if name == 'time' else 'voltage'}" for k, name in enumerate(names)]
+    body = np.column_stack([columns[name] for name in names]).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body)
+
+
+STRESS_NETLIST = """.subckt cell d g s
+xm d g s 0 sg13_lv_nmos w=1u l=0.13u
+xcore d g s inner
+.ends
+.subckt inner d g s
+xn s g d 0 sg13_lv_nmos w=1u l=0.13u
+.ends
+xa na ga 0 cell
+xb nb gb 0 cell
+"""
+
+
+def stress_case(folder, a_peak, b_peak):
+    time = np.linspace(0, 1e-9, 11)
+    ramp = np.linspace(0, 1, 11)
+    write_raw(folder / "stress.raw", {"time": time, "na": a_peak * ramp, "ga": 0.2 * ramp,
+                                      "nb": b_peak * ramp, "gb": 0.2 * ramp})
+    (folder / "cells.spice").write_text("")
+    (folder / "run.sp").write_text(STRESS_NETLIST)
+
+
+@pytest.mark.parametrize("a_peak, b_peak", [(1.1, 1.0), (1.0, 1.1)])
+def test_stress_takes_the_worst_of_every_instance(tmp_path, a_peak, b_peak):
+    stress_case(tmp_path, a_peak, b_peak)
+    done = run_post(tmp_path, "stress", "--instance", "xa", "xb")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    # 1.2 V supply: 1.25 V less the larger drain-source voltage of the two
+    assert values["stress_margin_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert "stress_margin_core_mv" not in values
+
+
+def test_stress_core_reads_the_first_instance_core_alone(tmp_path):
+    stress_case(tmp_path, 1.0, 1.1)
+    done = run_post(tmp_path, "stress", "--instance", "xa", "xb", "--core", "xcore")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["stress_margin_mv"] == pytest.approx(150.0, abs=1e-6)
+    assert values["stress_margin_core_mv"] == pytest.approx(250.0, abs=1e-6)
+
+
+def test_stress_core_that_holds_no_device_fails(tmp_path):
+    stress_case(tmp_path, 1.0, 1.1)
+    done = run_post(tmp_path, "stress", "--instance", "xa", "--core", "xnone")
+    assert done.returncode != 0
