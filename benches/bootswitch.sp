@@ -35,7 +35,7 @@ xo vino vso trk trkb hld hldb vdd 0 bootswitch
 xloado vso hld sampling_load
 
 * Ron test current, late in the second track phase, dc runs only
-iron 0 vs pulse(0 0 3.15n 20p 20p 0.3n 100n)
+iron 0 vs pulse(0 0 3.27n 20p 20p 0.2n 100n)
 
 * copy parked in hold for the standing state
 vddp vddp 0 {vdd}
@@ -76,7 +76,7 @@ set vgsmax = -10
 foreach run 1 2 3 4 5
   if $run = 1
     alter @vsig[sin] = [ 0.2 0.125 250meg 0 0 -64.8 ]
-    alter @iron[pulse] = [ 0 0 3.15n 20p 20p 0.3n 100n ]
+    alter @iron[pulse] = [ 0 0 3.27n 20p 20p 0.2n 100n ]
     tran 1p 8n 0 1p
   end
   if $run = 2
@@ -86,7 +86,7 @@ foreach run 1 2 3 4 5
   if $run = 3
     set label = "075"
     alter @vsig[sin] = [ 0.075 0 250meg 0 0 0 ]
-    alter @iron[pulse] = [ 0 200u 3.15n 20p 20p 0.3n 100n ]
+    alter @iron[pulse] = [ 0 200u 3.27n 20p 20p 0.2n 100n ]
     tran 1p 6.6n 0 1p
   end
   if $run = 4
@@ -168,8 +168,8 @@ foreach run 1 2 3 4 5
 
     * Ron from the 200 uA step on the sampling node
     let drop = v(vs)-v(vin)
-    meas tran dv0 find drop at=3.14n
-    meas tran dv1 find drop at=3.46n
+    meas tran dv0 find drop at=3.26n
+    meas tran dv1 find drop at=3.48n
     let ron = (dv1-dv0)/200u
     echo "ron_ohm_$label = $&ron"
 
