@@ -281,3 +281,11 @@ def sfdr_of_channel(data, vdd, frequency, samples=64):
     edges, held, _ = post.held_samples(data, samples, vdd)
     rate = 1 / np.mean(np.diff(edges))
     return spectrum.sfdr(held, frequency * samples / rate).sfdr_dbc
+
+
+def channel_nodes(data, vdd, samples=64):
+    """Transistor differential held node and output at the sub-ADC instant, on the same
+    edges as sfdr_of_channel."""
+    edges, output, _ = post.held_samples(data, samples, vdd)
+    instants = edges + model.SUBADC_S
+    return at(data, "v(xdut.xcore.sp)", instants) - at(data, "v(xdut.xcore.sn)", instants), output

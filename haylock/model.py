@@ -198,18 +198,31 @@ def noise_rms(parameters):
     return math.sqrt(kt / parameters.sample_f * parameters.follower[1] ** 2 + parameters.follower_noise_v ** 2)
 
 
-def held_samples(parameters, frequency, amplitude_vpp=FULL_SCALE_VPP, points=64, rate=RATE, noise=False, seed=1):
-    """Differential output at the sub-ADC instant for points falling clock edges."""
+def sides(parameters, frequency, amplitude_vpp=FULL_SCALE_VPP, points=64, rate=RATE):
+    """Held node and output of each side at the sub-ADC instant for points falling clock
+    edges, without noise."""
     edges = np.arange(points) / rate
-    outputs = []
-    generator = np.random.default_rng(seed)
     for source in sine(frequency, amplitude_vpp):
         level, slope = sample(parameters, source, edges)
-        output = follower(parameters, hold(parameters, level), slope)
+        held = hold(parameters, level)
+        yield held, follower(parameters, held, slope)
+
+
+def held_samples(parameters, frequency, amplitude_vpp=FULL_SCALE_VPP, points=64, rate=RATE, noise=False, seed=1):
+    """Differential output at the sub-ADC instant for points falling clock edges."""
+    outputs = []
+    generator = np.random.default_rng(seed)
+    for _, output in sides(parameters, frequency, amplitude_vpp, points, rate):
         if noise:
             output = output + generator.normal(0.0, noise_rms(parameters), points)
         outputs.append(output)
     return outputs[0] - outputs[1]
+
+
+def held_nodes(parameters, frequency, points=64, rate=RATE):
+    """Differential held node and output at the sub-ADC instant, full scale and without noise."""
+    (held_p, output_p), (held_n, output_n) = sides(parameters, frequency, FULL_SCALE_VPP, points, rate)
+    return held_p - held_n, output_p - output_n
 
 
 def figures(parameters, frequency, amplitude_vpp=FULL_SCALE_VPP, points=64, rate=RATE, noise=False, seed=1):

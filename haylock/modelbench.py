@@ -112,13 +112,25 @@ def run(settings):
         for process, log in running.values():
             process.kill()
             log.close()
-    comparisons = {frequency: (model.figures(parameters, frequency)[0],
-                               fit.sfdr_of_channel(waveform.read(path.with_suffix(".dat")), vdd, frequency))
-                   for frequency, path in channels.items()}
-    report(parameters, comparisons[FIN], comparisons[FIN_LOW], model.budget(parameters, FIN))
+    records = {frequency: waveform.read(path.with_suffix(".dat")) for frequency, path in channels.items()}
+    comparisons = {frequency: (model.figures(parameters, frequency)[0], fit.sfdr_of_channel(data, vdd, frequency))
+                   for frequency, data in records.items()}
+    report(parameters, comparisons[FIN], comparisons[FIN_LOW], model.budget(parameters, FIN),
+           third_harmonics(parameters, records[FIN], vdd))
 
 
-def report(parameters, nyquist, low, budget):
+def third_harmonics(parameters, data, vdd):
+    """HD3 at 242.1875 MHz of the differential held node and output, model and transistors,
+    each as level and phase against the fundamental's cube."""
+    cycles = round(FIN * 64 / model.RATE)
+    found = {}
+    for source, nodes in (("model", model.held_nodes(parameters, FIN)), ("transistor", fit.channel_nodes(data, vdd))):
+        for node, record in zip(("held", "output"), nodes):
+            found[f"{node}_{source}"] = spectrum.harmonic_phasor(record, cycles, 3)
+    return found
+
+
+def report(parameters, nyquist, low, budget, harmonics):
     top = 0.125
     for suffix, (model_dbc, transistor_dbc) in (("", nyquist), ("_low", low)):
         print(f"sfdr_delta{suffix}_db = {model.agreement(model_dbc, transistor_dbc):.3f}")
@@ -131,6 +143,9 @@ def report(parameters, nyquist, low, budget):
     print(f"aperture_slope_ps_ns_per_v2 = {parameters.aperture_slope_s2_per_v2 * 1e21:.3f}")
     for term, dbc in budget.items():
         print(f"hd3_{term}_dbc = {dbc:.2f}")
+    for name, (dbc, degrees) in harmonics.items():
+        print(f"hd3_{name}_dbc = {dbc:.2f}")
+        print(f"hd3_{name}_deg = {degrees:.1f}")
     print(f"ron_mid_ohm = {polynomial.polyval(0.0, parameters.ron_ohm):.3f}")
     print(f"ron_top_ohm = {polynomial.polyval(top, parameters.ron_ohm):.3f}")
     print(f"vgs_top_v = {polynomial.polyval(top, parameters.vgs_v):.4f}")

@@ -73,6 +73,15 @@ def harmonic_dbc(samples, cycles, order):
     """Level of one harmonic against the fundamental, in dB, from the bin that it folds to.
     The record must be coherent, as for sfdr, and no other harmonic up to the ninth may
     fold to the same bin."""
+    return harmonic_phasor(samples, cycles, order)[0]
+
+
+def harmonic_phasor(samples, cycles, order):
+    """Level in dB and phase in degrees of one harmonic against the fundamental raised to
+    that order, so that the phase does not depend on where the record starts. A static
+    compressive cubic reads 180 degrees at the third harmonic, an expansive one 0. The
+    record must be coherent, and the harmonic must have a bin of its own, as for
+    harmonic_dbc."""
     record = _as_record(samples)
     result = sfdr(record, cycles)
     points = len(record)
@@ -83,11 +92,21 @@ def harmonic_dbc(samples, cycles, order):
     shared = [other for other in range(2, 10) if other != order and folded_bin(other * cycles, points) == target]
     if target in (0, result.fundamental_bin) or shared:
         raise RecordError(f"harmonic {order} of {cycles} cycles in {points} samples shares its bin with another tone")
-    amplitudes = np.abs(np.fft.rfft(record - record.mean())) * 2 / points
-    amplitudes[points // 2] /= 2
-    if amplitudes[target] == 0:
-        return -math.inf
-    return 20 * math.log10(amplitudes[target] / result.amplitude)
+    bins = np.fft.fft(record - record.mean()) * 2 / points
+    fundamental, harmonic = _folded(bins, cycles), _folded(bins, order * cycles)
+    if harmonic == 0:
+        return -math.inf, 0.0
+    relative = harmonic / fundamental ** order
+    return 20 * math.log10(abs(harmonic) / abs(fundamental)), math.degrees(np.angle(relative))
+
+
+def _folded(bins, cycles):
+    """The complex bin of a tone of this many cycles, conjugated where it folds to a negative frequency."""
+    points = len(bins)
+    remainder = cycles % points
+    if 2 * remainder == points:
+        return bins[remainder] / 2
+    return bins[remainder] if remainder < points / 2 else np.conj(bins[points - remainder])
 
 
 def sndr(samples, cycles):

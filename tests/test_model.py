@@ -159,7 +159,9 @@ def test_level_times_slope_term_grows_with_frequency():
 
 def test_report_prints_every_budget_figure(capsys):
     parameters = ideal(pedestal_v=(0.0, 0.0, 0.0, -0.1), aperture_s=(1e-10, 0.0, 8e-11), follower=(0.7, 0.95, -0.2, -0.03))
-    modelbench.report(parameters, (66.0, 66.5), (72.0, 71.0), model.budget(parameters, NYQUIST))
+    harmonics = {"held_model": (-80.0, 12.5), "output_model": (-70.0, -170.0),
+                 "held_transistor": (-75.0, 5.0), "output_transistor": (-72.0, 179.0)}
+    modelbench.report(parameters, (66.0, 66.5), (72.0, 71.0), model.budget(parameters, NYQUIST), harmonics)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for name in ("hd3_ron_dbc", "hd3_aperture_dbc", "hd3_pedestal_dbc", "hd3_droop_dbc", "hd3_follower_dbc",
                  "sfdr_delta_db", "sfdr_delta_low_db", "aperture_curvature_ps_per_v2"):
@@ -167,6 +169,35 @@ def test_report_prints_every_budget_figure(capsys):
     assert float(printed["aperture_curvature_ps_per_v2"]) == pytest.approx(80.0)
     assert float(printed["sfdr_delta_db"]) == pytest.approx(0.5)
     assert float(printed["sfdr_delta_low_db"]) == pytest.approx(1.0)
+    assert float(printed["hd3_held_transistor_dbc"]) == -75.0 and float(printed["hd3_held_transistor_deg"]) == 5.0
+    assert float(printed["hd3_output_model_deg"]) == -170.0
+
+
+def test_channel_and_model_third_harmonics_read_alike():
+    # the model's own samples laid out as the channel deck writes them
+    parameters = ideal(pedestal_v=(0.0, 0.0, 0.0, 0.05), follower=(0.7, 0.95, -0.2, -0.1))
+    (held_p, output_p), (held_n, output_n) = model.sides(parameters, NYQUIST)
+    edges = 23.515e-9 + 2e-9 * np.arange(64)
+    times = np.arange(0.0, edges[-1] + 1.2e-9, 5e-12)
+    slot = np.clip(np.searchsorted(edges + 0.45e-9, times) - 1, 0, 63)
+    data = {"time": times, "v(clk)": np.where(((times - 0.515e-9) % 2e-9) < 1e-9, 1.2, 0.0)}
+    for name, values in (("v(xdut.xcore.sp)", held_p), ("v(xdut.xcore.sn)", held_n), ("v(outp)", output_p),
+                         ("v(outn)", output_n)):
+        data[name] = values[slot]
+    found = modelbench.third_harmonics(parameters, data, 1.2)
+    for node in ("held", "output"):
+        assert found[f"{node}_transistor"] == pytest.approx(found[f"{node}_model"], abs=1e-6)
+    # the pedestal's expansive cubic alone in the held node, on the level that track leaves,
+    # and at the output the follower's compressive one, which cancels about half of it
+    source, _ = model.sine(NYQUIST, model.FULL_SCALE_VPP)
+    level, _ = model.sample(parameters, source, np.arange(64) / model.RATE)
+    peak = spectrum.sfdr(level, 31).amplitude
+    expected = 20 * math.log10(0.05 * peak ** 2 / 4 / (1 + 0.75 * 0.05 * peak ** 2))
+    assert found["held_model"][0] == pytest.approx(expected, abs=0.01)
+    assert abs(found["held_model"][1]) < 1.0
+    third = 0.95 * 0.05 - 0.1
+    assert found["output_model"][0] == pytest.approx(20 * math.log10(abs(third) * peak ** 2 / 4 / 0.95), abs=0.1)
+    assert abs(found["output_model"][1]) > 179.0
 
 
 # Agreement and sweeps

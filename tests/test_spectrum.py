@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from haylock.spectrum import RecordError, folded_bin, harmonic_dbc, sfdr, sndr
+from haylock.spectrum import RecordError, folded_bin, harmonic_dbc, harmonic_phasor, sfdr, sndr
 
 POINTS = 64
 CYCLES = 31
@@ -125,6 +125,43 @@ def test_harmonic_sharing_its_bin_fails():
 def test_harmonic_order_must_be_a_whole_number_of_two_or_more(order):
     with pytest.raises(RecordError, match="order"):
         harmonic_dbc(tone(CYCLES), CYCLES, order)
+
+
+# One harmonic's phase
+
+@pytest.mark.parametrize("start", [0.0, 1.3, -2.2])
+@pytest.mark.parametrize("third, degrees", [(-0.02, 180.0), (0.02, 0.0)])
+def test_cubic_reads_its_level_and_sign_wherever_the_record_starts(start, third, degrees):
+    x = tone(CYCLES, 0.125, start)
+    level, phase = harmonic_phasor(0.2 + x + third * x ** 3, CYCLES, 3)
+    expected = 20 * math.log10(abs(third) * 0.125 ** 2 / 4 / (1 + 0.75 * third * 0.125 ** 2))
+    assert level == pytest.approx(expected, abs=0.01)
+    assert abs((phase - degrees + 180) % 360 - 180) < 0.01
+
+
+def test_cubic_of_the_slope_reads_in_quadrature():
+    # x^2 times the slope, as a sampling instant that moves with x^2 makes it: +90 degrees
+    n = np.arange(POINTS)
+    phase = 2 * math.pi * CYCLES * n / POINTS + 0.4
+    x, slope = 0.125 * np.sin(phase), 0.125 * np.cos(phase)
+    level, degrees = harmonic_phasor(x + 0.01 * x ** 2 * slope, CYCLES, 3)
+    assert level == pytest.approx(20 * math.log10(0.01 * 0.125 ** 2 / 4), abs=0.01)
+    assert degrees == pytest.approx(90.0, abs=0.01)
+
+
+def test_cubic_of_the_sample_before_turns_with_the_tone():
+    # x[n] x[n-1]^2 at 31 cycles in 64 samples: twice the tone's phase step back, folded
+    x = tone(CYCLES, 0.125, 0.9)
+    step = 2 * math.pi * CYCLES / POINTS
+    level, degrees = harmonic_phasor(x + 0.04 * x * np.roll(x, 1) ** 2, CYCLES, 3)
+    assert level == pytest.approx(20 * math.log10(0.04 * 0.125 ** 2 / 4), abs=0.01)
+    assert abs((degrees - math.degrees(-2 * step) + 180) % 360 - 180) < 0.01
+
+
+@pytest.mark.parametrize("record", [[], tone(31.4), [1.0, float("nan")] * 32])
+def test_harmonic_phase_of_a_bad_record_fails(record):
+    with pytest.raises(RecordError):
+        harmonic_phasor(record, CYCLES, 3)
 
 
 @pytest.mark.parametrize("record", [[], tone(31.4), [1.0, float("nan")] * 32])

@@ -27,10 +27,10 @@ cloadn outn 0 170f
 
 .control
 set num_threads=1
-save v(clk) v(outp) v(outn) v(srcp) v(srcn)
+save v(clk) v(outp) v(outn) v(srcp) v(srcn) v(xdut.xcore.sp) v(xdut.xcore.sn)
 tran 5p 150n 0 5p
 set wr_singlescale
 set wr_vecnames
-wrdata @DATA@ v(clk) v(outp) v(outn) v(srcp) v(srcn)
+wrdata @DATA@ v(clk) v(outp) v(outn) v(srcp) v(srcn) v(xdut.xcore.sp) v(xdut.xcore.sn)
 .endc
 .end
