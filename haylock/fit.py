@@ -17,6 +17,14 @@ TONE_PEAK_V = 0.125
 TONE_EDGES_S = np.concatenate([start + 2.995e-9 + 2e-9 * np.arange(16) for _, start in TONES])
 EDGE_TOLERANCE_S = 50e-12
 
+# Then the level pairs: from 118.52 ns the source holds each of these levels (p side, the n
+# side mirrored about 0.2 V) for two track phases, so that the first sample after each
+# step, on 119.515 ns + k 4 ns, follows the level before and the second does not
+PAIR_START_S = 118.52e-9
+PAIR_LEVELS = (0.2, 0.075, 0.1375, 0.075, 0.2, 0.1375, 0.2, 0.2625, 0.075, 0.2625, 0.1375, 0.2625, 0.2, 0.325, 0.075,
+               0.325, 0.1375, 0.325, 0.2625, 0.325, 0.2)
+PAIR_EDGES_S = PAIR_START_S + 0.995e-9 + 4e-9 * np.arange(len(PAIR_LEVELS))
+
 # Track windows for the capacitance fit: from 0.5 ns after trk rises, once the boosted
 # gate has reached its full Vgs at the slow corners, to 50 ps before trk falls
 TRACK_SETTLED_S = 0.5e-9
@@ -74,7 +82,7 @@ def track_windows(data, vdd):
     rises = waveform.falling_edges(time, -trk, -vdd / 2)
     falls = waveform.falling_edges(time, trk, vdd / 2)
     window = np.zeros(len(time), dtype=bool)
-    for rise in rises[rises > TONE_START_S]:
+    for rise in rises[(rises > TONE_START_S) & (rises < PAIR_START_S)]:
         later = falls[falls > rise]
         if len(later):
             window |= (time > rise + TRACK_SETTLED_S) & (time < later[0] - TRACK_END_S)
@@ -192,6 +200,27 @@ def tone_source(sign):
     return source
 
 
+def memory_fit(data, vdd):
+    """m0 to m5 of the memory term from the level pairs: on each side, the held node at the
+    sub-ADC instant on the first sample after a step less that on the second, against the
+    level before u and the level x, as (u - x)(m0 + m1 u + m2 x + m3 u^2 + m4 u x + m5 x^2)."""
+    time = data["time"]
+    every = waveform.falling_edges(time, data["v(clk)"], vdd / 2)
+    first, second = pick_edges(every, PAIR_EDGES_S), pick_edges(every, PAIR_EDGES_S + 2e-9)
+    columns, left = [], []
+    for side in SIDES:
+        net = side_nets(side)
+        level = at(data, net["source"], second) - model.COMMON_MODE
+        kept = at(data, net["sample"], first + model.SUBADC_S) - at(data, net["sample"], second + model.SUBADC_S)
+        u, x = level[:-1], level[1:]
+        if np.min(np.abs(u - x)) < 0.01:
+            raise FitError("the level pairs hold a step of less than 10 mV")
+        columns.append((u - x)[:, None] * np.column_stack([np.ones_like(u), u, x, u * u, u * x, x * x]))
+        left.append(kept[1:])
+    terms, *_ = np.linalg.lstsq(np.concatenate(columns), np.concatenate(left), rcond=None)
+    return tuple(float(term) for term in terms)
+
+
 def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     """Every model parameter from the three block simulations' data."""
     dc = levels(sampling, vdd)
@@ -207,6 +236,7 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
         "aperture_slope_s2_per_v2": 0.0,
         "pedestal_v": polyfit(x, dc["mid_hold"] - dc["level"], 3),
         "droop_v_per_s": polyfit(x, (dc["subadc"] - dc["mid_hold"]) / (model.SUBADC_S - model.MID_HOLD_S), 3),
+        "memory": memory_fit(sampling, vdd),
         "follower": follower_fit(dc),
         "residue": (0.0, 0.0),
         "follower_noise_v": noise_v,
@@ -218,7 +248,9 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
     # Gauss-Newton on the model's own differential held node at the sub-ADC instant against
     # the tones', where the sides' even errors cancel as they do in the output. The
     # instant's linear term cancels between the sides, so it stays at zero. The pedestal's
-    # cubic stays as the dc levels give it, because the tones' would hold at every frequency.
+    # cubic stays as the dc levels give it, because the tones' would hold at every frequency,
+    # and so does the memory term from the level pairs. Near 250 MHz each sample follows one
+    # of nearly the opposite level, so that term is as large there as the harmonics fitted here.
     tones = [(edges, subadc, tone_source(sign))
              for (edges, mid_hold, subadc, output), sign in zip(tone_samples(sampling, vdd), (1, -1))]
 
@@ -229,9 +261,11 @@ def parameters(sampling, switch, noise_v, corner, temp_c, vdd, source_ohm=50.0):
 
     def misses(terms):
         found = []
+        channel = trial(terms)
         for edges, subadc, source in tones:
-            level, _ = model.sample(trial(terms), source, edges)
-            found.append(model.hold(trial(terms), level) - subadc)
+            level, _ = model.sample(channel, source, edges)
+            previous, _ = model.sample(channel, source, edges - 1 / model.RATE)
+            found.append(model.hold(channel, level, previous) - subadc)
         return found[0] - found[1]
 
     # t0, t2 and the linear term on the whole miss first

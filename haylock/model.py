@@ -35,7 +35,9 @@ class Parameters:
     """Model parameters at one corner. Polynomials are in x = v - 0.2 V, lowest order first.
     ron_ohm is the switch's Ron at the boosted Vgs that vgs_v gives at each input level.
     aperture_slope_s2_per_v2 moves the sampling instant by that much times x s, where s is
-    the sampling node's slope."""
+    the sampling node's slope. memory holds m0 to m5 of the part of the previous sample
+    that is left on the held node, (u - x)(m0 + m1 u + m2 x + m3 u^2 + m4 u x + m5 x^2)
+    with u the previous sample's level."""
 
     corner: str
     temp_c: float
@@ -48,6 +50,7 @@ class Parameters:
     aperture_slope_s2_per_v2: float
     pedestal_v: tuple
     droop_v_per_s: tuple
+    memory: tuple
     follower: tuple
     residue: tuple
     follower_noise_v: float
@@ -56,7 +59,7 @@ class Parameters:
         return {field.name: getattr(self, field.name) for field in fields(self)}
 
 
-POLYNOMIALS = ("vgs_v", "ron_ohm", "aperture_s", "pedestal_v", "droop_v_per_s", "follower", "residue")
+POLYNOMIALS = ("vgs_v", "ron_ohm", "aperture_s", "pedestal_v", "droop_v_per_s", "memory", "follower", "residue")
 POSITIVE = ("source_ohm", "input_f", "sample_f")
 
 
@@ -104,6 +107,8 @@ def from_dict(values, origin="parameters"):
         raise ParameterError(f"{origin}: the follower needs a positive gain term")
     if len(checked["residue"]) != 2:
         raise ParameterError(f"{origin}: residue takes two terms")
+    if len(checked["memory"]) != 6:
+        raise ParameterError(f"{origin}: memory takes six terms")
     return Parameters(**checked)
 
 
@@ -176,11 +181,22 @@ def sample(parameters, source, edges):
     return level, slope
 
 
-def hold(parameters, level):
-    """Held node at the sub-ADC instant: the level, its pedestal at mid-hold, then droop."""
+def memory(parameters, previous, level):
+    """What is left of the previous sample on the held node, because track does not
+    settle completely: (u - x)(m0 + m1 u + m2 x + m3 u^2 + m4 u x + m5 x^2) of the previous
+    level u and this one x. It vanishes for a steady input."""
+    u, x = previous - COMMON_MODE, level - COMMON_MODE
+    m0, m1, m2, m3, m4, m5 = parameters.memory
+    return (u - x) * (m0 + m1 * u + m2 * x + m3 * u * u + m4 * u * x + m5 * x * x)
+
+
+def hold(parameters, level, previous):
+    """Held node at the sub-ADC instant: the level, its pedestal at mid-hold, then droop,
+    and what is left of the previous sample."""
     x = level - COMMON_MODE
     return (level + polynomial.polyval(x, parameters.pedestal_v)
-            + polynomial.polyval(x, parameters.droop_v_per_s) * (SUBADC_S - MID_HOLD_S))
+            + polynomial.polyval(x, parameters.droop_v_per_s) * (SUBADC_S - MID_HOLD_S)
+            + memory(parameters, previous, level))
 
 
 def follower(parameters, held, slope):
@@ -204,7 +220,8 @@ def sides(parameters, frequency, amplitude_vpp=FULL_SCALE_VPP, points=64, rate=R
     edges = np.arange(points) / rate
     for source in sine(frequency, amplitude_vpp):
         level, slope = sample(parameters, source, edges)
-        held = hold(parameters, level)
+        previous, _ = sample(parameters, source, edges - 1 / rate)
+        held = hold(parameters, level, previous)
         yield held, follower(parameters, held, slope)
 
 
@@ -240,17 +257,19 @@ TERMS = {
     "aperture": ("aperture_s", "aperture_slope_s2_per_v2"),
     "pedestal": ("pedestal_v",),
     "droop": ("droop_v_per_s",),
+    "memory": ("memory",),
     "follower": ("follower", "residue"),
 }
 
 
 def linear(parameters):
     """The same channel with every error term cut to its linear part: Ron and the sampling
-    instant constant, pedestal and droop linear in the level, the follower a gain and
-    offset, and the residue's r1 s alone."""
+    instant constant, pedestal and droop linear in the level, memory's m0 alone, the
+    follower a gain and offset, and the residue's r1 s alone."""
     return replace(parameters, ron_ohm=parameters.ron_ohm[:1], aperture_s=parameters.aperture_s[:1],
                    aperture_slope_s2_per_v2=0.0, pedestal_v=parameters.pedestal_v[:2],
-                   droop_v_per_s=parameters.droop_v_per_s[:2], follower=parameters.follower[:2],
+                   droop_v_per_s=parameters.droop_v_per_s[:2], memory=(parameters.memory[0],) + (0.0,) * 5,
+                   follower=parameters.follower[:2],
                    residue=(parameters.residue[0], 0.0))
 
 

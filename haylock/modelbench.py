@@ -157,6 +157,7 @@ def report(parameters, nyquist, low, budget, harmonics):
     print(f"follower_gain = {parameters.follower[1]:.5f}")
     print(f"follower_a3 = {parameters.follower[3]:.5f}")
     print(f"residue_ps = {parameters.residue[0] * 1e12:.4f}")
+    print(f"memory_m0 = {parameters.memory[0]:.6f}")
     print(f"ktc_uvrms = {1e6 * np.sqrt(2 * model.BOLTZMANN * (parameters.temp_c + 273.15) / parameters.sample_f):.1f}")
     print(f"follower_noise_uvrms = {1e6 * np.sqrt(2) * parameters.follower_noise_v:.1f}")
 

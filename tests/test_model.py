@@ -19,7 +19,8 @@ def ideal(**changes):
     values = {
         "corner": "tt", "temp_c": 27.0, "source_ohm": 50.0, "input_f": 0.3e-12, "sample_f": 1e-12,
         "vgs_v": (1.0,), "ron_ohm": (10.0,), "aperture_s": (0.0,), "aperture_slope_s2_per_v2": 0.0, "pedestal_v": (0.0,),
-        "droop_v_per_s": (0.0,), "follower": (0.0, 1.0), "residue": (0.0, 0.0), "follower_noise_v": 0.0,
+        "droop_v_per_s": (0.0,), "memory": (0.0,) * 6, "follower": (0.0, 1.0), "residue": (0.0, 0.0),
+        "follower_noise_v": 0.0,
     }
     values.update(changes)
     return model.from_dict(values)
@@ -94,7 +95,36 @@ def test_pedestal_and_droop_add_at_the_subadc_instant():
     parameters = ideal(pedestal_v=(-0.01, 0.02), droop_v_per_s=(1e6,))
     level = np.array([0.3])
     expected = 0.3 - 0.01 + 0.02 * 0.1 + 1e6 * (model.SUBADC_S - model.MID_HOLD_S)
-    assert model.hold(parameters, level)[0] == pytest.approx(expected, rel=1e-12)
+    assert model.hold(parameters, level, level)[0] == pytest.approx(expected, rel=1e-12)
+
+
+def test_memory_keeps_its_terms_and_signs():
+    parameters = ideal(memory=(2e-3, 3e-3, -5e-3, -4e-3, 0.01, -0.02))
+    previous, level = np.array([0.075, 0.3]), np.array([0.325, 0.3])
+    u, x = -0.125, 0.125
+    expected = (u - x) * (2e-3 + 3e-3 * u - 5e-3 * x - 4e-3 * u * u + 0.01 * u * x - 0.02 * x * x)
+    held = model.hold(parameters, level, previous)
+    assert held[0] == pytest.approx(0.325 + expected, rel=1e-12)
+    assert held[1] == 0.3
+    # a positive m0 pulls the held node towards the level before
+    assert model.memory(ideal(memory=(2e-3,) + (0.0,) * 5), np.array([0.1]), np.array([0.3]))[0] < 0
+
+
+def test_memory_cubic_gives_its_hd3_near_nyquist():
+    # m5 x^2 (u - x) with u a tone step of phase back: (m5 A^2 / 4)(e^(-j step) - 1) of the fundamental
+    m5 = 0.05
+    parameters = ideal(memory=(0.0,) * 5 + (m5,))
+    held, _ = model.held_nodes(parameters, NYQUIST)
+    source, _ = model.sine(NYQUIST, model.FULL_SCALE_VPP)
+    level, _ = model.sample(parameters, source, np.arange(64) / model.RATE)
+    peak = spectrum.sfdr(level, 31).amplitude
+    step = 2 * math.pi * 31 / 64
+    expected = m5 * peak ** 2 / 4 * (np.exp(-1j * step) - 1)
+    dbc, degrees = spectrum.harmonic_phasor(held, 31, 3)
+    assert dbc == pytest.approx(20 * math.log10(abs(expected)), abs=0.02)
+    assert degrees == pytest.approx(math.degrees(np.angle(expected)), abs=0.2)
+    # at 23.4375 MHz the step back is small, and so is the term
+    assert model.budget(parameters, 23.4375e6)["memory"] < dbc - 15
 
 
 def test_later_opening_on_a_rising_input_holds_more():
@@ -118,10 +148,12 @@ def cubic_hd3_dbc(third, gain=1.0):
 def test_linear_channel_keeps_only_linear_parts():
     parameters = ideal(ron_ohm=(20.0, 5.0, 3.0), aperture_s=(1e-10, 0.0, 1e-10), aperture_slope_s2_per_v2=1e-21,
                        pedestal_v=(-0.01, 0.02, 0.1, 0.3), droop_v_per_s=(1e6, 2e5, 3e5, 4e5),
-                       follower=(0.7, 0.95, -0.3, 0.05), residue=(1e-12, 2e-10))
+                       memory=(2e-3, 1e-3, -1e-3, 0.01, 0.02, -0.03), follower=(0.7, 0.95, -0.3, 0.05),
+                       residue=(1e-12, 2e-10))
     flat = model.linear(parameters)
     assert flat.ron_ohm == (20.0,) and flat.aperture_s == (1e-10,) and flat.aperture_slope_s2_per_v2 == 0.0
     assert flat.pedestal_v == (-0.01, 0.02) and flat.droop_v_per_s == (1e6, 2e5)
+    assert flat.memory == (2e-3, 0.0, 0.0, 0.0, 0.0, 0.0)
     assert flat.follower == (0.7, 0.95) and flat.residue == (1e-12, 0.0)
     assert model.alone(parameters, "pedestal").pedestal_v == parameters.pedestal_v
     assert model.alone(parameters, "pedestal").follower == (0.7, 0.95)
@@ -130,11 +162,11 @@ def test_linear_channel_keeps_only_linear_parts():
 def test_budget_gives_each_term_its_own_hd3():
     parameters = ideal(pedestal_v=(0.0, 0.0, 0.0, -0.1), follower=(0.0, 1.0, 0.0, -0.5))
     shares = model.budget(parameters, NYQUIST)
-    assert set(shares) == {"ron", "aperture", "pedestal", "droop", "follower", "switch", "model"}
+    assert set(shares) == {"ron", "aperture", "pedestal", "droop", "memory", "follower", "switch", "model"}
     assert shares["pedestal"] == pytest.approx(cubic_hd3_dbc(-0.1), abs=0.2)
     assert shares["follower"] == pytest.approx(cubic_hd3_dbc(-0.5), abs=0.2)
     assert shares["switch"] == pytest.approx(shares["pedestal"], abs=0.01)
-    for term in ("ron", "aperture", "droop"):
+    for term in ("ron", "aperture", "droop", "memory"):
         assert shares[term] < -150
     # both compress, so their harmonics add in phase
     both = 20 * math.log10(10 ** (shares["pedestal"] / 20) + 10 ** (shares["follower"] / 20))
@@ -245,6 +277,12 @@ def test_negative_capacitance_fails():
         ideal(sample_f=-1e-12)
 
 
+@pytest.mark.parametrize("memory", [(2e-3,) * 5, (2e-3,) * 7, ("a",) * 6, 2e-3])
+def test_memory_of_the_wrong_length_or_kind_fails(memory):
+    with pytest.raises(model.ParameterError):
+        ideal(memory=memory)
+
+
 # Fits
 
 def test_follower_fit_ignores_a_common_drift():
@@ -267,7 +305,8 @@ KNOWN = dict(
     corner="tt", temp_c=27.0, source_ohm=50.0, input_f=0.4e-12, sample_f=0.6e-12,
     vgs_v=(1.05, -0.09, 0.05), ron_ohm=(21.0, 9.0, 1.0, -0.6), aperture_s=(0.17e-9, 0.0, 80e-12),
     aperture_slope_s2_per_v2=-2e-20, pedestal_v=(-0.006, -0.055, 0.022, -0.03),
-    droop_v_per_s=(7e5, -3e5, 4e5, -2e6), follower=(0.73, 0.965, -0.27, -0.04), residue=(-3e-12, -2e-11),
+    droop_v_per_s=(7e5, -3e5, 4e5, -2e6), memory=(2e-3, 1.7e-3, -5.7e-3, -4e-3, 0.011, -0.022),
+    follower=(0.73, 0.965, -0.27, -0.04), residue=(-3e-12, -2e-11),
     follower_noise_v=150e-6)
 
 
@@ -280,16 +319,24 @@ def ramps(times, rises, falls, width):
 
 
 def deck_source(sign):
-    """One side of the sampling deck's source: the stair of dc levels, then the tones."""
-    stair = [0.4 - level if sign < 0 else level for level in STAIR_LEVELS]
+    """One side of the sampling deck's source: the stair of dc levels, the tones, then the
+    level pairs."""
+    def mirrored(levels):
+        return [0.4 - level if sign < 0 else level for level in levels]
+
+    stair, pairs = mirrored(STAIR_LEVELS), mirrored(fit.PAIR_LEVELS)
     corners, values = [0.0], [stair[0]]
     for k, level in enumerate(stair[1:]):
         corners += [26.52e-9 + 4e-9 * k, 26.57e-9 + 4e-9 * k]
         values += [stair[k], level]
+    for k, level in enumerate(pairs[1:], start=1):
+        corners += [fit.PAIR_START_S + 4e-9 * k, fit.PAIR_START_S + 0.05e-9 + 4e-9 * k]
+        values += [pairs[k - 1], level]
     tones = fit.tone_source(sign)
 
     def source(time):
-        return np.where(time < fit.TONE_START_S, np.interp(time, corners, values), tones(time))
+        stepped = np.interp(time, corners, values)
+        return np.where((time < fit.TONE_START_S) | (time >= fit.PAIR_START_S), stepped, tones(time))
     return source
 
 
@@ -297,7 +344,8 @@ def synthetic_side(parameters, source, times, edges, track_starts):
     """Input node, sampling node, gate and output of one side, integrated through the record.
     The switch conducts from each track start until t - edge = t(x) + k x s, with x and s
     taken at that very instant, then the held node takes its pedestal by mid-hold and
-    droops, and the output follows the follower's polynomial and residue."""
+    droops, with what the memory term leaves of the level before added at the opening, and
+    the output follows the follower's polynomial and residue."""
     def rates(time, vin, vs, on):
         if not on:
             return (float(source(time)) - vin) / parameters.source_ohm / parameters.input_f, 0.0
@@ -318,16 +366,16 @@ def synthetic_side(parameters, source, times, edges, track_starts):
 
     columns = {name: np.zeros(len(times)) for name in ("input", "sample", "gate", "output")}
     vin = vs = float(source(0.0))
-    on, held = True, None
+    on, held, before = True, None, None
     cycle = 0
     for i, time in enumerate(times):
         if held is not None:
-            level, slope, opening, edge = held
+            level, slope, opening, edge, kept = held
             x = level - model.COMMON_MODE
             mid = edge + model.MID_HOLD_S
             share = min(max((time - opening) / (mid - opening), 0.0), 1.0)
             vs = (level + share * polynomial.polyval(x, parameters.pedestal_v)
-                  + max(time - mid, 0.0) * polynomial.polyval(x, parameters.droop_v_per_s))
+                  + max(time - mid, 0.0) * polynomial.polyval(x, parameters.droop_v_per_s) + kept)
             output = model.follower(parameters, np.array([vs]), np.array([slope]))[0]
         else:
             output = polynomial.polyval(vs - model.COMMON_MODE, parameters.follower)
@@ -352,7 +400,9 @@ def synthetic_side(parameters, source, times, edges, track_starts):
                         low = middle
                 vin_open, vs_open = step(time, vin, vs, on, high)
                 slope = rates(time + high, vin_open, vs_open, True)[1]
-                held = (vs_open, slope, time + high, edge)
+                kept = 0.0 if before is None else float(model.memory(parameters, before, vs_open))
+                held = (vs_open, slope, time + high, edge, kept)
+                before = vs_open
                 on = False
                 cycle += 1
                 vin, _ = step(time + high, vin_open, vs_open, False, h - high)
@@ -366,8 +416,8 @@ def synthetic_side(parameters, source, times, edges, track_starts):
 def synthetic():
     """The sampling deck's nets and the switch deck's table, from the known parameters."""
     parameters = model.from_dict(KNOWN)
-    times = np.arange(0.0, 118.6e-9, STEP_S)
-    edges = 1.515e-9 + 2e-9 * np.arange(59)
+    times = np.arange(0.0, 202.6e-9, STEP_S)
+    edges = 1.515e-9 + 2e-9 * np.arange(101)
     data = {"time": times,
             "v(clk)": ramps(times, edges - 1e-9, edges, 30e-12),
             "v(xdut.trk)": ramps(times, edges - 0.9e-9, edges + 0.035e-9, 20e-12)}
@@ -393,6 +443,7 @@ def test_fit_gives_back_the_known_parameters(synthetic):
     assert found.vgs_v == pytest.approx(KNOWN["vgs_v"], abs=1e-6)
     assert found.ron_ohm == pytest.approx(KNOWN["ron_ohm"], rel=1e-6)
     assert found.droop_v_per_s == pytest.approx(KNOWN["droop_v_per_s"], rel=1e-3, abs=1e2)
+    assert found.memory == pytest.approx(KNOWN["memory"], rel=1e-3, abs=0)
     assert found.follower == pytest.approx(KNOWN["follower"], rel=1e-4, abs=1e-6)
     p0, p1, p2, p3 = found.pedestal_v
     known_p0, known_p1, known_p2, known_p3 = KNOWN["pedestal_v"]
