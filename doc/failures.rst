@@ -443,3 +443,18 @@ The committed fit keeps all five changes, with the pedestal's cubic from the dc 
 in 3, and the project's row model_agreement_low now holds the model to 3 dB at 23.4375
 MHz. The curvature of the sampling instant reads 70 to 87 ps/V^2 with it, where the
 earlier fit gave 90 to 109 ps/V^2 on the same circuit.
+
+Behavioural model blind to the previous sample at ss_hot
+--------------------------------------------------------
+Once the switch's gate fell in about 30 ps, the model missed the transistors at ss_hot by
+7.13 dB at 242.1875 MHz (68.82 against 75.96 dBc, model bench, commit 76eb55c, extracted
+core), while the other corners stayed within 0.4 dB. The transistors' held node carried
+an expansive third harmonic of -73.9 dBc, nearly opposite the follower's compression,
+which the model's held node lacked (-87.8 dBc). Its source is memory. At the slow corners
+track is short, so each sample keeps about 2e-3 of a falling step from the one before,
+and at ss_hot much less of a rising step that ends near the top of the range. Near 250
+MHz, where each sample follows one of nearly the opposite level, this acts as a cubic of
+the held level. The model now has a memory term fitted to level pairs that the sampling
+deck steps through, and meets both model rows at every corner, with 1.49 dB at ss_hot as
+the largest difference (commit 8ae7d50). Behavioural model and its sweeps, section Memory
+at ss_hot, gives the figures of both runs.

@@ -9,12 +9,14 @@ transistor benches can't.
 Each side of the channel is modelled the same way. The source drives the input node
 through 50 ohm, and the switch's Ron, taken at the boosted Vgs that the channel gives at
 each input level, connects it to the sampling node. Both nodes are integrated through
-track (RK4 over the last nanosecond before the sampling instant). The switch opens a
-time after the falling clock edge that depends on the held level x and on the sampling
-node's slope s there, t0 + t2 x^2 + k x s. The held node takes a pedestal that depends on
-its level and droops until the sub-ADC instant, and the follower maps it to the output
-with a cubic. The follower enters hold behind the sample, so a residue that
-grows with the slope at the sampling instant is left at the sub-ADC point. The held
+track (RK4 over the last nanosecond before the sampling instant). The switch opens a time
+after the falling clock edge that depends on the held level x and on the sampling node's
+slope s there, t0 + t2 x^2 + k x s. The held node takes a pedestal that depends on its
+level and droops until the sub-ADC instant. Track does not settle completely, so the held
+node also keeps a small part of the step from the previous sample's level u, a memory
+term (u - x)(m0 + m1 u + m2 x + m3 u^2 + m4 u x + m5 x^2). The follower maps the held
+node to the output with a cubic. The follower enters hold behind the sample, so a residue
+that grows with the slope at the sampling instant is left at the sub-ADC point. The held
 sample is the differential output 0.95 ns after the falling clock edge, as the channel
 benches read it. kT/C of the sampling node, through the follower's gain, and the
 follower's own noise are added per side with a fixed seed.
@@ -53,6 +55,10 @@ as schematics, fits the parameters, and writes them to parameters.json in its ru
      - cubics in the held level
      - dc levels, held node at mid-hold less the level, and its change to the sub-ADC
        instant; the pedestal's linear term comes from the tones
+   * - memory
+     - m0 to m5 of the previous level u and the level x
+     - sampling deck's level pairs, the held node at the sub-ADC instant on the first
+       sample after each step less that on the second
    * - follower
      - cubic of the held node, residue (r1 + r2 x^2) s
      - a0 and a2 from each side at the dc levels, a1 and a3 from the differential output
@@ -63,9 +69,10 @@ as schematics, fits the parameters, and writes them to parameters.json in its ru
      - noise deck, .noise of both followers on one bias cell, inputs held on Cs, 1 MHz
        to 5 GHz (an estimate: ngspice has no periodic noise)
 
-The sampling deck drives the channel with seven dc levels and then with full-scale tones
-at 309 MHz and 191 MHz, sixteen samples each. The dc levels are sampled from 25.5 ns on,
-because the bias lines drift from the operating point for about the first 20 ns of a run.
+The sampling deck drives the channel with seven dc levels, then with full-scale tones
+at 309 MHz and 191 MHz, sixteen samples each, and then with level pairs. The dc levels
+are sampled from 25.5 ns on, because the bias lines drift from the operating point for
+about the first 20 ns of a run.
 With both inputs held at 0.2 V the outputs moved by 12 mV from 5.5 ns to 20 ns and by
 less than 0.01 mV after 21.5 ns (a copy of the model bench's channel deck, run once at tt
 outside the benches). The tones lie either side of 242.1875 MHz and are not coherent, so
@@ -74,17 +81,29 @@ even-order errors cancel in the output. Every static term (pedestal, droop, the
 follower's cubic) comes from the dc levels, and the tones give only the terms that vanish
 at low frequency, so the model holds at both ends of the band.
 
+From 118.52 ns the tone stops and the source steps through five levels a side (0.075,
+0.1375, 0.2, 0.2625 and 0.325 V, the n side mirrored), each held for two track phases, in
+an order in which each of the 20 ordered pairs of two different levels follows once. The
+first sample after a step keeps part of the level before, and the second, taken 2 ns
+later on the same level, does not, so their difference is the memory of that pair with
+no drift between them. The memory term is fitted to those 40 differences. It vanishes for
+a steady input and is small at 23.4375 MHz, where a sample follows one of nearly the same
+level. Near 250 MHz a sample follows one of nearly the opposite level, so the memory's
+cubic part there acts like a static cubic of the held node.
+
 The model's gain and delay can't follow the channel's own linear response at both tones
 exactly. At tt that misfit is 0.28 mV rms of the differential held node, against a third
 harmonic of 0.13 mV in amplitude that t2 makes at 309 MHz. The harmonic terms (t2, k and
 r2) are therefore fitted to what is left once each tone's offset and fundamental are
 removed, where the fit leaves 9.5 uV rms at tt and 10.0 uV rms at ss_cold (computed from
-the sampling deck's data and the parameters of the runs below).
+the sampling deck's data and the parameters of the model bench runs at commit 588255b,
+before the clock path was rebuilt).
 
-At tt the fit gives Ron 21.1 ohm at mid-range and 22.2 ohm at the top, the switch's Vgs
-falling 23 mV across the range, Cs 606 fF, the sampling instant 166 ps after the
-falling clock edge with a curvature of 71 ps/V^2, a pedestal of -6.0 mV at mid-range and
-a follower gain of 0.968 (model bench, tt, commit 588255b).
+At tt the fit gives Ron 21.8 ohm at mid-range and 23.1 ohm at the top, the switch's Vgs
+falling 27 mV across the range, Cs 601 fF, the sampling instant 189 ps after the
+falling clock edge with a curvature of 32 ps/V^2, a pedestal of -8.2 mV at mid-range, a
+memory m0 of 1.6e-3 and a follower gain of 0.968 (model bench, tt, commit 8ae7d50,
+extracted core).
 
 Agreement with the transistors
 ------------------------------
@@ -95,7 +114,8 @@ difference at each. The model's SFDR is taken without noise, like the transistor
 whose devices are silent in transient. The specification's row holds the difference at
 242.1875 MHz within 3 dB at every corner, and the project's row model_agreement_low does
 the same at 23.4375 MHz. Figures from `signoff sim signoff/haylock.toml model --corner
-CORNER --samples 0` at commit 588255b, once at each corner, on the extracted core:
+CORNER --samples 0` at commit 8ae7d50, once at each corner, on the extracted core with
+the rebuilt clock path:
 
 .. list-table::
    :header-rows: 1
@@ -106,28 +126,31 @@ CORNER --samples 0` at commit 588255b, once at each corner, on the extracted cor
      - 23.4375 MHz, model / transistors, dBc
      - difference, dB
    * - tt
-     - 66.95 / 66.87
-     - 0.08
-     - 72.21 / 72.20
+     - 71.27 / 71.22
+     - 0.05
+     - 72.54 / 72.55
      - 0.01
    * - ss_cold
-     - 63.81 / 63.26
-     - 0.54
-     - 65.42 / 65.55
-     - 0.13
+     - 67.42 / 67.64
+     - 0.22
+     - 66.17 / 66.08
+     - 0.10
    * - ss_hot
-     - 64.51 / 64.19
-     - 0.33
-     - 66.46 / 66.64
-     - 0.17
-   * - ff_hot
-     - 63.50 / 63.77
+     - 74.46 / 75.96
+     - 1.49
+     - 66.80 / 67.07
      - 0.27
-     - 66.34 / 66.25
-     - 0.09
+   * - ff_hot
+     - 74.21 / 74.69
+     - 0.49
+     - 82.28 / 82.46
+     - 0.17
 
-A run takes about 3.2 core-minutes (190 to 198 s of CPU time, 72 to 76 s of wall time
-with the three long decks side by side), most of it the two channel runs.
+A run takes about 3.9 core-minutes at ss_hot (233 s of CPU time, 117 s of wall time with
+the three long decks side by side). With the level pairs the sampling deck runs to
+202.6 ns and takes longer than the channel runs (79 s against 58 s at ss_hot). The fit
+takes 29 s there, about twice as long as before, because the model now also samples
+the edge before each one.
 
 Error budget
 ------------
@@ -135,12 +158,18 @@ Error budget
 The bench also prints how the distortion at 242.1875 MHz divides between the error
 terms, from the model it has just fitted. For each term the model is run with that term
 as fitted and every other one cut to its linear part: Ron and the sampling instant
-constant, pedestal and droop linear in the level, the follower a gain with its r1 s
-residue. The third harmonic of that noiseless 64-sample record is the term's share. The
-switch's share keeps every term but the follower's. The shares are phasors, so they do
-not add in dB, and the whole model's HD3 is printed beside them. The sampling-instant
-curvature is t2, and k is the level times slope term, in ps for 1 V of level times
-1 V/ns of slope. Same runs as above:
+constant, pedestal and droop linear in the level, the memory's m0 alone, the follower a
+gain with its r1 s residue. The third harmonic of that noiseless 64-sample record is the
+term's share. The switch's share keeps every term but the follower's, so it is the
+model's held node. The shares are phasors, so they do not add in dB, and the whole
+model's HD3 is printed beside them. The sampling-instant curvature is t2, and k is the
+level times slope term, in ps for 1 V of level times 1 V/ns of slope.
+
+The bench also compares the held node (the differential sampling node at the sub-ADC
+instant, before the follower) and the output with the transistors' own, at 242.1875 MHz
+from the channel run. Each third harmonic is given in dB against the fundamental and as a
+phase against the fundamental's cube, so that a static compressive cubic reads 180
+degrees and an expansive one 0, wherever the record starts. Same runs as above:
 
 .. list-table::
    :header-rows: 1
@@ -151,70 +180,97 @@ curvature is t2, and k is the level times slope term, in ps for 1 V of level tim
      - ss_hot
      - ff_hot
    * - aperture_curvature_ps_per_v2
-     - 71.1
-     - 70.3
-     - 76.1
-     - 87.3
+     - 31.7
+     - 17.9
+     - 6.9
+     - 23.8
    * - aperture_slope_ps_ns_per_v2
      - -7.5
-     - -2.0
-     - -6.4
-     - -5.8
+     - -3.9
+     - 3.9
+     - 1.5
    * - hd3_ron_dbc
-     - -109.3
-     - -93.6
-     - -95.2
-     - -112.5
+     - -104.0
+     - -86.5
+     - -85.9
+     - -118.0
    * - hd3_aperture_dbc
-     - -67.4
-     - -67.7
-     - -66.9
-     - -65.7
+     - -74.1
+     - -79.2
+     - -85.5
+     - -77.0
    * - hd3_pedestal_dbc
-     - -78.7
-     - -84.9
-     - -83.1
-     - -68.2
+     - -78.9
+     - -88.0
+     - -81.8
+     - -94.9
    * - hd3_droop_dbc
-     - -114.0
-     - -101.1
-     - -102.3
-     - -98.2
+     - -114.2
+     - -102.0
+     - -105.0
+     - -97.3
+   * - hd3_memory_dbc
+     - -87.9
+     - -88.7
+     - -70.1
+     - -86.0
    * - hd3_follower_dbc
      - -78.4
-     - -66.9
-     - -68.3
-     - -82.2
+     - -67.2
+     - -68.8
+     - -81.9
    * - hd3_switch_dbc
-     - -67.6
-     - -68.1
-     - -67.4
-     - -64.1
+     - -74.1
+     - -84.4
+     - -74.8
+     - -76.5
    * - hd3_model_dbc
-     - -67.0
-     - -63.8
-     - -64.5
-     - -63.5
+     - -71.3
+     - -67.4
+     - -74.5
+     - -74.2
+   * - held node HD3, model / transistors, dBc
+     - -74.1 / -73.4
+     - -84.4 / -82.1
+     - -74.8 / -73.9
+     - -76.5 / -76.9
+   * - held node HD3 phase, model / transistors, degrees
+     - 117 / 112
+     - 76 / 79
+     - 8 / -5
+     - 114 / 113
+   * - output HD3, model / transistors, dBc
+     - -71.3 / -71.2
+     - -67.4 / -67.6
+     - -74.5 / -76.0
+     - -74.2 / -74.7
+   * - output HD3 phase, model / transistors, degrees
+     - 140 / 135
+     - 172 / 170
+     - 173 / -172
+     - 136 / 137
 
-The sampling instant sets the switch's share at every corner. At the slow corners the
-follower's cubic is as large, and at ff_hot the pedestal's cubic comes close. The
-droop's cubic part, 0.9 to 5.8 uV at the ends of the range, is no larger than the
-scatter of the dc levels' droop about the fit (3.4 to 4.8 uV rms), so its share only says
-that droop is far down.
-
-The curvature reads 70 to 87 ps/V^2 with this fit. The earlier fit gave 90 to 109 ps/V^2
-on the same circuit, because its terms also took up the misfit of the fundamental
-(Misses and limits, below).
+With the switch's gate falling in about 30 ps, the sampling instant moves little with
+the level, and its curvature reads 7 to 32 ps/V^2 (70 to 87 ps/V^2 on the circuit before
+the clock path was rebuilt, commit 588255b). The sampling instant still sets the held
+node's third harmonic at tt and ff_hot, where it lies near 115 degrees, between a static
+cubic and one of the slope. At ss_cold the follower's compressive cubic sets the output.
+At ss_hot the memory term sets the held node, at 8 degrees, nearly opposite the
+follower's cubic, so the two cancel and the output reads 6 dB below the follower alone.
+The droop's cubic part, 0.9 to 6.5 uV at the ends of the range, compares with a scatter
+of the dc levels' droop about the fit of 2.8 to 5.1 uV rms (sampling deck data of the same
+runs), and its share stays below -97 dBc.
 
 The planted fault boost_capacitor_quarter draws the boost capacitor at 15 by 15 um
 instead of 30.5 by 30.5 um, in the schematic and the layout. Its row is switch_vgs_top on
 the switch_drive bench, which takes seconds. In a copy with the patch applied and rebuilt
-(`make netlists layout extracted`, commit 588255b), switch_drive read 0.711 VDD at tt
-against 0.887 VDD clean, and the model bench at tt gave Ron 31.2 ohm at mid-range and
-36.6 ohm at the top (21.1 and 22.2 ohm clean), with the Vgs falling 83 mV across the
-range (23 mV clean) and the Ron share of HD3 at -81.7 dBc (-109.3 dBc clean). The
-transistors' SFDR at tt moved from 66.87 to 67.08 dBc at 242.1875 MHz and from 72.20 to
-68.87 dBc at 23.4375 MHz, and the model stayed within 0.68 and 0.02 dB of them.
+(`make netlists layout extracted`, commit 588255b, before the clock path was rebuilt),
+switch_drive read 0.711 VDD at tt against 0.887 VDD clean, and the model bench at tt gave
+Ron 31.2 ohm at mid-range and 36.6 ohm at the top (21.1 and 22.2 ohm clean), with the Vgs
+falling 83 mV across the range (23 mV clean) and the Ron share of HD3 at -81.7 dBc
+(-109.3 dBc clean). The transistors' SFDR at tt moved from 66.87 to 67.08 dBc at 242.1875
+MHz and from 72.20 to 68.87 dBc at 23.4375 MHz, and the model stayed within 0.68 and 0.02
+dB of them.
 
 Sweeps
 ------
@@ -223,7 +279,8 @@ Sweeps
 (an odd number of cycles, so that every sample falls on a new phase) with noise, and
 writes doc/model_sweeps.csv and the two plots. Frequencies are the nearest coherent
 ones to the targets, and amplitudes are in dB of 0.5 Vpp differential. The figures below
-come from `make sweeps` at commit 588255b (model, tt).
+come from `make sweeps` at commit 588255b (model, tt), before the clock path was rebuilt,
+and have not been made again since.
 
 .. list-table:: Against frequency, 0 dBFS
    :header-rows: 1
@@ -400,6 +457,62 @@ together (0.3 and 3.0 dB at 242.1875 MHz, 65.9 dBc at 23.4375 MHz), the cubic fr
 tones alone (81.9 dBc at 23.4375 MHz), and a third residue term with the follower
 fitted end to end (3.5 and 7.7 dB at 242.1875 MHz). The whole-miss fit of the tones,
 which they all shared, was the common fault.
+
+Memory at ss_hot
+~~~~~~~~~~~~~~~~
+
+Once the switch's gate fell in about 30 ps, the model without a memory term (commit
+76eb55c, whose model is that of cbd181a) missed the transistors at ss_hot by 7.13 dB at
+242.1875 MHz, 68.82 against 75.96 dBc, and met the other corners within 0.4 dB. Its
+follower share alone, -68.7 dBc, was larger than the transistors' whole HD3. The held
+node showed why. The transistors' read -73.9 dBc at -5 degrees, an expansive cubic nearly
+opposite the follower's compression, and the model's read -87.8 dBc at -85 degrees. In
+the sampling deck's tones (a fit to each tone's sixteen samples) the transistors'
+held-node HD3 turned from 47 degrees at 191 MHz to -91 degrees at 309 MHz, far faster
+than t2 and k can follow, which pointed at a term that depends on the sample before.
+
+A copy of the model bench's channel deck in which the source steps through every ordered
+pair of seven levels from 0.075 to 0.325 V, the first level of each pair held for two
+samples and the second for one, was run once at ss_hot and once at ss_cold outside the
+benches (extracted core, commit 76eb55c). At the slow corners the held node drops about
+42 mV at the rising clock edge, and the switch's gate only starts to rise about 0.45 ns
+before the falling clock edge, so track is short. On each side a falling step leaves
+about 2e-3 of itself on the next sample at both corners. A rising step leaves less the
+nearer it ends to the top of the range. From 0.075 to 0.325 V it leaves 133 uV at ss_hot
+against 612 uV for the opposite step, where ss_cold gives 324 and 557 uV. In the
+differential output, with each sample following one of nearly the opposite level, that is
+a cubic of the held level, -2(m3 - m4 + m5) in the memory term's parameters. It is
+expansive at ss_hot and ss_cold (0.079 and 0.009) and slightly compressive at tt and
+ff_hot (-0.010 and -0.012), in the model bench runs at commit 8ae7d50.
+
+Each try below changed one thing and was run with the model bench at every corner
+(`--samples 0`, extracted core). The differences are as the bench prints them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 42 24 24
+
+   * - commit
+     - change
+     - 242.1875 MHz, dB (tt, ss_cold, ss_hot, ff_hot)
+     - 23.4375 MHz, dB (tt, ss_cold, ss_hot, ff_hot)
+   * - 76eb55c
+     - none: the held node and the output compared as phasors, no memory term
+     - 0.36, 0.31, 7.13, 0.17
+     - 0.05, 0.14, 0.30, 0.24
+   * - 8ae7d50
+     - the memory term, fitted to level pairs that the sampling deck steps through
+     - 0.05, 0.22, 1.49, 0.49
+     - 0.01, 0.10, 0.27, 0.17
+
+With the memory term the model's held node at ss_hot reads -74.8 dBc at 8 degrees against
+the transistors' -73.9 dBc at -5 degrees, and the other corners stay within 2.3 dB and 7
+degrees (Error budget, above). The memory is measured on steady levels, while a tone
+moves through track, and this is the likely source of the 1.49 dB left at ss_hot. The
+same fit, run outside the bench on the ss_hot data of commit 76eb55c with the memory
+taken from the seven-level pairs, gave 2.31 dB. Taking the level that ends the step from
+the source 0.3, 0.6 or 0.9 ns before the falling clock edge instead, around where the
+switch starts to conduct, moved it further off, to between 4.1 and 9.5 dB.
 
 The model is compared with the transistors at 242.1875 and 23.4375 MHz, on SFDR only.
 Mismatch, jitter and the clock generator's supply noise are not modelled.
