@@ -475,6 +475,16 @@ def test_missing_clock_edge_fails():
         fit.pick_edges(np.array([1.515e-9, 3.515e-9]), [1.515e-9, 5.515e-9])
 
 
+def test_memory_fit_without_steps_fails():
+    # the pair record's clock with the source left at 0.2 V: no step to measure
+    times = np.arange(fit.PAIR_START_S, fit.PAIR_EDGES_S[-1] + 3.5e-9, 5e-12)
+    data = {"time": times, "v(clk)": np.where(((times - 0.515e-9) % 2e-9) < 1e-9, 1.2, 0.0)}
+    for side in fit.SIDES:
+        data[f"v(src{side})"] = data[f"v(xdut.xcore.s{side})"] = np.full(len(times), 0.2)
+    with pytest.raises(fit.FitError, match="step"):
+        fit.memory_fit(data, 1.2)
+
+
 def test_switch_table_out_of_range_fails():
     with pytest.raises(fit.FitError):
         fit.ron_table({"v(s)": np.linspace(0.05, 0.35, 5), "ron": np.array([20, 21, -1, 22, 23.0])})
