@@ -147,7 +147,7 @@ flow:
 # run counts as failed only where it left no parameters. The transistor points on the
 # plot are the recorded channel_low and channel_nyq runs at tt that doc/model_sweeps.rst names.
 SWEEP_RUN := build/signoff/haylock.sim.model/spec/model/tt
-TRANSISTOR_SFDR := 23.4375:72.2 242.1875:66.84
+TRANSISTOR_SFDR := 23.4375:72.55 242.1875:71.21
 
 sweeps: netlists layout extracted
 	@mkdir -p build/sweeps

@@ -279,8 +279,8 @@ Sweeps
 (an odd number of cycles, so that every sample falls on a new phase) with noise, and
 writes doc/model_sweeps.csv and the two plots. Frequencies are the nearest coherent
 ones to the targets, and amplitudes are in dB of 0.5 Vpp differential. The figures below
-come from `make sweeps` at commit 588255b (model, tt), before the clock path was rebuilt,
-and have not been made again since.
+come from `make sweeps` on the design as signed off, with the rebuilt clock path and the
+memory term (model, tt).
 
 .. list-table:: Against frequency, 0 dBFS
    :header-rows: 1
@@ -289,29 +289,29 @@ and have not been made again since.
      - SFDR, dBc
      - SNDR, dB
    * - 9.89
-     - 73.1
+     - 73.3
      - 56.7
    * - 23.32
-     - 72.3
-     - 56.6
+     - 72.5
+     - 56.7
    * - 49.93
-     - 73.0
+     - 73.8
      - 56.7
    * - 99.98
-     - 69.8
-     - 56.5
+     - 71.7
+     - 56.7
    * - 150.02
-     - 68.9
-     - 56.5
+     - 72.1
+     - 56.7
    * - 200.07
-     - 67.5
-     - 56.4
+     - 70.8
+     - 56.6
    * - 242.07
-     - 66.9
-     - 56.3
+     - 71.6
+     - 56.6
    * - 249.88
-     - 66.7
-     - 56.3
+     - 71.0
+     - 56.6
 
 .. list-table:: Against amplitude
    :header-rows: 1
@@ -324,60 +324,55 @@ and have not been made again since.
    * - -30
      - 50.6
      - 26.8
-     - 50.5
-     - 26.7
+     - 50.6
+     - 26.8
    * - -20
      - 60.6
      - 36.8
-     - 60.5
-     - 36.7
+     - 60.6
+     - 36.8
    * - -12
      - 68.6
      - 44.8
-     - 68.5
-     - 44.7
+     - 68.6
+     - 44.8
    * - -6
      - 74.6
      - 50.8
-     - 74.5
-     - 50.7
+     - 74.6
+     - 50.8
    * - -3
      - 77.6
      - 53.8
-     - 72.7
+     - 77.6
      - 53.7
    * - -1
-     - 74.3
+     - 74.4
+     - 55.8
+     - 73.7
      - 55.7
-     - 68.8
-     - 55.5
-   * - +0
-     - 72.3
+   * - 0
+     - 72.5
+     - 56.7
+     - 71.6
      - 56.6
-     - 66.9
-     - 56.3
-   * - +1
-     - 70.3
+   * - 1
+     - 70.6
+     - 57.6
+     - 69.5
      - 57.5
-     - 64.9
-     - 57.0
 
-.. image:: model_sweep_frequency.png
+The transistor points on the frequency plot come from the channel runs at tt on the
+extracted core in the CI run named in the README: channel_low at 23.4375 MHz (72.6 dBc)
+and channel_nyq at 242.1875 MHz (71.2 dBc).
 
-.. image:: model_sweep_amplitude.png
-
-The transistor points on the frequency plot come from recorded runs at tt on the
-extracted core: channel_low at 23.4375 MHz (72.2 dBc) and channel_nyq at 242.1875 MHz
-(66.8 dBc), each by `signoff sim signoff/haylock.toml BENCH --corner tt` on this design.
-
-Below 100 MHz the distortion is nearly static. Without noise the model gives 72.3, 72.2
-and 71.9 dBc at 9.89, 23.32 and 49.93 MHz (same parameters, run by hand). With noise the
-9.89 and 49.93 MHz points read 0.8 and 1.1 dB higher, because the noise in the third
-harmonic's bin adds to it with another phase. On 4096 points the largest noise bin lies
-near 80 dB below the fundamental.
-
-With noise on, SNDR at full scale is 56.65 dB below 50 MHz and 56.32 dB at 242 MHz, set
-by noise: kT/C of 606 fF is 82 uVrms a side and the follower's estimate 147 uVrms a side.
+With the sampling instant's curvature down to 32 ps/V^2 at tt, the model's distortion is
+nearly flat with frequency, 71 to 74 dBc up to Nyquist. With noise on, SNDR at full
+scale is 56.7 dB at low frequency and 56.6 dB at 242 MHz, set by noise: kT/C of 601 fF
+is 83 uVrms a side and the follower's estimate 147 uVrms a side. Below full scale SFDR
+grows by about 2 dB a dB down to -3 dBFS, because the third harmonic falls as the cube of
+the amplitude, and further down the largest spur is a noise bin, so it falls with the
+amplitude.
 Neither SNDR nor the sweeps have a row in the specification.
 
 Misses and limits
