@@ -158,13 +158,13 @@ schematics. The worst corner's figure is given, with the corner.
      - extracted core, channel_low
    * - model SFDR at 242.1875 MHz against the transistors
      - within 3 dB
-     - MODEL_DELTA
-     - MODEL_CORNER
+     - 1.49 dB
+     - ss_hot
      - model against extracted core, model
    * - model SFDR at 23.4375 MHz against the transistors
      - within 3 dB
-     - MODEL_LOW
-     - MODEL_LOW_CORNER
+     - 0.27 dB
+     - ss_hot
      - model against extracted core, model
    * - differential offset sigma, 20 mismatch samples
      - at most 5 mV (stretch)
@@ -262,7 +262,73 @@ model alone, with the others made linear, on the parameters it fits to the extra
 at each corner (CI_RUN_REF). The plan's budget, made by hand before the design, asked for
 the switch and Cs below -70 dBc and the follower below -66 dBc at the worst corner.
 
-BUDGET_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - third harmonic at 242.1875 MHz, each term alone
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - sampling-instant curvature, ps/V^2 (budget 30)
+     - 31.7
+     - 17.9
+     - 6.9
+     - 23.8
+   * - switch Ron, dBc
+     - -104.0
+     - -86.5
+     - -85.9
+     - -118.0
+   * - sampling instant, dBc
+     - -74.1
+     - -79.2
+     - -85.5
+     - -77.0
+   * - pedestal, dBc
+     - -78.9
+     - -88.0
+     - -81.8
+     - -94.9
+   * - droop, dBc
+     - -114.2
+     - -102.0
+     - -105.0
+     - -97.3
+   * - memory of the previous sample, dBc
+     - -87.9
+     - -88.7
+     - -70.1
+     - -86.0
+   * - switch and Cs together (every term but the follower), dBc
+     - -74.1
+     - -84.4
+     - -74.8
+     - -76.5
+   * - follower, dBc (plan: below -66)
+     - -78.4
+     - -67.2
+     - -68.8
+     - -81.9
+   * - whole model, dBc
+     - -71.3
+     - -67.4
+     - -74.5
+     - -74.2
+   * - transistors, dBc (channel_nyq SFDR)
+     - -71.2
+     - -67.5
+     - -76.0
+     - -74.7
+
+The switch and Cs meet the plan's -70 dBc at every corner, and the sampling instant, which
+set HD3 near -64 dBc before the clock path was rebuilt, is now at -74 dBc or below. The
+follower is now the largest term at the slow corners, and at ss_cold it alone takes the
+channel below the 68 dBc that the rebuild aimed at. At ss_hot the memory of the previous
+sample, which a short track phase leaves, nearly cancels the follower's compression, so
+the channel reads better there than either term alone. The curvature at tt is 1.7 ps/V^2
+over its 30 ps/V^2 budget, where the switch's HD3 is still 4 dB under the plan's bar.
 
 Plots
 -----
@@ -270,8 +336,8 @@ Plots
 The model's 4096-point sweeps at tt (`make sweeps`, doc/model_sweeps.rst) give SFDR and
 SNDR against input frequency and amplitude. The model is fitted to block simulations of the
 extracted core at the same corner. SNDR is set by noise (kT/C and the follower's .noise
-estimate), 56.6 dB at low frequency and 56.3 dB at 242 MHz at full scale (`make sweeps`,
-commit 588255b). The triangles are the transistor runs at tt (channel_low and channel_nyq
+estimate), 56.7 dB at low frequency and 56.6 dB at 242 MHz at full scale (`make sweeps`,
+commit 65637a3). The triangles are the transistor runs at tt (channel_low and channel_nyq
 on the extracted core). The model bench holds the model within 3 dB of the transistors
 at both 23.4375 and 242.1875 MHz (doc/model_sweeps.rst).
 
@@ -395,7 +461,7 @@ three recorded attempts in doc/failures.rst.
    * - Row
      - Best figure
      - Cause
-OPEN_MODEL   * - the switch's own stress margin on its bench (the project's own row)
+   * - the switch's own stress margin on its bench (the project's own row)
      - -12.3 mV at ss_cold
      - The leaf schematic has no wire on smp, and trk's fall pulls smp below ground
        before it rises. In the drawn core, with 30 fF on smp, every device of the channel

@@ -57,8 +57,8 @@ marked open stand in signoff/pending.
 | device stress margin, switches, dummies, followers | at least 0 mV | -17.2 mV (ss_cold) | 2.1 mV (ss_cold) | channel_nyq | met |
 | device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | 2.3 mV (ss_cold) | powerdown | met |
 | device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | 2.5 mV (ss_cold) | powerdown | met |
-| model SFDR at 242.1875 MHz against the transistors | within 3 dB | | MODEL_DELTA | model | MODEL_STATUS |
-| model SFDR at 23.4375 MHz against the transistors | within 3 dB | | MODEL_LOW | model | met |
+| model SFDR at 242.1875 MHz against the transistors | within 3 dB | | 1.49 dB (ss_hot) | model | met |
+| model SFDR at 23.4375 MHz against the transistors | within 3 dB | | 0.27 dB (ss_hot) | model | met |
 
 The noise, offset, mismatch, power-down, th_core bandwidth and model rows were run on the
 extracted core only. On the extracted core the clock reaches the switch through more wire,
@@ -73,7 +73,7 @@ than on Magic's netlist, where every finger draws its own (doc/failures.rst).
 SFDR at 242.1875 MHz is 71.2, 67.5, 76.0 and 74.7 dBc at tt, ss_cold, ss_hot and ff_hot on
 the extracted core, and at 23.4375 MHz 72.6, 66.0, 67.1 and 82.5 dBc (channel_low at every
 corner, a stretch row that gates nothing; the specification's row is at tt). The
-model bench measures the sampling instant's curvature at CURVATURES ps/V^2 and splits the third
+model bench measures the sampling instant's curvature at 31.7, 17.9, 6.9 and 23.8 ps/V^2 and splits the third
 harmonic at 242.1875 MHz into its terms; the datasheet's error budget gives them.
 
 The power-down rows hold at every corner on the extracted core (powerdown bench): ready
@@ -405,19 +405,16 @@ does the bench that fed it.
 
 The behavioural model (model.py, fitted by fit.py, run by modelbench.py) computes held
 samples from the switch's Ron against input at its boosted Vgs, the track RC, the
-sampling instant, pedestal, droop, the follower's cubic and slope residue, kT/C and the
-follower's noise. doc/model_sweeps.rst describes its terms, their fits, its error budget
-and its 4096-point sweeps. The model bench compares the model with the transistors at
-242.1875 MHz (the specification's row) and at 23.4375 MHz (the project's row
-model_agreement_low). At commit 588255b it was within 0.54 dB at 242.1875 MHz and
-0.17 dB at 23.4375 MHz at every corner (`signoff sim`, extracted core), in about
-3.2 core-minutes a corner.
+sampling instant, pedestal, droop, what track leaves of the previous sample, the
+follower's cubic and slope residue, kT/C and the follower's noise. doc/model_sweeps.rst
+describes its terms, their fits, its error budget and its 4096-point sweeps. The model
+bench compares the model with the transistors at 242.1875 MHz (the specification's row)
+and at 23.4375 MHz (the project's row model_agreement_low): within 1.49 and 0.27 dB at
+every corner in the CI run, in about 4 core-minutes a corner.
 
 channel_low also runs at every corner for the project's stretch row sfdr_low_corners,
 which is printed and gates nothing, because the specification sets SFDR at 23.4375 MHz
-at tt only. It read 72.23, 65.55, 66.64 and 66.25 dBc at tt, ss_cold, ss_hot and ff_hot
-(`signoff sim signoff/haylock.toml channel_low --corner CORNER`, commit 588255b,
-extracted core), against the specification's 62 dBc.
+at tt only (Results above).
 
 On the schematic a channel_nyq run at tt took 1.6 core-minutes, and halving its maximum
 step to 2.5 ps moved SFDR by 0.05 dB. Magic writes each finger of the drawn units as a
