@@ -107,7 +107,9 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from CI_RUN_REF, unless the row says otherwise. The channel
+Every figure below comes from the CI run of commit 65637a3 (`.ci/run` on a fresh clone,
+which runs `signoff run signoff/haylock.toml` and `signoff run signoff/th_core.toml`),
+unless the row says otherwise. The channel
 benches simulate the extracted th_core (Magic's C-only extraction, parallel fingers merged,
 with a 40 fF estimate of each Mp n-well) with the clock generator and the bias cell as
 schematics. The worst corner's figure is given, with the corner.
@@ -259,7 +261,7 @@ Error budget
 
 The model bench splits the third harmonic at 242.1875 MHz into its terms: each term of the
 model alone, with the others made linear, on the parameters it fits to the extracted core
-at each corner (CI_RUN_REF). The plan's budget, made by hand before the design, asked for
+at each corner (the same CI run). The plan's budget, made by hand before the design, asked for
 the switch and Cs below -70 dBc and the follower below -66 dBc at the worst corner.
 
 .. list-table::
@@ -348,7 +350,7 @@ at both 23.4375 and 242.1875 MHz (doc/model_sweeps.rst).
 The track-mode response from source to loaded output at the four corners, from the
 track_bw runs of the same CI run (`make track-response` reads them from build/signoff,
 doc/track_response.csv). The gain includes the follower's, so the lowest tone reads
--0.3 dB:
+-0.3 to -0.4 dB:
 
 .. image:: track_response.png
 
@@ -441,7 +443,7 @@ bias is cut half a cycle later. When pd falls, the bias is turned on, the contro
 25 cycles (twice the channel's slowest bias wake-up, 24.6 ns at ss_hot), releases the clock
 on a falling edge, and raises ready one cycle later, on the falling edge that ends the first
 whole track phase. From pd falling or the reset release, ready is high within 59.0 ns at
-every corner, and the first sample taken with ready high is within 0.62 mV of the same
+every corner, and the first sample taken with ready high is within 0.27 mV of the same
 input phase held in a long run (powerdown bench, extracted core). The other benches stand
 for the controller awake, with ready high and pd low. ready comes from a falling-edge
 register, and the flow holds it to 0.75 ns after that edge (0.65 ns at the slow Liberty

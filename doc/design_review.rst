@@ -34,14 +34,14 @@ column and the netlist (schematic or extracted core) it ran on.
      - The pass PMOS is turned off first (a 80 fF kit MIM from trkb kicks its gate to the
        top plate), and a sense device referenced to the bottom plate grounds it as soon as
        the gate has fallen one Vt below it, so the top plate falls with the gate.
-     - Bootswitch bench, row switch_stress, 1 ps steps across the edge at 0.5 Vpp and 10%
-       over range, every corner and crossing: met, least margin 1.7 mV at ss_cold. In the
-       channel, on the extracted core, the core's own project row stress_core is open at
-       ss_cold (-6.0 mV), where trk passes ground at track start, and the stress row over
-       every device is open at every corner (-26.5 mV at ss_cold), set by the clock
-       generator's edges. The powerdown bench asserts pd in mid-track with the input at
-       the top of its range and releases it in mid-hold. Its row powerdown_stress is open
-       with the same cause.
+     - With the rebuilt clock path the bottom plate's ground path is switched by smp and
+       the switch's own x. In the channel, on the extracted core, the rows stress and
+       stress_core are met at every corner (least 2.1 mV at ss_cold), and so are the
+       powerdown bench's, which asserts pd in mid-track with the input at the top of its
+       range and releases it in mid-hold (least 2.3 mV). Bootswitch bench, row
+       switch_stress, 1 ps steps across the edge at 0.5 Vpp and 10% over range, driven by
+       the clock generator: open at ss_cold (-12.3 mV on smp, K2 and K4) and ff_hot
+       (-0.6 mV on Mbg2, the bottom plate below ground as g falls). CI run of 65637a3.
    * - R2
      - A pass PMOS gated straight from the bottom plate is on through hold, fights the
        pull-down and leaves the switch gate at 0.3 to 0.6 V.
@@ -96,8 +96,10 @@ column and the netlist (schematic or extracted core) it ran on.
        makes an odd-order spur.
      - medium
      - Switch at L 0.15 um; droop measured against held voltage.
-     - Bootswitch bench prints droop at 15, 60 and 150 mV held. channel_nyq on the
-       extracted core gives 63.5 dBc at ff_hot and 63.3 dBc at ss_cold, the lowest.
+     - Bootswitch bench prints droop at 15, 60 and 150 mV held, and the model bench the
+       droop's share of HD3 at 242.1875 MHz, -97 to -114 dBc. channel_nyq on the
+       extracted core gives 74.7 dBc at ff_hot and 67.5 dBc at ss_cold, the lowest (CI run
+       of 65637a3).
    * - R8
      - The bias lines recover slowly from power-down, so records start with low follower
        currents.
@@ -136,11 +138,11 @@ column and the netlist (schematic or extracted core) it ran on.
      - low
      - Boost capacitor 1.4 pF.
      - channel_nyq prints switch_vgs_min and switch_vgs_max at every corner: on the
-       extracted core 0.99 V (ss_hot) to 1.10 V (ff_hot), at least 0.87 VDD, where wire on
-       the boosted nodes shares the boost charge. The bootswitch bench gives at least
-       0.87 VDD at every corner and crossing. Row switch_vgs_top (switch_drive bench,
-       schematic) holds the Vgs late in track at 0.325 V to at least 0.85 VDD: met, least
-       0.871 VDD at ff_hot. The model bench measures Vgs against input on the extracted
+       extracted core 0.956 V (ss_hot) to 1.082 V (ff_hot), at least 0.84 VDD, where wire
+       on the boosted nodes shares the boost charge (K10). The bootswitch bench, now driven by
+       the clock generator, gives at least 0.84 VDD (ss_hot). Row switch_vgs_top
+       (switch_drive bench, schematic) holds the Vgs late in track at 0.325 V to at least
+       0.85 VDD: met, least 0.852 VDD at ff_hot (CI run of 65637a3). The model bench measures Vgs against input on the extracted
        core and takes the model's Ron at it.
    * - R13
      - With a plain PMOS follower in its place, the first-cut channel gave 4 dB more SFDR
@@ -400,7 +402,7 @@ column and the netlist (schematic or extracted core) it ran on.
        The powerdown bench (extracted core, four corners) powers up in reset with pd high,
        lowers pd during reset and releases rst_n. The controller's outputs stay low in
        reset, bias_en rises first, clk_en 51.0 ns later and ready one cycle after that,
-       59.0 ns at most after the release (row powerdown_ready, CI run of 24d0dd0).
+       59.0 ns at most after the release (row powerdown_ready, CI run of 65637a3).
    * - D1
      - clkgen's own pd_n falls through a 2 um device into about 150 fF and takes 0.6 to
        0.7 ns. With clk_en registered on the falling clock edge (kit flip-flop and inverter

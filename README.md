@@ -110,7 +110,11 @@ whose row stays open:
 The HD3 comparison is open because at 1.14 V Mi works near its knee at the top of the
 range, and its output conductance sets both followers' HD3 (design review, R16).
 
-CI_RUN_SENTENCE
+The extracted column and every channel figure in this section come from the CI run of
+commit 65637a3: `.ci/run` on a fresh clone with an empty HOME and CI=true, which exited
+0 with 126 tests passed, haylock SIGNOFF OPEN (only the pending rows missed, its four
+planted faults caught) and th_core SIGNOFF PASS, in 12 minutes 21 seconds of wall time
+on 8 cores. The commits after it change only documents.
 
 ## Clock path
 
@@ -224,7 +228,7 @@ The clock generator's own pd_n must settle within the hold phase in which clk_en
 before the next rising edge. clk_en therefore comes straight from a falling-edge register,
 and clkgen's pd_n pull-down is 12 um wide. The flow holds clk_en to 0.65 ns after the
 falling edge. With clk_en crossing mid-rail at 0.65 ns the powerdown bench parks and
-releases cleanly at every corner (CI run of 24d0dd0, extracted core). In copies of the bench
+releases cleanly at every corner (the CI run named under Results, extracted core). In copies of the bench
 with the logic model's output delay raised by 50 and 100 ps, the park margin reads -35.7 mV
 at ss_hot for 0.70 ns and -56.4 mV at ss_cold for 0.75 ns (extracted core).
 
@@ -255,8 +259,8 @@ synthesis also recodes the state one-hot).
 
 The latencies below count from the first rising clock edge after pd changes, so up to one
 more cycle must be added when counting from pd itself. The powerdown bench reads ready at
-most 59.0 ns after the reset release or pd falling (CI run of 24d0dd0, ss_hot, extracted
-core): the 57 ns below, the 1.2 ns from its reset release to the next rising edge, and
+most 59.0 ns after the reset release or pd falling (the CI run named under Results,
+ss_hot, extracted core): the 57 ns below, the 1.2 ns from its reset release to the next rising edge, and
 about 0.8 ns of logic delay and output buffer.
 
 | event | cycles | at WAKE_CYCLES = 25 |
@@ -450,9 +454,10 @@ sweeps-follower` runs the three followers' HD3 against frequency at the four cor
 `make schematic-pngs` draws the follower and switch schematics for the datasheet, and
 `make track-response` plots the track-mode response from the last signoff run.
 
-A whole `.ci/run` on a fresh clone took 15 minutes of wall time on this project's 8-core
-machine with nothing else running (timed with /usr/bin/time), within the 30 minutes aimed
-at. The sweeps, the crossings and the wake bench stay outside CI as make targets.
+A whole `.ci/run` on a fresh clone took 12 minutes 21 seconds of wall time on this
+project's 8-core machine with nothing else running (commit 65637a3, timed with
+/usr/bin/time), within the 30 minutes aimed at. The sweeps, the crossings and the wake
+bench stay outside CI as make targets.
 
 The build needs xschem, ngspice 45 with d_cosim, Magic, netgen, KLayout, Icarus Verilog, Yosys with
 read_slang, OpenROAD and its flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
