@@ -242,8 +242,11 @@ column and the netlist (schematic or extracted core) it ran on.
        none. Flow (`signoff sim signoff/haylock.toml flow`): all four counts 0, setup
        slack +0.008 ns, ready 0.10 ns inside its bound. `make crossings` on follower at
        ff_hot_lv passes, fails on a copy whose follower deck names a missing cell, and
-       passes on a copy where a row is missed. The model's part is not covered here.
-       Figures for it: final CI run.
+       passes on a copy where a row is missed. For the model, a term for what track
+       leaves of the previous sample, a term that grows with frequency, the dc levels
+       taken after the bias lines settle, and row model_agreement_low at 23.4375 MHz: the
+       model is within 1.49 dB at 242.1875 MHz and 0.27 dB at 23.4375 MHz at every corner
+       (model bench, CI run of 65637a3).
    * - K1
      - First cut of the rebuilt clock path: hold settling at ss_hot 1.42 mV on the
        schematic (0.29 mV before), because hld's weakened pull-up left hld at 1.06 V at
