@@ -119,26 +119,27 @@ on 8 cores. The commits after it change only documents.
 ## Clock path
 
 The switch opens on one fast edge, the fall of its gate g, and every other clock edge is
-kept soft, so that no device passes VDD + 50 mV. The clock generator makes trk, trkb,
-hld and hldb with 10 to 90% edges of 40 to 255 ps, trk's fall taking 44 to 78 ps. In each switch a local inverter (Msp 16 um, Msn
-5 um) turns trk's fall into smp, which turns on g's pull-down (Mgp under the cascode Mgc)
-and the upper device of the bottom plate's ground path (Mbg2). g falls from 90 to 10% in
-31 to 39 ps (clkgen bench), so the instant at which it passes the input plus Vt hardly moves with the
-input. The bottom plate is grounded once g has fallen, through Mbg, whose gate x rises
-when g drops below the bottom plate by one Vt, so the top plate follows g down. The
-charge dummies turn on with hld, which rises 58 to 111 ps after trk falls (clkgen bench),
-just after the switch opens.
+kept soft, so that no device passes VDD + 50 mV. The clock generator makes trk, trkb, hld
+and hldb with 10 to 90% edges of 40 to 255 ps, and trk falls in 44 to 78 ps. In each
+switch a local inverter (Msp 16 um, Msn 5 um) turns trk's fall into smp, which turns on
+g's pull-down (Mgp under the cascode Mgc) and the upper device of the bottom plate's
+ground path (Mbg2). g falls from 90 to 10% in 31 to 39 ps (clkgen bench), so the instant
+at which it passes the input plus Vt hardly moves with the input. The bottom plate is
+grounded through Mbg, whose gate x rises once g has dropped one Vt below the bottom
+plate, so the top plate follows g down. The charge dummies turn on with hld, which rises
+58 to 111 ps after trk falls (clkgen bench), just after the switch opens.
 
 The falling clock edge reaches the sampling instant 155 ps later at tt, 204 ps at ss_cold,
 212 ps at ss_hot and 119 ps at ff_hot (clkgen bench, g through the input plus 0.5 V). In
 the clock generator clk gates the bottom device of each NMOS stack, so its 30 ps edge
-kicks the rail side, x carries a 75 fF kit MIM and zm a 25 fF one, and x's gap holder and
+kicks the rail side. x carries a 75 fF kit MIM and zm a 25 fF one, and x's gap holder and
 hldb's pull-up are sized against the kicks that each takes from the other. In power-down,
-where clk still toggles, 4 um ties gated by pd hold every stack node at ground. The clock
-bench drives pd from a 30 ps source, faster than the kit inverter that drives it from the
-controller, and its stress figure over the clock generator and both switches (printed,
-no row) reads 20 to 54 mV past the limit at that pd edge; the powerdown bench, with the
-controller and the kit inverter, meets its rows.
+where clk still toggles, 4 um ties gated by pd hold every stack node at ground.
+
+The clock bench drives pd from a 30 ps source, faster than the kit inverter that drives it
+from the controller in the channel. Its stress figure over the clock generator and both
+switches, which is printed and has no row, reads 20 to 54 mV past the limit at that pd
+edge. The powerdown bench, with the controller and the kit inverter, meets its rows.
 
 ## Layout
 
