@@ -138,8 +138,7 @@ def report(parameters, nyquist, low, budget, harmonics):
         print(f"sfdr_transistor{suffix}_dbc = {transistor_dbc:.3f}")
 
     # error budget at 242.1875 MHz, from the model
-    curvature = parameters.aperture_s[2] if len(parameters.aperture_s) > 2 else 0.0
-    print(f"aperture_curvature_ps_per_v2 = {curvature * 1e12:.2f}")
+    print(f"aperture_curvature_ps_per_v2 = {parameters.aperture_s[2] * 1e12:.2f}")
     print(f"aperture_slope_ps_ns_per_v2 = {parameters.aperture_slope_s2_per_v2 * 1e21:.3f}")
     for term, dbc in budget.items():
         print(f"hd3_{term}_dbc = {dbc:.2f}")
