@@ -106,12 +106,12 @@ channel: netlists layout extracted controller
 	echo "missed at tt:"; grep -h '^row .*, missed ' $(CHANNEL_BENCHES:%=build/channel/%.log) || echo "  none"; \
 	exit $$status
 
-# Each block's shortest bench, and channel_nyq on the extracted core, at the corner crossings,
-# outside CI: the benches side by side, the corners of each one after another, and a log, an
-# exit status and the run folder each in build/crossings. signoff sim exits 1 for a missed row
-# too, so a run fails where it exits non-zero with no row or a row that was not judged, and
-# where its log has no figures.
-CROSSING_BENCHES := clkgen bootswitch follower core_bw track_bw channel_nyq
+# Each block's shortest bench, and channel_nyq and channel_stress on the extracted core, at
+# the corner crossings, outside CI: the benches side by side, the corners of each one after
+# another, and a log, an exit status and the run folder each in build/crossings. signoff
+# sim exits 1 for a missed row too, so a run fails where it exits non-zero with no row or a
+# row that was not judged, and where its log has no figures.
+CROSSING_BENCHES := clkgen bootswitch follower core_bw track_bw channel_nyq channel_stress
 CROSSINGS := ff_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 
 crossings: netlists layout extracted

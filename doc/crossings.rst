@@ -13,9 +13,10 @@ benches/crossings.toml beside the sign-off corners, and the runs are made by
 which runs ``signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0`` for each
 bench and corner and keeps each log, exit status and run folder in build/crossings. The
 target fails where a run exits non-zero with a row that was not judged (a missed row also
-gives exit 1 and does not count), and where a log has no figures. channel_nyq joins the
-benches there, on the extracted core. The figures below come from one such run of the
-design as signed off, with the clock path rebuilt around one fast edge (exit 0).
+gives exit 1 and does not count), and where a log has no figures. channel_nyq and
+channel_stress join the benches there, on the extracted core. The figures below come from
+one such run of the design as signed off, with the 25 fF MIM on the clock generator's hldb
+(exit 0).
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +70,10 @@ bench is driven by the clock generator.
      - 61.4 ps
    * - clock gap, hld falling to trk rising (clkgen)
      - at least 30 ps
-     - 168.0 ps
-     - 216.0 ps
-     - 292.0 ps
-     - 190.7 ps
+     - 173.4 ps
+     - 222.9 ps
+     - 301.9 ps
+     - 197.9 ps
    * - falling clock edge to the switch opening (clkgen)
      -
      - 114 ps
@@ -93,8 +94,8 @@ bench is driven by the clock generator.
      - -23.1 mV
    * - switch stress margin (bootswitch)
      - at least 0 mV
-     - 4.4 mV
-     - 9.1 mV
+     - 4.3 mV
+     - 9.0 mV
      - -12.8 mV
      - 4.1 mV
    * - switch gate in hold (bootswitch)
@@ -106,14 +107,14 @@ bench is driven by the clock generator.
    * - switch Vgs at the top of the range (bootswitch)
      -
      - 1.100 V
-     - 0.992 V
+     - 0.993 V
      - 0.995 V
      - 1.115 V
    * - pedestal (bootswitch)
      -
      - -15.9 mV
      - -12.6 mV
-     - -7.3 mV
+     - -7.1 mV
      - -14.5 mV
    * - Mi headroom (follower)
      - at least 0 mV
@@ -161,8 +162,10 @@ gap rows at fast transistors, 1.26 V and -40 C are kept in the sign-off configur
 Drawn core and channel
 ----------------------
 
-core_bw runs th_core alone, and track_bw and channel_nyq the whole channel, on the
-extracted core with parallel fingers merged and the n-well estimate beside it.
+core_bw runs th_core alone, and track_bw, channel_nyq and channel_stress the whole
+channel, on the extracted core with parallel fingers merged and the n-well estimate beside
+it. channel_stress reads every device of the running channel with 1 ps steps, which
+resolve the peaks that the clock edges leave on the clock generator's nodes.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +198,8 @@ extracted core with parallel fingers merged and the n-well estimate beside it.
      - at least 56 dBc
      - 73.6 dBc
      - 72.6 dBc
-     - 67.3 dBc
-     - 74.2 dBc
+     - 67.6 dBc
+     - 74.0 dBc
    * - hold settling (channel_nyq)
      - at most 1 mV
      - 0.09 mV
@@ -205,15 +208,21 @@ extracted core with parallel fingers merged and the n-well estimate beside it.
      - 0.26 mV
    * - stress margin, every device (channel_nyq)
      - at least 0 mV
-     - 3.9 mV
-     - 8.4 mV
-     - 0.4 mV
-     - 4.1 mV
+     - 3.8 mV
+     - 9.4 mV
+     - 1.0 mV
+     - 5.2 mV
    * - stress margin, switches, dummies, followers (channel_nyq)
      - at least 0 mV
-     - 3.9 mV
-     - 9.7 mV
-     - 1.1 mV
+     - 3.8 mV
+     - 9.5 mV
+     - 1.0 mV
+     - 5.2 mV
+   * - stress margin, every device, 1 ps steps (channel_stress)
+     - at least 0 mV
+     - 3.2 mV
+     - 9.1 mV
+     - 0.4 mV
      - 5.3 mV
    * - switch Vgs at the sampling instant (channel_nyq)
      -
@@ -222,6 +231,19 @@ extracted core with parallel fingers merged and the n-well estimate beside it.
      - 0.953 to 0.982 V
      - 1.085 to 1.104 V
 
-The bandwidths are lowest at ss_hot, a sign-off corner (README). SFDR at ss_cold_bcs is
-below the 68 dBc that the clock path was rebuilt for, as at ss_cold, where the follower's
-third harmonic sets it (datasheet, error budget).
+The bandwidths are lowest at ss_hot, a sign-off corner (README). SFDR at ss_cold_bcs
+(67.6 dBc) is below the 68 dBc that the clock path was rebuilt for, and ss_cold reads
+68.1 dBc. The follower's third harmonic sets both (datasheet, error budget).
+
+The running channel keeps every device within its limit at every crossing. Its least
+margin with 1 ps steps is 0.4 mV at ss_cold_bcs, where the rise of x and zm at the falling
+clock edge lifts trk to 1.190 V just before it falls (Mtbk in the clock generator,
+gate-source, and Msn in the switch, gate-drain). Before the clock generator had its MIM on
+hldb, hldb's rise at each rising clock edge lifted x to 1.189 V there, and Mtkp read
+1.2 mV past the limit (design failure notes).
+
+The powerdown bench is not part of these runs. Run once at ss_cold_bcs, it misses its
+stress rows by 0.21 mV. Mc of the n-side switch reaches a gate-drain voltage of 1.190 V
+just after trk rises in the first track phase after a wake. It reads the same without the
+MIM on hldb, and it stands in signoff/pending (`signoff sim benches/crossings.toml
+powerdown --corner ss_cold_bcs --samples 0`).

@@ -125,12 +125,12 @@ schematics. The worst corner's figure is given, with the corner.
      - Source and bench
    * - SFDR at 23.4375 MHz, 64 held samples
      - at least 62 dBc
-     - 72.6 dBc
+     - 72.5 dBc
      - tt
      - extracted core, channel_low
    * - SFDR at 242.1875 MHz, 64 held samples
      - at least 56 dBc (60 stretch)
-     - 67.5 dBc
+     - 68.1 dBc
      - ss_cold
      - extracted core, channel_nyq
    * - track-mode -3 dB bandwidth, source to loaded output
@@ -155,22 +155,22 @@ schematics. The worst corner's figure is given, with the corner.
      - extracted core, noise (.noise estimate)
    * - power with the clock running
      - at most 9 mW
-     - 5.48 mW
+     - 5.49 mW
      - tt
      - extracted core, channel_low
    * - model SFDR at 242.1875 MHz against the transistors
      - within 3 dB
-     - 1.49 dB
+     - 2.44 dB
      - ss_hot
      - model against extracted core, model
    * - model SFDR at 23.4375 MHz against the transistors
      - within 3 dB
-     - 0.27 dB
-     - ss_hot
+     - 0.30 dB
+     - ss_cold
      - model against extracted core, model
    * - differential offset sigma, 20 mismatch samples
      - at most 5 mV (stretch)
-     - 1.63 mV
+     - 2.14 mV
      - tt
      - extracted core, offset
    * - held-sample gain at 23.4375 MHz
@@ -180,7 +180,7 @@ schematics. The worst corner's figure is given, with the corner.
      - extracted core, channel_low
    * - hold settling, mid-hold to the sub-ADC point
      - at most 1 mV
-     - 0.93 mV
+     - 0.95 mV
      - ss_hot
      - extracted core, channel_nyq
    * - hold settling, 8 mismatch samples
@@ -190,12 +190,17 @@ schematics. The worst corner's figure is given, with the corner.
      - extracted core, channel_nyq
    * - device stress margin, every device
      - at least 0 mV
-     - 2.1 mV
+     - 1.9 mV
      - ss_cold
      - extracted core, channel_nyq
+   * - device stress margin, every device, 1 ps steps
+     - at least 0 mV
+     - 1.5 mV
+     - ss_cold
+     - extracted core, channel_stress
    * - device stress margin, switches, dummies, followers
      - at least 0 mV
-     - 2.1 mV
+     - 1.9 mV
      - ss_cold
      - extracted core, channel_nyq
    * - device stress margin through power-down and wake-up
@@ -205,7 +210,7 @@ schematics. The worst corner's figure is given, with the corner.
      - extracted core with the controller in Icarus, powerdown
    * - the same, switches, dummies, followers
      - at least 0 mV
-     - 2.5 mV
+     - 2.3 mV
      - ss_cold
      - extracted core with the controller, powerdown
    * - pd falling or reset release to ready
@@ -215,7 +220,7 @@ schematics. The worst corner's figure is given, with the corner.
      - extracted core with the controller, powerdown
    * - first held sample after ready against a settled one
      - at most 1 mV
-     - 0.27 mV
+     - 0.25 mV
      - ss_hot
      - extracted core with the controller, powerdown
    * - controller against its reference model
@@ -249,11 +254,11 @@ schematics. The worst corner's figure is given, with the corner.
      -
      - layout, DRC and LVS clean (th_core configuration)
 
-On the extracted core the switch's Vgs at the sampling instant stays between 0.956 V
+On the extracted core the switch's Vgs at the sampling instant stays between 0.955 V
 (ss_hot) and 1.082 V (ff_hot), and the follower's current source and sink keep at least
 203 mV and 187 mV of Vds over the record (channel_nyq). SFDR at 242.1875 MHz is 71.2,
-67.5, 76.0 and 74.7 dBc at tt, ss_cold, ss_hot and ff_hot, and bandwidth 1.53, 1.56, 1.37
-and 1.52 GHz. SFDR at 23.4375 MHz is 72.6, 66.0, 67.1 and 82.5 dBc, where the
+68.1, 80.1 and 74.6 dBc at tt, ss_cold, ss_hot and ff_hot, and bandwidth 1.53, 1.56, 1.37
+and 1.52 GHz. SFDR at 23.4375 MHz is 72.5, 66.0, 66.8 and 82.3 dBc, where the
 specification sets the row at tt alone.
 
 Error budget
@@ -274,62 +279,62 @@ the switch and Cs below -70 dBc and the follower below -66 dBc at the worst corn
      - ss_hot
      - ff_hot
    * - sampling-instant curvature, ps/V^2 (budget 30)
-     - 31.7
-     - 17.9
-     - 6.9
-     - 23.8
+     - 31.9
+     - 17.2
+     - 4.1
+     - 24.0
    * - switch Ron, dBc
-     - -104.0
-     - -86.5
-     - -85.9
-     - -118.0
+     - -103.8
+     - -86.0
+     - -85.2
+     - -117.8
    * - sampling instant, dBc
-     - -74.1
-     - -79.2
-     - -85.5
+     - -74.0
+     - -79.1
+     - -86.0
      - -77.0
    * - pedestal, dBc
-     - -78.9
-     - -88.0
-     - -81.8
-     - -94.9
+     - -78.8
+     - -83.8
+     - -80.5
+     - -95.5
    * - droop, dBc
      - -114.2
-     - -102.0
-     - -105.0
+     - -102.1
+     - -105.1
      - -97.3
    * - memory of the previous sample, dBc
-     - -87.9
-     - -88.7
-     - -70.1
-     - -86.0
+     - -88.1
+     - -86.3
+     - -68.1
+     - -85.6
    * - switch and Cs together (every term but the follower), dBc
      - -74.1
-     - -84.4
-     - -74.8
-     - -76.5
+     - -85.4
+     - -72.5
+     - -76.4
    * - follower, dBc (plan: below -66)
      - -78.4
-     - -67.2
+     - -67.3
      - -68.8
      - -81.9
    * - whole model, dBc
      - -71.3
      - -67.4
-     - -74.5
+     - -77.7
      - -74.2
    * - transistors, dBc (channel_nyq SFDR)
      - -71.2
-     - -67.5
-     - -76.0
-     - -74.7
+     - -68.1
+     - -80.1
+     - -74.6
 
 The switch and Cs meet the plan's -70 dBc at every corner, and the sampling instant, which
 set HD3 near -64 dBc before the clock path was rebuilt, is now at -74 dBc or below. The
-follower is now the largest term at the slow corners, and at ss_cold it alone takes the
-channel below the 68 dBc that the rebuild aimed at. At ss_hot the memory of the previous
+follower is now the largest term at the slow corners, and at ss_cold its term alone
+(-67.3 dBc) is below the 68 dBc that the rebuild aimed at, while the channel reads 68.1 dBc. At ss_hot the memory of the previous
 sample, which a short track phase leaves, nearly cancels the follower's compression, so
-the channel reads better there than either term alone. The curvature at tt is 1.7 ps/V^2
+the channel reads better there than either term alone. The curvature at tt is 1.9 ps/V^2
 over its 30 ps/V^2 budget, where the switch's HD3 is still 4 dB under the plan's bar.
 
 Plots
@@ -348,7 +353,8 @@ at both 23.4375 and 242.1875 MHz (doc/model_sweeps.rst).
 .. image:: model_sweep_amplitude.png
 
 The track-mode response from source to loaded output at the four corners, from the
-track_bw runs of the same CI run (`make track-response` reads them from build/signoff,
+track_bw runs of the CI run of commit 65637a3, before the MIM on hldb, whose bandwidths
+the later run repeats to 0.01 GHz (`make track-response` reads them from build/signoff,
 doc/track_response.csv). The gain includes the follower's, so the lowest tone reads
 -0.3 to -0.4 dB:
 
@@ -443,7 +449,7 @@ bias is cut half a cycle later. When pd falls, the bias is turned on, the contro
 25 cycles (twice the channel's slowest bias wake-up, 24.6 ns at ss_hot), releases the clock
 on a falling edge, and raises ready one cycle later, on the falling edge that ends the first
 whole track phase. From pd falling or the reset release, ready is high within 59.0 ns at
-every corner, and the first sample taken with ready high is within 0.27 mV of the same
+every corner, and the first sample taken with ready high is within 0.25 mV of the same
 input phase held in a long run (powerdown bench, extracted core). The other benches stand
 for the controller awake, with ready high and pd low. ready comes from a falling-edge
 register, and the flow holds it to 0.75 ns after that edge (0.65 ns at the slow Liberty
@@ -464,13 +470,17 @@ three recorded attempts in doc/failures.rst.
      - Best figure
      - Cause
    * - the switch's own stress margin on its bench (the project's own row)
-     - -12.3 mV at ss_cold
+     - -12.25 mV at ss_cold
      - The leaf schematic has no wire on smp, and trk's fall pulls smp below ground
-       before it rises. In the drawn core, with 30 fF on smp, every device of the channel
-       is within its limit.
+       before it rises. In the drawn core, with 30 fF on smp, every device of the running
+       channel is within its limit at every corner and crossing.
    * - enhanced follower's HD3 advantage (the project's own row)
      - -3.4 dB at ss_hot
      - Mi's output conductance near its knee at the slow corners.
+
+At the crossing ss_cold_bcs (ss, 1.14 V, -40 C, bcs passives) the powerdown bench misses
+its stress rows by 0.21 mV, at Mc of the n-side switch in the first track phase after a
+wake (doc/crossings.rst). It is listed in signoff/pending and not mended yet.
 
 Magic's extraction on this kit gives an n-well no capacitance, so a 40 fF estimate of each
 Mp well stands beside the extracted core (a tool item in signoff/pending).

@@ -348,6 +348,12 @@ column and the netlist (schematic or extracted core) it ran on.
        probe but would cost hold settling at ss_hot, which has 0.07 mV of margin.
      - channel_nyq hold_settle_mv and the model bench's pedestal terms (CI run). No row
        fails.
+   * - K12
+     - Review of the hldb MIM found no new fault. The powerdown bench at ss_cold_bcs misses
+       stress by 0.2 mV (switch Mc, first track after wake), with or without it.
+     - low
+     - None yet.
+     - signoff/pending. powerdown at ss_cold_bcs, extracted core, outside CI.
    * - C1
      - In power-down the 1 um ties held the clk stack nodes of x and z at VDD while the
        clk NMOS gates rose, so at every clk rise in power-down the stack node reached VDD +

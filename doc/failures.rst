@@ -562,3 +562,31 @@ the held level. The model now has a memory term fitted to level pairs that the s
 deck steps through, and meets both model rows at every corner, with 1.49 dB at ss_hot as
 the largest difference (commit 8ae7d50). Behavioural model and its sweeps, section Memory
 at ss_hot, gives the figures of both runs.
+
+Clock generator past the stress limit between 5 ps steps
+--------------------------------------------------------
+At the crossing ss_cold_bcs each rising clock edge makes hldb rise, and hldb couples into
+x through Mxh and Mxhn while x floats high, before the stack pulls x down. x reached
+1.189 V while trk sat 2 mV below ground, so Mtkp's gate-drain voltage was 1.2 mV past
+VDD + 50 mV. With bcs passives Cx is smaller and the kick larger. channel_nyq takes 5 ps
+steps and read +0.4 mV there (and 2.1 mV at ss_cold, where a 1 ps step reads 1.0 mV).
+The channel_stress bench now reads the running channel with 1 ps steps, at every corner
+and, outside CI, at the crossings.
+
+Four sizings were tried first on copies of the clock generator (channel_stress, extracted
+core, with channel_nyq at ss_hot and the switch bench). Cx at 7.5 by 7.5 um left Mtkp
+0.4 mV but made the switch open 4 ps later at ss_hot, where hold settling rose from 0.93
+to 1.00 mV. Mxh at 16 um gave Mtkp 2.0 mV but let clk's rise lift x further, and Mxh
+fell 1.3 mV past the limit at ff_hot. Mhbp at 15 um gave Mtkp 1.2 mV, but x's rise at the
+sampling edge then lifted hldb and Mhbn read -2.4 mV at ff_hot. A slower hld fall (Mzcn
+at 6 and 8 um) gave Mtkp 5.2 and 1.4 mV, with hold settling at ss_hot at 1.06 and 0.97 mV
+and the switch bench's stress at ff_hot moved from -0.57 to -0.66 mV. A 4 by 4 um kit MIM
+on hldb (Chb, 25 fF) slows hldb's rise without touching the sampling edge, so the stack
+conducts before the kick peaks. Mtkp now has 2.8 mV at ss_cold_bcs. The running
+channel's least margin there is 0.4 mV, on trk's loads, which the rise of x and zm at the
+falling clock edge lifts to 1.190 V (channel_stress, make crossings), and 1.5 mV at
+ss_cold (CI run). Czm at 3 by 3 um as well raised the margin at ss_cold_bcs to 1.5 mV, but
+it cut the powerdown bench's margin at ss_hot from 3.5 to 1.8 mV and holds zm less firmly
+against clk's kick, so it was not kept. The switch bench's open row reads -12.25 mV at
+ss_cold and -0.58 mV at ff_hot, against -12.31 and -0.57 mV before, and hold settling at
+ss_hot is 0.95 mV.

@@ -260,6 +260,12 @@ C {devices/lab_pin.sym} 1620 550 0 1 {name=l75 lab=vss}
 T {ties xs1 in pd: both its
 neighbours are off there and
 pd_n's fall kicks it} 1640 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 520 0 0 {name=Chb model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 490 0 1 {name=l76 lab=hldb}
+C {devices/lab_pin.sym} 2000 550 0 1 {name=l77 lab=vss}
+T {25 fF: hldb rises slower, so the
+stack pulls x down before hldb's
+kick lifts it past VDD + 50 mV} 2040 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -240 0 0 {name=Mhbp l=0.13u w=18u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.08p ad=3.06p ps=26.72u pd=20.04u}

@@ -40,25 +40,26 @@ marked open stand in signoff/pending.
 
 | figure | limit | schematic | extracted core | bench | status |
 |---|---|---|---|---|---|
-| SFDR at 23.4375 MHz, tt | at least 62 dBc | 76.2 dBc | 72.6 dBc | channel_low | met |
-| SFDR at 242.1875 MHz | at least 56 dBc | 68.4 dBc (ss_cold) | 67.5 dBc (ss_cold) | channel_nyq | met |
-| SFDR at 242.1875 MHz, stretch | at least 60 dBc | 68.4 dBc (ss_cold) | 67.5 dBc (ss_cold) | channel_nyq | met |
+| SFDR at 23.4375 MHz, tt | at least 62 dBc | 76.2 dBc | 72.5 dBc | channel_low | met |
+| SFDR at 242.1875 MHz | at least 56 dBc | 68.4 dBc (ss_cold) | 68.1 dBc (ss_cold) | channel_nyq | met |
+| SFDR at 242.1875 MHz, stretch | at least 60 dBc | 68.4 dBc (ss_cold) | 68.1 dBc (ss_cold) | channel_nyq | met |
 | held-sample gain, 23.4375 MHz, tt | 0.8 to 1.0 | 0.911 | 0.920 | channel_low | met |
-| power, clock running, tt | at most 9 mW | 5.25 mW | 5.48 mW | channel_low | met |
-| hold settling, mid-hold to sub-ADC point | at most 1 mV | 0.40 mV (ss_hot) | 0.93 mV (ss_hot) | channel_nyq | met |
+| power, clock running, tt | at most 9 mW | 5.26 mW | 5.49 mW | channel_low | met |
+| hold settling, mid-hold to sub-ADC point | at most 1 mV | 0.40 mV (ss_hot) | 0.95 mV (ss_hot) | channel_nyq | met |
 | hold settling, 8 mismatch samples, tt | at most 1 mV | | 0.31 mV (worst sample) | channel_nyq | met |
 | track bandwidth, source to loaded output | at least 1.2 GHz | 1.57 GHz (ss_hot) | 1.37 GHz (ss_hot) | track_bw | met |
 | track peaking | at most 1 dB | 0 dB | 0 dB | track_bw | met |
 | th_core bandwidth alone | at least 1.2 GHz | | 1.35 GHz (ss_hot) | core_bw | met |
 | hold feedthrough at 242.1875 MHz | at most -50 dB | -86.2 dB (ff_hot) | -73.2 dB (ff_hot) | feedthrough | met |
 | output noise, 1 MHz to 5 GHz, .noise estimate | at most 400 uVrms | | 209 uVrms (tt, 85 C) | noise | met |
-| offset sigma, 20 mismatch samples, stretch | at most 5 mV | | 1.63 mV | offset | met |
-| device stress margin, every device | at least 0 mV | -17.2 mV (ss_cold) | 2.1 mV (ss_cold) | channel_nyq | met |
-| device stress margin, switches, dummies, followers | at least 0 mV | -17.2 mV (ss_cold) | 2.1 mV (ss_cold) | channel_nyq | met |
+| offset sigma, 20 mismatch samples, stretch | at most 5 mV | | 2.14 mV | offset | met |
+| device stress margin, every device | at least 0 mV | -17.2 mV (ss_cold) | 1.9 mV (ss_cold) | channel_nyq | met |
+| device stress margin, every device, 1 ps steps | at least 0 mV | -20.9 mV (ss_cold) | 1.5 mV (ss_cold) | channel_stress | met |
+| device stress margin, switches, dummies, followers | at least 0 mV | -17.2 mV (ss_cold) | 1.9 mV (ss_cold) | channel_nyq | met |
 | device stress margin, through the power-down controller, pd in mid-track and out in mid-hold | at least 0 mV | | 2.3 mV (ss_cold) | powerdown | met |
-| device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | 2.5 mV (ss_cold) | powerdown | met |
-| model SFDR at 242.1875 MHz against the transistors | within 3 dB | | 1.49 dB (ss_hot) | model | met |
-| model SFDR at 23.4375 MHz against the transistors | within 3 dB | | 0.27 dB (ss_hot) | model | met |
+| device stress margin, switches, dummies, followers, through the power-down controller | at least 0 mV | | 2.3 mV (ss_cold) | powerdown | met |
+| model SFDR at 242.1875 MHz against the transistors | within 3 dB | | 2.44 dB (ss_hot) | model | met |
+| model SFDR at 23.4375 MHz against the transistors | within 3 dB | | 0.30 dB (ss_cold) | model | met |
 
 The noise, offset, mismatch, power-down, th_core bandwidth and model rows were run on the
 extracted core only. On the extracted core the clock reaches the switch through more wire,
@@ -68,31 +69,43 @@ inverter: without the 30 fF of wire that smp carries in the drawn core, trk's fa
 smp below ground before it rises (design failure notes). The channel benches simulate the
 extraction with parallel fingers merged. That netlist draws each device's width and length
 mismatch once for all its fingers, as the schematic does, so the offset sigma reads higher
-than on Magic's netlist, where every finger draws its own (doc/failures.rst).
+than on Magic's netlist, where every finger draws its own (doc/failures.rst). Each sample
+draws every kit device in turn, so a device added anywhere moves the draws of the ones
+after it. The 25 fF MIM on hldb gave the offset bench a new set of 20 draws, which reads
+2.14 mV, against 1.63 mV without it and 2.14 mV again with that MIM netlisted from vss to
+vss, where it does nothing (offset at tt, on copies of the design).
 
-SFDR at 242.1875 MHz is 71.2, 67.5, 76.0 and 74.7 dBc at tt, ss_cold, ss_hot and ff_hot on
-the extracted core, and at 23.4375 MHz 72.6, 66.0, 67.1 and 82.5 dBc (channel_low at every
+channel_stress runs the channel of channel_nyq for 16 held samples at full scale with
+1 ps steps, which resolve the peaks of a few picoseconds that the clock edges leave on the
+clock generator's nodes and that 5 ps steps pass over. It reads 5.6, 1.5, 5.3 and 4.6 mV
+at tt, ss_cold, ss_hot and ff_hot (CI run). At ss_cold the worst devices are trk's loads
+(Mtbk in the clock generator, gate-source, and Msn in the switch, gate-drain). The rise
+of x and zm at the falling clock edge lifts trk to 48 mV over VDD just before it falls.
+
+SFDR at 242.1875 MHz is 71.2, 68.1, 80.1 and 74.6 dBc at tt, ss_cold, ss_hot and ff_hot on
+the extracted core, and at 23.4375 MHz 72.5, 66.0, 66.8 and 82.3 dBc (channel_low at every
 corner, a stretch row that gates nothing; the specification's row is at tt). The
-model bench measures the sampling instant's curvature at 31.7, 17.9, 6.9 and 23.8 ps/V^2 and splits the third
+model bench measures the sampling instant's curvature at 31.9, 17.2, 4.1 and 24.0 ps/V^2 and splits the third
 harmonic at 242.1875 MHz into its terms; the datasheet's error budget gives them.
 
 The power-down rows hold at every corner on the extracted core (powerdown bench): ready
 59.0 ns at most after the reset release or pd falling, bias_en at least 51.0 ns ahead of
-clk_en, the first held sample after ready within 0.27 mV of the same input phase held 64
-samples away in the same run (ss_hot), hld and trk at least 94.8 mV inside 0.9 and 0.1 VDD
+clk_en, the first held sample after ready within 0.25 mV of the same input phase held 64
+samples away in the same run (ss_hot), hld and trk at least 94.7 mV inside 0.9 and 0.1 VDD
 while parked (ss_hot), and the first track phase after each wake at least 1.001 of a
-running one.
+running one. At the crossing ss_cold_bcs, run once outside CI, the bench misses its stress
+rows by 0.21 mV (doc/crossings.rst), which signoff/pending lists.
 
 The project's own rows hold at every corner, on the leaf schematics: clock gaps of at
-least 61.7 ps, and 57.8 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
+least 61.6 ps, and 57.8 ps at ff, -40 C and 1.26 V (clkgen), Mn's least current at 0.78 of
 its bias, Mp's gate capacitance at most 144 fF, Mi and Mk headroom of at least 29 mV and
 30 mV over the input range (follower), the switch's gate in hold at most 0.54 mV
 (bootswitch), and the switch's Vgs late in track at the top of the range at least 0.852
 VDD (switch_drive, ff_hot). The switch's own stress margin on its bench, with the leaf
-schematic, is -12.3 mV at ss_cold and -0.6 mV at ff_hot, and stands open in
+schematic, is -12.25 mV at ss_cold and -0.58 mV at ff_hot, and stands open in
 signoff/pending. On the extracted core the noise bench's Vgs error is at most 1.4 mV and its
 switch Vgs at least 1.03 V, and the switch Vgs at the sampling instant stays between
-0.956 V (ss_hot) and 1.082 V (ff_hot), at least 0.84 VDD. The crossings are in
+0.955 V (ss_hot) and 1.082 V (ff_hot), at least 0.84 VDD. The crossings are in
 doc/crossings.rst.
 
 The follower comparison bench (follower_compare) runs the enhanced follower beside a
@@ -120,7 +133,7 @@ on 8 cores. The commits after it change only documents.
 
 The switch opens on one fast edge, the fall of its gate g, and every other clock edge is
 kept soft, so that no device passes VDD + 50 mV. The clock generator makes trk, trkb, hld
-and hldb with 10 to 90% edges of 40 to 255 ps, and trk falls in 44 to 78 ps. In each
+and hldb with 10 to 90% edges of 44 to 255 ps, and trk falls in 44 to 78 ps. In each
 switch a local inverter (Msp 16 um, Msn 5 um) turns trk's fall into smp, which turns on
 g's pull-down (Mgp under the cascode Mgc) and the upper device of the bottom plate's
 ground path (Mbg2). g falls from 90 to 10% in 31 to 39 ps (clkgen bench), so the instant
@@ -132,9 +145,11 @@ plate, so the top plate follows g down. The charge dummies turn on with hld, whi
 The falling clock edge reaches the sampling instant 155 ps later at tt, 204 ps at ss_cold,
 212 ps at ss_hot and 119 ps at ff_hot (clkgen bench, g through the input plus 0.5 V). In
 the clock generator clk gates the bottom device of each NMOS stack, so its 30 ps edge
-kicks the rail side. x carries a 75 fF kit MIM and zm a 25 fF one, and x's gap holder and
-hldb's pull-up are sized against the kicks that each takes from the other. In power-down,
-where clk still toggles, 4 um ties gated by pd hold every stack node at ground.
+kicks the rail side. x carries a 75 fF kit MIM, and zm and hldb carry 25 fF ones. x's gap
+holder and hldb's pull-up are sized against the kicks that each takes from the other, and
+hldb's MIM slows its rise, so that the stack pulls x down before hldb's kick can lift it
+past VDD + 50 mV with bcs passives. In power-down, where clk still toggles, 4 um ties
+gated by pd hold every stack node at ground.
 
 The clock bench drives pd from a 30 ps source, faster than the kit inverter that drives it
 from the controller in the channel. Its stress figure over the clock generator and both
@@ -378,6 +393,7 @@ falling edge there, 0.10 ns inside its bound.
 |---|---|---|
 | channel_low | whole channel, 23.4375 MHz, 64 held samples | sfdr_dbc, gain, power_mw |
 | channel_nyq | whole channel, 242.1875 MHz, 64 held samples | sfdr_dbc, gain, hold_settle_mv, stress margins of every device and of the core, Mi's least Vsd and Mk's least Vds, switch Vgs range, drift of the floating sample |
+| channel_stress | whole channel, full-scale 242.1875 MHz, 16 held samples with 1 ps steps | stress margins of every device and of the core |
 | track_bw | clock parked in track after one cycle, nine coherent 4 mV tones from 0.1 to 6 GHz | bw_ghz, peaking_db |
 | feedthrough | clock parked in hold, full-scale 242.1875 MHz | ft_db |
 | noise | .noise in track, each boosted gate tied through a noiseless 1 Mohm to its transient value | vn_uvrms, vgs_error_mv, switch_vgs_min |
@@ -398,9 +414,9 @@ The channel benches, core_bw and model run on the extracted core under `signoff 
 benches run on their leaf schematics. Every bench feeds its signals through 50 ohm and the
 clock through 50 ohm with 30 ps edges, and loads each output with 170 fF (150 fF plus a
 20 fF wire estimate). Channel runs use reltol 1e-4, gear integration and a 5 ps maximum
-step. The held samples are read 0.95 ns after each falling clock edge, where the sub-ADC
-samples, and hold settling is the largest change between 0.5 ns and 0.95 ns after the
-edge.
+step, and channel_stress a 1 ps one. The held samples are read 0.95 ns after each falling
+clock edge, where the sub-ADC samples, and hold settling is the largest change between
+0.5 ns and 0.95 ns after the edge.
 
 SFDR, gain and the tone-response bandwidth come from the Python package `haylock`
 (spectrum.py, tones.py, post.py), which the benches' post scripts call. The SFDR code
@@ -414,7 +430,7 @@ sampling instant, pedestal, droop, what track leaves of the previous sample, the
 follower's cubic and slope residue, kT/C and the follower's noise. doc/model_sweeps.rst
 describes its terms, their fits, its error budget and its 4096-point sweeps. The model
 bench compares the model with the transistors at 242.1875 MHz (the specification's row)
-and at 23.4375 MHz (the project's row model_agreement_low): within 1.49 and 0.27 dB at
+and at 23.4375 MHz (the project's row model_agreement_low): within 2.44 and 0.30 dB at
 every corner in the CI run, in about 4 core-minutes a corner.
 
 channel_low also runs at every corner for the project's stretch row sfdr_low_corners,
