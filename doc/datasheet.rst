@@ -107,7 +107,7 @@ Operating conditions
 Performance
 -----------
 
-Every figure below comes from the CI run of commit 65637a3 (`.ci/run` on a fresh clone,
+Every figure below comes from the CI run of commit f9ad4fc (`.ci/run` on a fresh clone,
 which runs `signoff run signoff/haylock.toml` and `signoff run signoff/th_core.toml`),
 unless the row says otherwise. The channel
 benches simulate the extracted th_core (Magic's C-only extraction, parallel fingers merged,

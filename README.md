@@ -124,9 +124,9 @@ The HD3 comparison is open because at 1.14 V Mi works near its knee at the top o
 range, and its output conductance sets both followers' HD3 (design review, R16).
 
 The extracted column and every channel figure in this section come from the CI run of
-commit 65637a3: `.ci/run` on a fresh clone with an empty HOME and CI=true, which exited
+commit f9ad4fc: `.ci/run` on a fresh clone with an empty HOME and CI=true, which exited
 0 with 126 tests passed, haylock SIGNOFF OPEN (only the pending rows missed, its four
-planted faults caught) and th_core SIGNOFF PASS, in 12 minutes 21 seconds of wall time
+planted faults caught) and th_core SIGNOFF PASS, in 25 minutes 7 seconds of wall time
 on 8 cores. The commits after it change only documents.
 
 ## Clock path
@@ -471,9 +471,10 @@ sweeps-follower` runs the three followers' HD3 against frequency at the four cor
 `make schematic-pngs` draws the follower and switch schematics for the datasheet, and
 `make track-response` plots the track-mode response from the last signoff run.
 
-A whole `.ci/run` on a fresh clone took 12 minutes 21 seconds of wall time on this
-project's 8-core machine with nothing else running (commit 65637a3, timed with
-/usr/bin/time), within the 30 minutes aimed at. The sweeps, the crossings and the wake
+A whole `.ci/run` on a fresh clone took 25 minutes 7 seconds of wall time on this
+project's 8-core machine with nothing else running (commit f9ad4fc, timed with
+/usr/bin/time), within the 30 minutes aimed at. The haylock sign-off takes 17 minutes of
+it and is bound by the machine's cores, at 145 core-minutes for the whole run. The sweeps, the crossings and the wake
 bench stay outside CI as make targets.
 
 The build needs xschem, ngspice 45 with d_cosim, Magic, netgen, KLayout, Icarus Verilog, Yosys with
