@@ -242,8 +242,8 @@ gate-source, and Msn in the switch, gate-drain). Before the clock generator had 
 hldb, hldb's rise at each rising clock edge lifted x to 1.189 V there, and Mtkp read
 1.2 mV past the limit (design failure notes).
 
-The powerdown bench is not part of these runs. Run once at ss_cold_bcs, it misses its
-stress rows by 0.21 mV. Mc of the n-side switch reaches a gate-drain voltage of 1.190 V
-just after trk rises in the first track phase after a wake. It reads the same without the
-MIM on hldb, and it stands in signoff/pending (`signoff sim benches/crossings.toml
-powerdown --corner ss_cold_bcs --samples 0`).
+The powerdown bench is not part of these runs. Run once at ss_cold_bcs on the extracted
+core, it misses its stress rows by 0.21 mV. Mc of the n-side switch reaches a gate-drain
+voltage of 1.190 V just after trk rises in the first track phase after a wake. It reads
+the same without the MIM on hldb, and it stands in signoff/pending (`signoff sim
+benches/crossings.toml powerdown --corner ss_cold_bcs --samples 0`).

@@ -354,9 +354,9 @@ at both 23.4375 and 242.1875 MHz (doc/model_sweeps.rst).
 
 The track-mode response from source to loaded output at the four corners, from the
 track_bw runs of the CI run of commit 65637a3, before the MIM on hldb, whose bandwidths
-the later run repeats to 0.01 GHz (`make track-response` reads them from build/signoff,
-doc/track_response.csv). The gain includes the follower's, so the lowest tone reads
--0.3 to -0.4 dB:
+the CI run of f9ad4fc repeats to 0.01 GHz (`make track-response` reads them from
+build/signoff, doc/track_response.csv). The gain includes the follower's, so the lowest
+tone reads -0.3 to -0.4 dB:
 
 .. image:: track_response.png
 
@@ -480,7 +480,8 @@ three recorded attempts in doc/failures.rst.
 
 At the crossing ss_cold_bcs (ss, 1.14 V, -40 C, bcs passives) the powerdown bench misses
 its stress rows by 0.21 mV, at Mc of the n-side switch in the first track phase after a
-wake (doc/crossings.rst). It is listed in signoff/pending and not mended yet.
+wake (powerdown bench on the extracted core, run once outside CI, doc/crossings.rst). It
+is listed in signoff/pending and not mended yet.
 
 Magic's extraction on this kit gives an n-well no capacitance, so a 40 fF estimate of each
 Mp well stands beside the extracted core (a tool item in signoff/pending).

@@ -73,14 +73,15 @@ than on Magic's netlist, where every finger draws its own (doc/failures.rst). Ea
 draws every kit device in turn, so a device added anywhere moves the draws of the ones
 after it. The 25 fF MIM on hldb gave the offset bench a new set of 20 draws, which reads
 2.14 mV, against 1.63 mV without it and 2.14 mV again with that MIM netlisted from vss to
-vss, where it does nothing (offset at tt, on copies of the design).
+vss, where it does nothing (offset at tt on the extracted core, on copies of the design).
 
-channel_stress runs the channel of channel_nyq for 16 held samples at full scale with
-1 ps steps, which resolve the peaks of a few picoseconds that the clock edges leave on the
+channel_stress runs the channel of channel_nyq for 16 held samples at full scale with 1 ps
+steps, which resolve the peaks of a few picoseconds that the clock edges leave on the
 clock generator's nodes and that 5 ps steps pass over. It reads 5.6, 1.5, 5.3 and 4.6 mV
-at tt, ss_cold, ss_hot and ff_hot (CI run). At ss_cold the worst devices are trk's loads
-(Mtbk in the clock generator, gate-source, and Msn in the switch, gate-drain). The rise
-of x and zm at the falling clock edge lifts trk to 48 mV over VDD just before it falls.
+at tt, ss_cold, ss_hot and ff_hot (CI run, extracted core). At ss_cold the worst devices
+are trk's loads (Mtbk in the clock generator, gate-source, and Msn in the switch,
+gate-drain). The rise of x and zm at the falling clock edge lifts trk to 48 mV over VDD
+just before it falls.
 
 SFDR at 242.1875 MHz is 71.2, 68.1, 80.1 and 74.6 dBc at tt, ss_cold, ss_hot and ff_hot on
 the extracted core, and at 23.4375 MHz 72.5, 66.0, 66.8 and 82.3 dBc (channel_low at every
