@@ -76,8 +76,11 @@ Ports
 The analog channel (spice/haylock.spice, symbol xschem/haylock.sym) has pd_clk and
 pd_bias in place of pd, rst_n and ready. The controller (rtl/pdctl.sv) drives them through
 a kit inverter each, so that a schematic places the channel symbol, the controller and two
-sg13g2_inv_4 cells. Each leaf cell (clkgen, bias, bootswitch, follower) and th_core have
-symbols of their own in xschem/.
+sg13g2_inv_4 cells. The inverters sit beside the controller, and each line carries 20 fF of
+wire from its inverter to the channel, as in the powerdown bench. With no wire on pd_clk,
+the clock edges pull it below ground far enough that the clock generator's pd input device
+exceeds the stress limit at ff_hot. Each leaf cell (clkgen, bias, bootswitch, follower) and
+th_core have symbols of their own in xschem/.
 
 Operating conditions
 --------------------

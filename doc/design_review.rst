@@ -471,3 +471,9 @@ column and the netlist (schematic or extracted core) it ran on.
        bench places it.
      - `signoff sim signoff/haylock.toml flow`: setup slack +0.008 ns at the slow corner
        and +0.374 ns at the fast one, hold slack +0.124 ns, no route violation.
+   * - D6
+     - With no wire, clock edges pull pd_clk below ground, overstressing the clock
+       generator's pd input at ff_hot.
+     - low
+     - The documents name 20 fF on each pd line.
+     - powerdown bench, 20 fF each, row powerdown_stress, extracted core, CI run: met.

@@ -232,9 +232,12 @@ The nets between the cells carry wire-load estimates in haylock.spice.
 
 rtl/pdctl.sv sequences power-down and wake-up for the clock generator and the bias cell,
 through the two power-down lines of the analog channel: pd_clk on the clock generator and
-pd_bias on the bias cell, each driven by a kit inverter (sg13g2_inv_4) beside the
-controller, because those pins are active high. pd goes through a two-flop synchroniser on
-the rising clock edge. When pd rises, the state leaves RUN on a rising edge, and clk_en and
+pd_bias on the bias cell, each driven by a kit inverter (sg13g2_inv_4), because those pins
+are active high. The inverters sit beside the controller, and each line carries 20 fF of
+wire from its inverter to the channel, as in the powerdown bench. With no wire on pd_clk,
+the clock edges pull it below ground far enough that the clock generator's pd input device
+exceeds the stress limit at ff_hot. pd goes through a two-flop synchroniser on the rising
+clock edge. When pd rises, the state leaves RUN on a rising edge, and clk_en and
 ready fall together on the next falling edge, so the clock generator parks in hold. bias_en
 falls half a cycle later. When pd falls, bias_en rises and the controller waits WAKE_CYCLES
 cycles for the bias lines to settle. clk_en then rises on a falling edge, so the first track phase is a whole one, and
