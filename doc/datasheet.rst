@@ -334,11 +334,12 @@ the switch and Cs below -70 dBc and the follower below -66 dBc at the worst corn
 
 The switch and Cs meet the plan's -70 dBc at every corner, and the sampling instant, which
 set HD3 near -64 dBc before the clock path was rebuilt, is now at -74 dBc or below. The
-follower is now the largest term at the slow corners, and at ss_cold its term alone
-(-67.3 dBc) is below the 68 dBc that the rebuild aimed at, while the channel reads 68.1 dBc. At ss_hot the memory of the previous
-sample, which a short track phase leaves, nearly cancels the follower's compression, so
-the channel reads better there than either term alone. The curvature at tt is 1.9 ps/V^2
-over its 30 ps/V^2 budget, where the switch's HD3 is still 4 dB under the plan's bar.
+follower is now the largest term at the slow corners, and at ss_cold its term alone (-67.3
+dBc) is below the 68 dBc that the rebuild aimed at, while the channel reads 68.1 dBc. At
+ss_hot the memory of the previous sample, which a short track phase leaves, nearly cancels
+the follower's compression, so the channel reads better there than either term alone. The
+curvature at tt is 1.9 ps/V^2 over its 30 ps/V^2 budget, where the switch's HD3 is still 4
+dB under the plan's bar.
 
 Plots
 -----

@@ -86,8 +86,9 @@ just before it falls.
 SFDR at 242.1875 MHz is 71.2, 68.1, 80.1 and 74.6 dBc at tt, ss_cold, ss_hot and ff_hot on
 the extracted core, and at 23.4375 MHz 72.5, 66.0, 66.8 and 82.3 dBc (channel_low at every
 corner, a stretch row that gates nothing; the specification's row is at tt). The
-model bench measures the sampling instant's curvature at 31.9, 17.2, 4.1 and 24.0 ps/V^2 and splits the third
-harmonic at 242.1875 MHz into its terms; the datasheet's error budget gives them.
+model bench measures the sampling instant's curvature at 31.9, 17.2, 4.1 and 24.0 ps/V^2
+and splits the third harmonic at 242.1875 MHz into its terms; the datasheet's error
+budget gives them.
 
 The power-down rows hold at every corner on the extracted core (powerdown bench): ready
 59.0 ns at most after the reset release or pd falling, bias_en at least 51.0 ns ahead of
@@ -478,8 +479,8 @@ sweeps-follower` runs the three followers' HD3 against frequency at the four cor
 A whole `.ci/run` on a fresh clone took 25 minutes 7 seconds of wall time on this
 project's 8-core machine with nothing else running (commit f9ad4fc, timed with
 /usr/bin/time), within the 30 minutes aimed at. The haylock sign-off takes 17 minutes of
-it and is bound by the machine's cores, at 145 core-minutes for the whole run. The sweeps, the crossings and the wake
-bench stay outside CI as make targets.
+it and is bound by the machine's cores, at 145 core-minutes for the whole run. The
+sweeps, the crossings and the wake bench stay outside CI as make targets.
 
 The build needs xschem, ngspice 45 with d_cosim, Magic, netgen, KLayout, Icarus Verilog, Yosys with
 read_slang, OpenROAD and its flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
